@@ -1,0 +1,7 @@
+* leaf cells and the analog top
+.include ../../cells/bias.spice
+.include ../../cells/ota.spice
+.include ../../cells/rc_network.spice
+.include ../../cells/trim_dac.spice
+.include ../../cells/comparator.spice
+.include ../../cells/giebra_analog.spice

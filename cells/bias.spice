@@ -1,0 +1,28 @@
+* Giebra bias: VBN and VBP lines from the 2 uA bench current, VOCM divider
+
+.subckt bias VDDA VSS IBIAS VBN VBP VOCM
+
+* input diode
+XMN1 IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=8u ng=1  $ NMOS unit, long against the drain dependence
+XMN2 IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=8u ng=1  $ NMOS unit, long against the drain dependence
+
+* IBIAS and VBN are one node, but two ports need an element between them.
+* The strap carries only gate current, so VBN equals the diode voltage.
+XRS IBIAS VBN VSS rppd w=0.5u l=1u b=0                $ shortest sensible rppd, about 1 kohm
+
+* NMOS to PMOS line
+XMN3 VBP VBN VSS VSS sg13_lv_nmos w=2u l=8u ng=1      $ NMOS unit, 1 uA mirror copy
+XMN4 VBP VBN VSS VSS sg13_lv_nmos w=2u l=8u ng=1      $ NMOS unit, 1 uA mirror copy
+XMP1 VBP VBP VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2    $ PMOS unit, 1 uA of the 2 uA diode
+XMP2 VBP VBP VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2    $ PMOS unit, 1 uA of the 2 uA diode
+
+* line decoupling
+XCN VBN VSS cap_cmim w=7u l=7u                        $ 75 fF, minimum recommended side
+XCP VBP VDDA cap_cmim w=7u l=7u                       $ 75 fF, minimum recommended side
+
+* common-mode reference
+XR1 VDDA VOCM VSS rppd w=0.5u l=78u b=9               $ 400 kohm in ten 78 um legs, 1 uA at 0.8 V
+XR2 VOCM VSS VSS rppd w=0.5u l=78u b=9                $ equal to XR1 for VDDA/2
+XCO VOCM VSS cap_cmim w=20u l=20u                     $ 0.6 pF, pole near 1.3 MHz with the 200 kohm source
+
+.ends bias

@@ -1,0 +1,49 @@
+* Giebra analog top: bias, OTA, RC network, trim DAC, comparator and their logic buffers
+.subckt giebra_analog VDDA VDDD VSS INP INN OUTP OUTN IBIAS STROBE_IN TRIM_IN6 TRIM_IN5 TRIM_IN4 TRIM_IN3
++ TRIM_IN2 TRIM_IN1 TRIM_IN0 CMP
+
+* signal path
+XBIAS VDDA VSS IBIAS VBN VBP VOCM bias
+XRC INP INN SUMP SUMN OUTP OUTN VSS rc_network
+XOTA VDDA VSS SUMP SUMN OUTP OUTN OUTP OUTN SENC VBN VBP VOCM XP XN ota
+
+* n-wells of the OTA's bulk-driven devices
+XDW1 SUMP VSS ddnwpsub w=40u l=20u                           $ input pair, INP side
+XDW2 SUMN VSS ddnwpsub w=40u l=20u                           $ input pair, INN side
+XDW3 SENC VSS ddnwpsub w=12u l=8u                            $ error amplifier, sense side
+XDW4 VOCM VSS ddnwpsub w=12u l=8u                            $ error amplifier, reference side
+
+* trim DAC and its switch drivers
+XDAC VDDA VSS VBP XP XN D6 D5 D4 D3 D2 D1 D0 D6B D5B D4B D3B D2B D1B D0B trim_dac
+XBD6 D6 TRIM_IN6 VDDD VSS sg13g2_buf_1
+XBD5 D5 TRIM_IN5 VDDD VSS sg13g2_buf_1
+XBD4 D4 TRIM_IN4 VDDD VSS sg13g2_buf_1
+XBD3 D3 TRIM_IN3 VDDD VSS sg13g2_buf_1
+XBD2 D2 TRIM_IN2 VDDD VSS sg13g2_buf_1
+XBD1 D1 TRIM_IN1 VDDD VSS sg13g2_buf_1
+XBD0 D0 TRIM_IN0 VDDD VSS sg13g2_buf_1
+XID6 D6B TRIM_IN6 VDDD VSS sg13g2_inv_1
+XID5 D5B TRIM_IN5 VDDD VSS sg13g2_inv_1
+XID4 D4B TRIM_IN4 VDDD VSS sg13g2_inv_1
+XID3 D3B TRIM_IN3 VDDD VSS sg13g2_inv_1
+XID2 D2B TRIM_IN2 VDDD VSS sg13g2_inv_1
+XID1 D1B TRIM_IN1 VDDD VSS sg13g2_inv_1
+XID0 D0B TRIM_IN0 VDDD VSS sg13g2_inv_1
+
+* comparator, strobe driver and output buffers
+XCMP VDDD VSS OUTP OUTN STROBE Q QB comparator
+XBS STROBE STROBE_IN VDDD VSS sg13g2_buf_2
+XBQ CMP Q VDDD VSS sg13g2_buf_1
+XBQB QBLOAD QB VDDD VSS sg13g2_buf_1                         $ matches the load on Q
+
+* wire loads
+CW1 STROBE VSS 10f
+CW2 CMP VSS 10f
+CW3 D6 VSS 5f
+CW4 D6B VSS 5f
+CW5 VBP VSS 20f
+CW6 VBN VSS 20f
+CW7 OUTP VSS 15f
+CW8 OUTN VSS 15f
+CW9 QBLOAD VSS 2f
+.ends giebra_analog
