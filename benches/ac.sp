@@ -13,10 +13,10 @@ XDUT vdda vddd 0 inp inn outp outn ibias strobe trim6 trim5 trim4 trim3 trim2 tr
 op
 
 * headroom of the first stage
-let tail_vsd_v = v(vdda) - v(xdut.xota.tail)
-let pair_vsd_v = v(xdut.xota.tail) - v(xdut.xp)
-let load_vds_v = v(xdut.xp)
-let bulk_forward_v = v(xdut.xota.tail) - v(xdut.sump)
+let tail_vsd_v = v(vdda) - v(xdut.xcore.xota.tail)
+let pair_vsd_v = v(xdut.xcore.xota.tail) - v(xdut.xcore.xp)
+let load_vds_v = v(xdut.xcore.xp)
+let bulk_forward_v = v(xdut.xcore.xota.tail) - v(xdut.xcore.sump)
 let out_cm_v = (v(outp) + v(outn))/2
 print tail_vsd_v pair_vsd_v load_vds_v bulk_forward_v out_cm_v
 

@@ -1,15 +1,23 @@
 * Giebra analog top: bias, OTA, RC network, trim DAC, comparator and their logic buffers
 .subckt giebra_analog VDDA VDDD VSS INP INN OUTP OUTN IBIAS STROBE_IN TRIM_IN6 TRIM_IN5 TRIM_IN4 TRIM_IN3
 + TRIM_IN2 TRIM_IN1 TRIM_IN0 CMP
+XCORE VDDA VDDD VSS INP INN OUTP OUTN OUTP OUTN IBIAS STROBE_IN TRIM_IN6 TRIM_IN5 TRIM_IN4 TRIM_IN3
++ TRIM_IN2 TRIM_IN1 TRIM_IN0 CMP giebra_core
+.ends giebra_analog
+
+* The OTA's outputs (OAP, OAN) join the loads, the feedback and the CMFB sense (OUTP, OUTN)
+* only in giebra_analog, so that the loop bench can break both loops there.
+.subckt giebra_core VDDA VDDD VSS INP INN OAP OAN OUTP OUTN IBIAS STROBE_IN TRIM_IN6 TRIM_IN5 TRIM_IN4
++ TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 CMP
 
 * signal path
 XBIAS VDDA VSS IBIAS VBN VBP VOCM bias
 XRC INP INN SUMP SUMN OUTP OUTN VSS rc_network
-XOTA VDDA VSS SUMP SUMN OUTP OUTN OUTP OUTN SENC VBN VBP VOCM XP XN ota
+XOTA VDDA VSS SUMP SUMN OAP OAN OUTP OUTN SENC VBN VBP VOCM XP XN ota
 
 * n-wells of the OTA's bulk-driven devices
-XDW1 SUMP VSS ddnwpsub w=40u l=20u                           $ input pair, INP side
-XDW2 SUMN VSS ddnwpsub w=40u l=20u                           $ input pair, INN side
+XDW1 SUMP VSS ddnwpsub w=110u l=14u                          $ input pair, INP side
+XDW2 SUMN VSS ddnwpsub w=110u l=14u                          $ input pair, INN side
 XDW3 SENC VSS ddnwpsub w=12u l=8u                            $ error amplifier, sense side
 XDW4 VOCM VSS ddnwpsub w=12u l=8u                            $ error amplifier, reference side
 
@@ -46,4 +54,4 @@ CW6 VBN VSS 20f
 CW7 OUTP VSS 15f
 CW8 OUTN VSS 15f
 CW9 QBLOAD VSS 2f
-.ends giebra_analog
+.ends giebra_core

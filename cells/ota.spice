@@ -5,8 +5,8 @@
 * Every bulk-driven device sits in its own n-well. The wells' ddnwpsub diodes hang on
 * INP, INN, SENC and VOCM in giebra_analog, because signoff rejects ddnwpsub inside a cell.
 XMT TAIL VBP VDDA VDDA sg13_lv_pmos w=400u l=1u ng=100      $ 50 uA, wide so that 0.2 V VSD is enough
-XM1 XP VSS TAIL INP sg13_lv_pmos w=80u l=4u ng=16           $ 25 uA, L=4u for low gds at 0.2 V VSD and against flicker
-XM2 XN VSS TAIL INN sg13_lv_pmos w=80u l=4u ng=16
+XM1 XP VSS TAIL INP sg13_lv_pmos w=112u l=5.6u ng=16        $ 25 uA, 630 um2 against flicker, which the bulk drive multiplies by 1/eta^2
+XM2 XN VSS TAIL INN sg13_lv_pmos w=112u l=5.6u ng=16
 
 * first-stage loads, two thirds on vbn, a third on the CMFB line, long against gds and noise
 XM3 XP VBN VSS VSS sg13_lv_nmos w=36u l=8u ng=18            $ 18 units of the vbn line, the pair's current less the CMFB share

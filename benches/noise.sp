@@ -1,0 +1,41 @@
+Giebra noise: input-referred noise from 1 Hz to 250 kHz, and one rppd against 4kTR
+
+.include common/cells.inc
+.param vdd=0.8 vddd=1.2
+.options sparse
+
+.include common/supplies.inc
+.include common/midscale.inc
+VIP sp 0 dc 0.4 ac 1
+VIN sn 0 dc 0.4
+XDUT vdda vddd 0 inp inn outp outn ibias strobe trim6 trim5 trim4 trim3 trim2 trim1 trim0 cmp giebra_analog
+
+* poly resistor check: R1's rppd alone, fed by 1 uA
+XRCHECK rcheck 0 0 rppd w=1u l=37.7u b=3
+IRCHECK 0 rcheck dc 1u ac 1
+BKELVIN kelvin 0 v=temper+273.15
+RKELVIN kelvin 0 1meg
+
+.control
+op
+let r_check_ohm = v(rcheck)/1u
+let kelvin = v(kelvin)
+
+* channel, differential output referred to the source
+noise v(outp, outn) vip dec 20 1 250k
+let vn_in_uvrms = inoise_total*1e6
+let vn_out_uvrms = onoise_total*1e6
+print vn_in_uvrms vn_out_uvrms
+setplot previous
+* 20 points a decade from 1 Hz puts 10 kHz at index 80
+let vn_in_10k_nv = inoise_spectrum[80]*1e9
+let check_hz = frequency[80]
+print vn_in_10k_nv check_hz
+
+* rppd output density over the thermal noise of its dc resistance
+noise v(rcheck) ircheck dec 1 10k 100k
+setplot previous
+let rppd_noise_ratio = onoise_spectrum[0]/sqrt(4*1.380649e-23*op1.kelvin*op1.r_check_ohm)
+print rppd_noise_ratio
+.endc
+.end
