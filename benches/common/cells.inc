@@ -5,3 +5,4 @@
 .include ../../cells/trim_dac.spice
 .include ../../cells/comparator.spice
 .include ../../cells/giebra_analog.spice
+.include ../../cells/giebra.spice

@@ -1,0 +1,35 @@
+BUILD ?= build
+NGSPICE ?= ngspice
+IVERILOG ?= iverilog
+VVP ?= vvp
+
+RTL_SOURCES := rtl/sar_cal.sv rtl/sar_cal_cosim.sv
+COSIM_DIR := $(BUILD)/rtl
+COSIM_LIB := $(COSIM_DIR)/sar_cal.so
+
+.PHONY: cosim test-logic logic-bench sar-search
+
+cosim: $(COSIM_LIB)
+
+# vlnggen names its output after the first argument ending in .v, so a one-file shim that
+# includes copies of the sources gives sar_cal.so. Only relative names go on the ngspice
+# command line, so the build does not depend on how ngspice treats the case of a path.
+$(COSIM_LIB): $(RTL_SOURCES)
+	rm -rf $(COSIM_DIR)/sar_cal_obj_dir $(COSIM_DIR)/sar_cal.v $@
+	mkdir -p $(COSIM_DIR)
+	cp $(RTL_SOURCES) $(COSIM_DIR)/
+	printf '`include "%s"\n' $(notdir $(RTL_SOURCES)) > $(COSIM_DIR)/sar_cal.v
+	cd $(COSIM_DIR) && $(NGSPICE) vlnggen -- --top-module sar_cal_cosim -Wall sar_cal.v > vlnggen.log 2>&1 \
+		|| { cat vlnggen.log; exit 1; }
+	test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
+
+test-logic: logic-bench sar-search
+
+logic-bench:
+	mkdir -p $(BUILD)/logic
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $(BUILD)/logic/sar_cal_tb.vvp \
+		rtl/sar_cal.sv tests/logic/sar_cal_tb.sv
+	$(VVP) -n $(BUILD)/logic/sar_cal_tb.vvp
+
+sar-search: $(COSIM_LIB)
+	BUILD=$(BUILD) tests/logic/run_sar_search.sh

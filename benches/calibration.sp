@@ -1,0 +1,48 @@
+Giebra calibration: reset to 10 us after DONE, offset before and after, VDDA current and code
+
+.include common/cells.inc
+.param vdd=0.8 vddd=1.2
+
+VDDA vdda 0 pwl(0 0 2u {vdd})
+VDDD vddd 0 pwl(0 0 2u {vddd})
+IBIAS 0 ibias pwl(0 0 2u 2u)
+VCM cm 0 pwl(0 0 2u 0.4)
+VRST rst_src 0 pwl(0 0 10u 0 10.005u {vddd})
+.include common/logic_drive.inc
+RSP cm inp 200
+RSN cm inn 200
+CLP outp 0 2p
+CLN outn 0 2p
+
+XDUT vdda vddd 0 inp inn outp outn ibias clk rst_n done trim6 trim5 trim4 trim3 trim2 trim1 trim0 giebra
+
+* DONE is due 36 us after the release, so the run ends about 15 us after it
+.control
+tran 20n 62u 0 50n
+let out_diff = v(outp) - v(outn)
+
+* settle phase at code 1000000, the last 3 us before the first trial
+meas tran before avg out_diff from=15u to=18u
+let offset_before_mv = before/10*1000
+
+meas tran done_us when v(done)=0.6 rise=1
+let settle_start = done_us + 3u
+let settle_stop = done_us + 10u
+meas tran after avg out_diff from=$&settle_start to=$&settle_stop
+meas tran idda avg i(vdda) from=$&settle_start to=$&settle_stop
+let offset_mv = after/10*1000
+let idd_ua = -idda*1e6
+
+meas tran bit6 find v(trim6) at=$&settle_stop
+meas tran bit5 find v(trim5) at=$&settle_stop
+meas tran bit4 find v(trim4) at=$&settle_stop
+meas tran bit3 find v(trim3) at=$&settle_stop
+meas tran bit2 find v(trim2) at=$&settle_stop
+meas tran bit1 find v(trim1) at=$&settle_stop
+meas tran bit0 find v(trim0) at=$&settle_stop
+let high = v(vddd)[length(v(vddd)) - 1]/2
+let code = 64*(bit6 gt high) + 32*(bit5 gt high) + 16*(bit4 gt high) + 8*(bit3 gt high) + 4*(bit2 gt high) + 2*(bit1 gt high) + (bit0 gt high)
+let done_us = done_us*1e6
+print offset_mv offset_before_mv idd_ua code done_us
+.endc
+.end

@@ -1,0 +1,66 @@
+// Start-up offset calibration by successive approximation.
+// After reset release the trim code rests at midscale for 8 settle cycles, then bits 6 to 0
+// are decided in steps of four clock cycles. The comparator is strobed in the second half of
+// each step's last cycle and its held decision is taken on the rising edge that ends the step,
+// the same edge that sets the next trial bit. DONE then rises and the code and strobe freeze
+// until the next reset.
+//
+//   rising edge n after release | action
+//   ----------------------------+-----------------------------------------------------------
+//   1 to 8                      | settle at 1000000
+//   8 + 4k (k = 0..6)           | step k starts, trial bit 6-k is 1
+//   11.5 + 4k to 12 + 4k        | strobe high (falling edge to the next rising edge)
+//   12 + 4k                     | bit 6-k := cmp, trial bit 5-k set
+//   36                          | bit 0 := cmp, DONE rises (35 to 36 us after release at 1 MHz)
+
+module sar_cal (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       cmp,
+    output logic       done,
+    output logic       strobe,
+    output logic [6:0] trim
+);
+
+  localparam int unsigned SettleCycles = 8;
+  localparam int unsigned StepCycles = 4;
+  localparam int unsigned LastEdge = SettleCycles + 7 * StepCycles;
+
+  logic [5:0] count;
+  logic       strobe_window;
+  logic       strobe_late;
+
+  // Sequencer and code
+  // Every flop except count[0] loads its reset value on the first edge after release, so a
+  // release close to that edge can only stretch the settle time by one cycle.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      count <= '0;
+      trim <= 7'b1000000;
+      done <= 1'b0;
+      strobe_window <= 1'b0;
+    end else if (!done) begin
+      count <= count + 6'd1;
+      strobe_window <= 1'b0;
+      for (int bit_index = 0; bit_index < 7; bit_index++) begin
+        if (count == 6'(LastEdge - 1 - StepCycles * bit_index)) begin
+          trim[bit_index] <= cmp;
+          if (bit_index > 0) trim[bit_index-1] <= 1'b1;
+        end
+        if (count == 6'(LastEdge - 2 - StepCycles * bit_index)) strobe_window <= 1'b1;
+      end
+      if (count == 6'(LastEdge - 1)) done <= 1'b1;
+    end
+  end
+
+  // Strobe
+  // The strobe is the AND of a rising-edge flop and a falling-edge copy of it. Their inputs
+  // never change on the same edge, so the gate cannot glitch and no clock enters the data path.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) strobe_late <= 1'b0;
+    else strobe_late <= strobe_window;
+  end
+
+  assign strobe = strobe_window & strobe_late;
+
+endmodule

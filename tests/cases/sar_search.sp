@@ -1,0 +1,105 @@
+Giebra SAR search through d_cosim with a behavioural stand-in for the analog core
+
+.param vdd=0.8 vddd=1.2
+.param lsb=0.315m
+
+.include ../../cells/giebra.spice
+
+* stand-in analog core
+* The input difference plays the offset. The comparator tracks while STROBE_IN is high and
+* holds afterwards, like the StrongARM with its NOR latch, so a late read is still caught.
+.subckt giebra_analog VDDA VDDD VSS INP INN OUTP OUTN IBIAS STROBE_IN TRIM_IN6 TRIM_IN5 TRIM_IN4
++ TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 CMP
+Bcode code VSS V = 64*(V(TRIM_IN6,VSS) > vddd/2) + 32*(V(TRIM_IN5,VSS) > vddd/2)
++ + 16*(V(TRIM_IN4,VSS) > vddd/2) + 8*(V(TRIM_IN3,VSS) > vddd/2) + 4*(V(TRIM_IN2,VSS) > vddd/2)
++ + 2*(V(TRIM_IN1,VSS) > vddd/2) + (V(TRIM_IN0,VSS) > vddd/2)
+Bdiff diff VSS V = 10*(V(INP,INN) - lsb*(2*V(code,VSS) - 127))
+Boutp OUTP VSS V = V(VDDA,VSS)/2 + V(diff,VSS)/2
+Boutn OUTN VSS V = V(VDDA,VSS)/2 - V(diff,VSS)/2
+Btrack VSS hold I = 1m*(vddd*(V(OUTP,OUTN) > 0) - V(hold,VSS))*(V(STROBE_IN,VSS) > vddd/2)
+Chold hold VSS 1p
+Rhold hold VSS 1G
+Bcmp CMP VSS V = V(hold,VSS)
+Ribias IBIAS VSS 1G
+.ends
+
+* bench
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+Vcm inn 0 {vdd/2}
+Voffset inp inn 0
+Vclk clk_source 0 PULSE(0 {vddd} 0.5u 5n 5n 495n 1u)
+Rclk clk_source clk 1k
+Vrst rst_source 0 PWL(0 0 3.2u 0 3.205u {vddd})
+Rrst rst_source rst_n 1k
+Xchannel vdda vddd 0 inp inn outp outn ibias clk rst_n done trim6 trim5 trim4 trim3 trim2 trim1 trim0 giebra
+Rload_p outp 0 1G
+Rload_n outn 0 1G
+
+.options method=gear reltol=1e-4
+
+.control
+set noaskquit
+let failures = 0
+
+* offsets in volts, expected codes from the stand-in's threshold
+compose offsets values 10m (-7m) 60m (-60m) 0.1m
+compose expected_codes values 79 52 127 0 63
+let index = 0
+while index lt length(offsets)
+  alter Voffset dc = offsets[index]
+  tran 10n 46u 0 20n
+
+  * A failed measure leaves its -1, which fails the checks below.
+  let supply = -1
+  let release = -1
+  let first_edge = -1
+  let done_time = -1
+  let strobe_after = -1
+  let done_before = -1
+  meas tran supply find v(vddd) at=1u
+  meas tran release when v(rst_n)=0.6 rise=1
+  meas tran first_edge when v(clk)=0.6 rise=1 td=3.2u
+  meas tran done_time when v(done)=0.6 rise=1
+  meas tran strobe_after max v(xchannel.strobe_in) from=40u to=46u
+  meas tran done_before max v(done) from=4u to=38u
+  let half = supply/2
+  let valid = (supply gt 0) and (release gt 0) and (first_edge gt 0) and (done_time gt 0)
+  let valid = valid and (strobe_after gt -1) and (done_before gt -1)
+
+  * code read from the TRIM pins, during reset and after DONE
+  let code = 0
+  let reset_code = 0
+  let bit = 0
+  while bit lt 7
+    let late = -1
+    let early = -1
+    meas tran late find v(trim$&bit) at=45u
+    meas tran early find v(trim$&bit) at=2u
+    let valid = valid and (late gt -1) and (early gt -1)
+    let code = code + (late gt half)*2^bit
+    let reset_code = reset_code + (early gt half)*2^bit
+    let bit = bit + 1
+  end
+  let expected = expected_codes[index]
+  let done_us = (done_time - release)*1e6
+  let done_edge = (done_time - first_edge)*1e6 + 1
+  let offset_mv = offsets[index]*1e3
+
+  echo "offset_mv_$&index = $&offset_mv"
+  echo "code_$&index = $&code"
+  echo "expected_code_$&index = $&expected"
+  echo "reset_code_$&index = $&reset_code"
+  echo "done_after_release_us_$&index = $&done_us"
+  echo "done_edge_$&index = $&done_edge"
+  let failed = (valid eq 0) or (code ne expected) or (reset_code ne 64)
+  let failed = failed or (done_us lt 35) or (done_us gt 36) or (done_edge lt 36) or (done_edge gt 36.01)
+  let failed = failed or (strobe_after gt 0.1) or (done_before gt 0.1)
+  let failures = failures + failed
+  let index = index + 1
+end
+
+echo "search_failures = $&failures"
+.endc
+
+.end

@@ -1,0 +1,166 @@
+// Self-checking bench of sar_cal against a latched behavioural comparator.
+
+`timescale 1ns / 1ps
+
+module sar_cal_tb;
+
+  localparam realtime Period = 1000.0;
+  localparam int LastEdge = 36;
+
+  logic clk = 1'b0;
+  logic rst_n;
+  logic cmp = 1'b0;
+  logic done;
+  logic strobe;
+  logic [6:0] trim;
+
+  int target = 0;
+  int edges = 0;
+  int strobe_pulses = 0;
+  int failures = 0;
+  int checks = 0;
+  int done_edge = 0;
+  realtime last_rise = 0.0;
+  realtime last_fall = 0.0;
+
+  sar_cal dut (
+      .clk(clk),
+      .rst_n(rst_n),
+      .cmp(cmp),
+      .done(done),
+      .strobe(strobe),
+      .trim(trim)
+  );
+
+  always #(Period / 2) clk = ~clk;
+
+  task automatic check(input bit condition, input string what);
+    checks++;
+    if (!condition) begin
+      failures++;
+      $display("FAIL at %t, target %0d, edge %0d: %s", $realtime, target, edges, what);
+    end
+  endtask
+
+  // Comparator
+  // It decides on the strobe's rising edge and holds the decision through its reset, like
+  // the StrongARM with its NOR latch. The true threshold sits between target and target + 1.
+  always @(posedge strobe) cmp <= (trim <= target);
+
+  // Edge bookkeeping
+  always @(posedge clk) begin
+    last_rise = $realtime;
+    if (rst_n) edges++;
+  end
+
+  always @(negedge clk) last_fall = $realtime;
+
+  // Strobe timing
+  always @(posedge strobe) begin
+    strobe_pulses++;
+    check(rst_n && !done, "strobe rises outside the search");
+    check(clk == 1'b0 && last_fall == $realtime, "strobe rise is not on a falling clock edge");
+    check(edges >= 11 && (edges - 11) % 4 == 0 && edges <= LastEdge - 1,
+          $sformatf("strobe rises after rising edge %0d", edges));
+  end
+
+  always @(negedge strobe) begin
+    if (rst_n) begin
+      check(last_rise == $realtime, "strobe fall is not on a rising clock edge");
+      check($realtime - last_fall == Period / 2, "strobe is not high for half a cycle");
+      check(edges >= 12 && (edges - 12) % 4 == 0, $sformatf("strobe falls on edge %0d", edges));
+    end
+  end
+
+  // Code changes only on the edges that start a step
+  always @(trim) begin
+    if (rst_n && $realtime > 0)
+      check(edges >= 12 && (edges - 12) % 4 == 0 && edges <= LastEdge && last_rise == $realtime,
+            $sformatf("trim changes to %b after edge %0d", trim, edges));
+  end
+
+  always @(posedge done) begin
+    done_edge = edges;
+    check(edges == LastEdge, $sformatf("DONE rises on edge %0d", edges));
+    check(last_rise == $realtime, "DONE is not on a rising clock edge");
+  end
+
+  // One search from reset
+  task automatic run_search(input int code, input realtime release_delay);
+    target = code;
+    rst_n = 1'b0;
+    #1;
+    check(trim == 7'b1000000 && !strobe && !done, "reset values not applied asynchronously");
+    @(posedge clk);
+    #(Period * 2 + release_delay);
+    strobe_pulses = 0;
+    done_edge = 0;
+    edges = 0;
+    rst_n = 1'b1;
+
+    repeat (8) begin
+      @(posedge clk);
+      #1;
+      check(trim == 7'b1000000 && !done, "code moved while settling");
+    end
+
+    for (int step = 0; step < 7; step++) begin
+      check(trim[6-step] == 1'b1, $sformatf("trial bit %0d not set", 6 - step));
+      check((trim & ((7'd1 << (6 - step)) - 7'd1)) == '0, "bits below the trial bit not clear");
+      repeat (4) @(posedge clk);
+      #1;
+    end
+
+    check(done, "DONE not high after 36 edges");
+    check(strobe_pulses == 7, $sformatf("%0d strobe pulses", strobe_pulses));
+    check(int'(trim) == code, $sformatf("final code %0d, expected %0d", trim, code));
+
+    // Hold after DONE while the comparator flips
+    repeat (20) begin
+      @(negedge clk);
+      cmp = ~cmp;
+      @(posedge clk);
+      #1;
+      check(int'(trim) == code && done && !strobe, "code or DONE moved after DONE");
+    end
+    check(strobe_pulses == 7, "strobe after DONE");
+    $display("final_code_%0d = %0d", code, trim);
+    $display("done_edge_%0d = %0d", code, done_edge);
+  endtask
+
+  // Reset in the middle of a search
+  task automatic run_abort;
+    target = 17;
+    rst_n = 1'b0;
+    @(posedge clk);
+    #(Period * 2 + 100);
+    edges = 0;
+    rst_n = 1'b1;
+    repeat (19) @(posedge clk);
+    #(Period * 3 / 4);
+    check(strobe, "strobe not high in the fourth cycle of step 2");
+    rst_n = 1'b0;
+    #1;
+    check(trim == 7'b1000000 && !strobe && !done, "asynchronous reset during a strobe");
+  endtask
+
+  int codes[12] = '{0, 1, 63, 64, 126, 127, 5, 42, 85, 100, 21, 106};
+
+  // rst_n starts unknown so that its fall to 0 at time 0 is a reset edge
+  initial begin
+    $timeformat(-9, 1, " ns", 0);
+    rst_n = 1'b0;
+    #1;
+    check(trim == 7'b1000000 && !strobe && !done, "outputs during reset at start");
+    foreach (codes[index]) run_search(codes[index], 37.0 * index + 1.0);
+    run_abort();
+    run_search(64, 999.0);
+    run_search(63, 1.0);
+
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    if (failures != 0) $fatal(1, "sar_cal bench failed");
+    $finish;
+  end
+
+endmodule
