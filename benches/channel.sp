@@ -11,8 +11,12 @@ VCM cm 0 pwl(0 0 10u 0.4)
 VRST rst_src 0 pwl(0 0 20u 0 20.005u {vddd})
 .include common/logic_drive.inc
 
-* 10 mV peak differential tone, switched on by DONE
-BTONE tone 0 v=(v(done) > {vddd/2}) ? 5m*sin(2*pi*10k*time) : 0
+* 10 mV peak differential tone, switched on 10 us after DONE rises, so that the offset
+* after calibration is read first; since counts microseconds from DONE's rise
+BSINCE 0 since i=(v(done) > {vddd/2}) ? 1u : 0
+CSINCE since 0 1p
+RSINCE since 0 1e12
+BTONE tone 0 v=(v(since) > 10) ? 5m*sin(2*pi*10k*time) : 0
 ESP sp cm tone 0 1
 ESN sn cm tone 0 -1
 RSP sp inp 200
@@ -23,16 +27,18 @@ CLN outn 0 2p
 XDUT vdda vddd 0 inp inn outp outn ibias clk rst_n done trim6 trim5 trim4 trim3 trim2 trim1 trim0 giebra
 
 .control
-tran 20n 300u 0 50n
+tran 20n 320u 0 50n
 let out_diff = v(outp) - v(outn)
 let in_diff = v(sp) - v(sn)
 meas tran done_us when v(done)=0.6 rise=1
-let window_start = done_us + 20u
-let window_stop = done_us + 220u
+let offset_start = done_us + 3u
+let offset_stop = done_us + 10u
+let window_start = done_us + 30u
+let window_stop = done_us + 230u
 meas tran out_pp pp out_diff from=$&window_start to=$&window_stop
 meas tran in_pp pp in_diff from=$&window_start to=$&window_stop
 let tone_gain_db = 20*log10(out_pp/in_pp)
-meas tran out_offset avg out_diff from=$&done_us to=$&window_start
+meas tran out_offset avg out_diff from=$&offset_start to=$&offset_stop
 let offset_mv = out_offset/10*1000
 let done_us = done_us*1e6
 print tone_gain_db offset_mv done_us

@@ -3,16 +3,16 @@
 .subckt bias VDDA VSS IBIAS VBN VBP VOCM
 
 * input diode
-XMN1 IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=8u ng=1  $ NMOS unit, long against the drain dependence
-XMN2 IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=8u ng=1  $ NMOS unit, long against the drain dependence
+XMN1 IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=16u ng=1 $ NMOS unit, long against the drain dependence
+XMN2 IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=16u ng=1 $ NMOS unit, long against the drain dependence
 
 * IBIAS and VBN are one node, but two ports need an element between them.
 * The strap carries only gate current, so VBN equals the diode voltage.
 XRS IBIAS VBN VSS rppd w=0.5u l=1u b=0                $ shortest sensible rppd, about 1 kohm
 
 * NMOS to PMOS line
-XMN3 VBP VBN VSS VSS sg13_lv_nmos w=2u l=8u ng=1      $ NMOS unit, 1 uA mirror copy
-XMN4 VBP VBN VSS VSS sg13_lv_nmos w=2u l=8u ng=1      $ NMOS unit, 1 uA mirror copy
+XMN3 VBP VBN VSS VSS sg13_lv_nmos w=4u l=16u ng=1     $ NMOS unit, 1 uA mirror copy
+XMN4 VBP VBN VSS VSS sg13_lv_nmos w=4u l=16u ng=1     $ NMOS unit, 1 uA mirror copy
 XMP1 VBP VBP VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2    $ PMOS unit, 1 uA of the 2 uA diode
 XMP2 VBP VBP VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2    $ PMOS unit, 1 uA of the 2 uA diode
 

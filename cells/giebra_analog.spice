@@ -16,8 +16,8 @@ XRC INP INN SUMP SUMN OUTP OUTN VSS rc_network
 XOTA VDDA VSS SUMP SUMN OAP OAN OUTP OUTN SENC VBN VBP VOCM XP XN ota
 
 * n-wells of the OTA's bulk-driven devices
-XDW1 SUMP VSS ddnwpsub w=110u l=14u                          $ input pair, INP side
-XDW2 SUMN VSS ddnwpsub w=110u l=14u                          $ input pair, INN side
+XDW1 SUMP VSS ddnwpsub w=170u l=16u                          $ input pair, INP side
+XDW2 SUMN VSS ddnwpsub w=170u l=16u                          $ input pair, INN side
 XDW3 SENC VSS ddnwpsub w=12u l=8u                            $ error amplifier, sense side
 XDW4 VOCM VSS ddnwpsub w=12u l=8u                            $ error amplifier, reference side
 

@@ -5,9 +5,9 @@
 XR1P INP SUMP VSS rppd w=1u l=37.7u b=3
 XR1N INN SUMN VSS rppd w=1u l=37.7u b=3
 
-* R2, 409 kohm, 2.5 % above 10 (R1 + 200 ohm) for the OTA's finite loop gain
-XR2P SUMP OUTN VSS rppd w=1u l=78.4u b=19
-XR2N SUMN OUTP VSS rppd w=1u l=78.4u b=19
+* R2, 420 kohm, 5 % above 10 (R1 + 200 ohm), since the OTA's loop gain falls to about 10 when hot
+XR2P SUMP OUTN VSS rppd w=1u l=80.3u b=19
+XR2N SUMN OUTP VSS rppd w=1u l=80.3u b=19
 
 * Cf, 1.35 pF, RC corner 295 kHz
 XCFP SUMP OUTN cap_cmim w=30u l=30u
