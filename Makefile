@@ -7,7 +7,21 @@ RTL_SOURCES := rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 COSIM_DIR := $(BUILD)/rtl
 COSIM_LIB := $(COSIM_DIR)/sar_cal.so
 
-.PHONY: cosim test-logic logic-bench sar-search
+.PHONY: all cosim channel test test-logic test-measure logic-bench sar-search signoff
+
+all: cosim
+
+# the whole channel at typical: power-up, its own calibration, then the 10 kHz tone
+channel: cosim
+	signoff sim signoff/giebra.toml channel --corner typical
+
+test: test-logic test-measure
+
+test-measure:
+	python3 -m unittest discover -s tests/measure -p 'test_*.py' -v
+
+signoff: cosim
+	signoff run signoff/giebra.toml
 
 cosim: $(COSIM_LIB)
 

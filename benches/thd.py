@@ -11,21 +11,26 @@ HARMONICS = range(2, 10)
 POINTS = 4096
 
 
-def read_wave(path):
+def read_wave_text(text, name="the waveform"):
     times, values = [], []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            if len(words) != 4:
-                raise ValueError(f"{path}:{number}: expected time, v(outp), time, v(outn)")
+    for number, line in enumerate(text.split("\n"), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
             time, positive, _, negative = map(float, words)
-            times.append(time)
-            values.append(positive - negative)
+        except ValueError:
+            raise ValueError(f"{name}:{number}: expected time, v(outp), time, v(outn)") from None
+        times.append(time)
+        values.append(positive - negative)
     if len(times) < 2:
-        raise ValueError(f"{path}: no waveform")
+        raise ValueError(f"{name}: no waveform")
     return times, values
+
+
+def read_wave(path):
+    with open(path) as handle:
+        return read_wave_text(handle.read(), path)
 
 
 def resample(times, values, start, stop, points):
