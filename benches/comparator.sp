@@ -62,6 +62,7 @@ let q_pos1 = vq_pos1 gt half
 let q_neg1 = vq_neg1 gt half
 let t_decide_ns = t_decide * 1e9
 let vddd_charge_fc = charge * 1e15
+let decision_errors = (1 - q_pos5) + q_neg5 + (1 - q_pos1) + q_neg1
 
 if missing = 0
   echo "q_pos5 = $&q_pos5"
@@ -70,6 +71,7 @@ if missing = 0
   echo "q_neg1 = $&q_neg1"
   echo "t_decide_ns = $&t_decide_ns"
   echo "vddd_charge_fc = $&vddd_charge_fc"
+  echo "decision_errors = $&decision_errors"
 else
   echo "comparator bench: $&missing measures found nothing, no figures printed"
 end
