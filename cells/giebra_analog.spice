@@ -23,35 +23,35 @@ XDW4 VOCM VSS ddnwpsub w=12u l=8u                            $ error amplifier, 
 
 * trim DAC and its switch drivers
 XDAC VDDA VSS VBP XP XN D6 D5 D4 D3 D2 D1 D0 D6B D5B D4B D3B D2B D1B D0B trim_dac
-XBD6 D6 TRIM_IN6 VDDD VSS sg13g2_buf_1
-XBD5 D5 TRIM_IN5 VDDD VSS sg13g2_buf_1
-XBD4 D4 TRIM_IN4 VDDD VSS sg13g2_buf_1
-XBD3 D3 TRIM_IN3 VDDD VSS sg13g2_buf_1
-XBD2 D2 TRIM_IN2 VDDD VSS sg13g2_buf_1
-XBD1 D1 TRIM_IN1 VDDD VSS sg13g2_buf_1
-XBD0 D0 TRIM_IN0 VDDD VSS sg13g2_buf_1
-XID6 D6B TRIM_IN6 VDDD VSS sg13g2_inv_1
-XID5 D5B TRIM_IN5 VDDD VSS sg13g2_inv_1
-XID4 D4B TRIM_IN4 VDDD VSS sg13g2_inv_1
-XID3 D3B TRIM_IN3 VDDD VSS sg13g2_inv_1
-XID2 D2B TRIM_IN2 VDDD VSS sg13g2_inv_1
-XID1 D1B TRIM_IN1 VDDD VSS sg13g2_inv_1
-XID0 D0B TRIM_IN0 VDDD VSS sg13g2_inv_1
+XBD6 D6 TRIM_IN6 VDDD VSS sg13g2_buf_1                       $ smallest buffer, one DAC switch gate
+XBD5 D5 TRIM_IN5 VDDD VSS sg13g2_buf_1                       $ smallest buffer, one DAC switch gate
+XBD4 D4 TRIM_IN4 VDDD VSS sg13g2_buf_1                       $ smallest buffer, one DAC switch gate
+XBD3 D3 TRIM_IN3 VDDD VSS sg13g2_buf_1                       $ smallest buffer, one DAC switch gate
+XBD2 D2 TRIM_IN2 VDDD VSS sg13g2_buf_1                       $ smallest buffer, one DAC switch gate
+XBD1 D1 TRIM_IN1 VDDD VSS sg13g2_buf_1                       $ smallest buffer, one DAC switch gate
+XBD0 D0 TRIM_IN0 VDDD VSS sg13g2_buf_1                       $ smallest buffer, one DAC switch gate
+XID6 D6B TRIM_IN6 VDDD VSS sg13g2_inv_1                      $ smallest inverter, the other switch gate
+XID5 D5B TRIM_IN5 VDDD VSS sg13g2_inv_1                      $ smallest inverter, the other switch gate
+XID4 D4B TRIM_IN4 VDDD VSS sg13g2_inv_1                      $ smallest inverter, the other switch gate
+XID3 D3B TRIM_IN3 VDDD VSS sg13g2_inv_1                      $ smallest inverter, the other switch gate
+XID2 D2B TRIM_IN2 VDDD VSS sg13g2_inv_1                      $ smallest inverter, the other switch gate
+XID1 D1B TRIM_IN1 VDDD VSS sg13g2_inv_1                      $ smallest inverter, the other switch gate
+XID0 D0B TRIM_IN0 VDDD VSS sg13g2_inv_1                      $ smallest inverter, the other switch gate
 
 * comparator, strobe driver and output buffers
 XCMP VDDD VSS OUTP OUTN STROBE Q QB comparator
-XBS STROBE STROBE_IN VDDD VSS sg13g2_buf_2
-XBQ CMP Q VDDD VSS sg13g2_buf_1
+XBS STROBE STROBE_IN VDDD VSS sg13g2_buf_2                   $ twice the drive for the strobe inverter inside the comparator
+XBQ CMP Q VDDD VSS sg13g2_buf_1                              $ one bridge input
 XBQB QBLOAD QB VDDD VSS sg13g2_buf_1                         $ matches the load on Q
 
 * wire loads
-CW1 STROBE VSS 10f
-CW2 CMP VSS 10f
-CW3 D6 VSS 5f
-CW4 D6B VSS 5f
-CW5 VBP VSS 20f
-CW6 VBN VSS 20f
-CW7 OUTP VSS 15f
-CW8 OUTN VSS 15f
-CW9 QBLOAD VSS 2f
+CW1 STROBE VSS 10f                                           $ wire
+CW2 CMP VSS 10f                                              $ wire
+CW3 D6 VSS 5f                                                $ wire
+CW4 D6B VSS 5f                                               $ wire
+CW5 VBP VSS 20f                                              $ wire
+CW6 VBN VSS 20f                                              $ wire
+CW7 OUTP VSS 15f                                             $ wire
+CW8 OUTN VSS 15f                                             $ wire
+CW9 QBLOAD VSS 2f                                            $ wire
 .ends giebra_core

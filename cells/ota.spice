@@ -6,58 +6,58 @@
 * INP, INN, SENC and VOCM in giebra_analog, because signoff rejects ddnwpsub inside a cell.
 XMT TAIL VBP VDDA VDDA sg13_lv_pmos w=480u l=1u ng=120      $ 60 uA, wide so that 0.2 V VSD is enough
 XM1 XP VSS TAIL INP sg13_lv_pmos w=160u l=8u ng=16          $ 30 uA, 1280 um2 against flicker, which the bulk drive multiplies by 1/eta^2
-XM2 XN VSS TAIL INN sg13_lv_pmos w=160u l=8u ng=16
+XM2 XN VSS TAIL INN sg13_lv_pmos w=160u l=8u ng=16           $ as XM1, own n-well
 
 * load line copied from vbp, so that the loads follow the tail's own line
 XML1 VBL VBP VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2           $ two PMOS units, 2 uA
-XML2 VBL VBP VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2
+XML2 VBL VBP VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2           $ as XML1
 XML3 VBL VBL VSS VSS sg13_lv_nmos w=4u l=16u ng=1            $ two NMOS units, diode of the vbl line
-XML4 VBL VBL VSS VSS sg13_lv_nmos w=4u l=16u ng=1
+XML4 VBL VBL VSS VSS sg13_lv_nmos w=4u l=16u ng=1            $ as XML3
 
 * first-stage loads, 70 % on vbl, the rest on the CMFB line, long against gds and noise
 XM3 XP VBL VSS VSS sg13_lv_nmos w=84u l=16u ng=21            $ 21 units of the vbl line, the pair's current less the CMFB share
-XM4 XN VBL VSS VSS sg13_lv_nmos w=84u l=16u ng=21
+XM4 XN VBL VSS VSS sg13_lv_nmos w=84u l=16u ng=21            $ as XM3
 XM3C XP CMFB VSS VSS sg13_lv_nmos w=36u l=6u ng=18          $ three times the error amplifier's diode, 216 um2 against flicker
-XM4C XN CMFB VSS VSS sg13_lv_nmos w=36u l=6u ng=18
+XM4C XN CMFB VSS VSS sg13_lv_nmos w=36u l=6u ng=18           $ as XM3C
 
-* cross-coupled share, cancels two thirds of the first stage's output conductance
-XM9 XP XN VSS VSS sg13_lv_nmos w=1.7u l=3u ng=1              $ cancels about 12 uS, 70 % of the node conductance at typical
-XM10 XN XP VSS VSS sg13_lv_nmos w=1.7u l=3u ng=1
+* cross-coupled pair, cancels about half of the first stage's output conductance
+XM9 XP XN VSS VSS sg13_lv_nmos w=1.7u l=3u ng=1              $ about 12 uS, sized against XM5 so its current follows VGS2
+XM10 XN XP VSS VSS sg13_lv_nmos w=1.7u l=3u ng=1             $ as XM9
 
 * second stage, its loads on a line of their own so that the outputs' swing, coupled
 * through their gate-drain capacitance, never moves the tail
 XMB1 VBO VBN VSS VSS sg13_lv_nmos w=4u l=16u ng=1            $ two NMOS units, 2 uA
-XMB2 VBO VBN VSS VSS sg13_lv_nmos w=4u l=16u ng=1
+XMB2 VBO VBN VSS VSS sg13_lv_nmos w=4u l=16u ng=1            $ as XMB1
 XMB3 VBO VBO VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2           $ two PMOS units, diode of the vbo line
-XMB4 VBO VBO VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2
+XMB4 VBO VBO VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2           $ as XMB3
 XM5 OUTP XP VSS VSS sg13_lv_nmos w=40u l=2u ng=8           $ 30 uA, L=2u for gain, VGS near 0.3 V gives the loads their drain room
-XM6 OUTN XN VSS VSS sg13_lv_nmos w=40u l=2u ng=8
+XM6 OUTN XN VSS VSS sg13_lv_nmos w=40u l=2u ng=8             $ as XM5
 XM7 OUTP VBO VDDA VDDA sg13_lv_pmos w=240u l=1u ng=60       $ 30 units of the vbo line
-XM8 OUTN VBO VDDA VDDA sg13_lv_pmos w=240u l=1u ng=60
+XM8 OUTN VBO VDDA VDDA sg13_lv_pmos w=240u l=1u ng=60        $ as XM7
 
 * Miller compensation, Rz puts the zero in the left half-plane
-XCC1 XP ZP cap_cmim w=20u l=20u                             $ 0.6 pF, wu near 15 MHz
-XCC2 XN ZN cap_cmim w=20u l=20u
+XCC1 XP ZP cap_cmim w=20u l=20u                             $ 0.6 pF, wu = gm_b/Cc near 16 MHz
+XCC2 XN ZN cap_cmim w=20u l=20u                              $ as XCC1
 XRZ1 ZP OUTP VSS rppd w=1u l=19u b=0                        $ 5 kohm
-XRZ2 ZN OUTN VSS rppd w=1u l=19u b=0
+XRZ2 ZN OUTN VSS rppd w=1u l=19u b=0                         $ as XRZ1
 
 * output common-mode sense, bypassed against the wells' capacitance
 XRS1 SENP SENC VSS rppd w=0.5u l=116u b=9                    $ 600 kohm, light load on the outputs
-XRS2 SENN SENC VSS rppd w=0.5u l=116u b=9
-XCS1 SENP SENC cap_cmim w=20u l=20u                          $ 0.6 pF, well above the sense well
-XCS2 SENN SENC cap_cmim w=20u l=20u
+XRS2 SENN SENC VSS rppd w=0.5u l=116u b=9                    $ as XRS1
+XCS1 SENP SENC cap_cmim w=20u l=20u                          $ 0.6 pF, large against the sense node's well
+XCS2 SENN SENC cap_cmim w=20u l=20u                          $ as XCS1
 
 * bulk-driven error amplifier, output at its diode
 XME ETAIL VBP VDDA VDDA sg13_lv_pmos w=48u l=1u ng=12       $ 6 units of the vbp line
-XME1 CMFB VSS ETAIL SENC sg13_lv_pmos w=8u l=2u ng=2         $ 3 uA, same current density as the main pair
-XME2 EDUMP VSS ETAIL VOCM sg13_lv_pmos w=8u l=2u ng=2
+XME1 CMFB VSS ETAIL SENC sg13_lv_pmos w=8u l=2u ng=2         $ 3 uA, moderate inversion like the main pair
+XME2 EDUMP VSS ETAIL VOCM sg13_lv_pmos w=8u l=2u ng=2        $ as XME1, reference side
 XMD1 CMFB CMFB VSS VSS sg13_lv_nmos w=12u l=6u ng=6          $ low-impedance output, so no second integrator
-XMD2 EDUMP EDUMP VSS VSS sg13_lv_nmos w=12u l=6u ng=6
+XMD2 EDUMP EDUMP VSS VSS sg13_lv_nmos w=12u l=6u ng=6        $ as XMD1, takes the reference side current
 
 * wire loads
-CW1 XP VSS 5f
-CW2 XN VSS 5f
-CW3 OUTP VSS 10f
-CW4 OUTN VSS 10f
-CW5 TAIL VSS 10f
+CW1 XP VSS 5f                                                $ wire
+CW2 XN VSS 5f                                                $ wire
+CW3 OUTP VSS 10f                                             $ wire
+CW4 OUTN VSS 10f                                             $ wire
+CW5 TAIL VSS 10f                                             $ wire
 .ends ota
