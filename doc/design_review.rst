@@ -74,6 +74,9 @@ otherwise.
      - The port table now requires RST_N to stay low until VDDA, VDDD, IBIAS and the input
        common mode are valid, and for 10 us after. Both supply orders are simulated with that
        timing.
-     - ``channel`` bench (all supplies from zero together) and ``supply_order`` bench (VDDD
-       first, VDDA 90 us later). The case itself, with RST_N released early, is a misuse and
-       is not simulated in CI.
+     - The case holds: a copy of the ``supply_order`` bench with RST_N released at 10 us and
+       VDDA arriving at 100 us, run once by hand at typical, ended the search at DONE (45.5 us)
+       with bits 6 and 0 set, and read -50.4 mV of offset once VDDA was up. With the port
+       table's timing the ``supply_order`` bench (VDDD first, VDDA 90 us later) reads 0.40 mV,
+       the project's own row ``offset_supply_order``; the ``channel`` bench brings all supplies
+       up together. The misuse itself is not simulated in CI.
