@@ -7,7 +7,7 @@ RTL_SOURCES := rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 COSIM_DIR := $(BUILD)/rtl
 COSIM_LIB := $(COSIM_DIR)/sar_cal.so
 
-.PHONY: all cosim channel test test-logic test-measure logic-bench sar-search signoff
+.PHONY: all cosim channel test test-logic test-measure logic-bench sar-search signoff plots
 
 all: cosim
 
@@ -22,6 +22,12 @@ test-measure:
 
 signoff: cosim
 	signoff run signoff/giebra.toml
+
+# doc/plots from the ac bench at every corner and the channel bench at typical; needs matplotlib
+plots: cosim
+	signoff sim signoff/giebra.toml ac
+	signoff sim signoff/giebra.toml channel --corner typical
+	python3 scripts/plot_datasheet.py
 
 cosim: $(COSIM_LIB)
 

@@ -27,5 +27,8 @@ let droop = gain - gain_db
 meas ac f3db_hz when droop=-3 fall=1
 let f3db_khz = f3db_hz/1000
 print f3db_khz
+
+* response for the datasheet's plot
+wrdata ac_response.txt gain
 .endc
 .end

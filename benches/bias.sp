@@ -10,7 +10,7 @@ Xbias vdda 0 ibias vbn vbp vocm bias
 
 * unit copies at 0.3 V drain-source
 * The PMOS copy has its own supply so that idd_bias holds only the block.
-XTN dn vbn 0 0 sg13_lv_nmos w=2u l=2u ng=1
+XTN dn vbn 0 0 sg13_lv_nmos w=4u l=16u ng=1
 Vtn dn 0 0.3
 Vddp vddp 0 {vdd}
 XTP dp vbp vddp vddp sg13_lv_pmos w=8u l=1u ng=2

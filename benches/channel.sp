@@ -42,5 +42,8 @@ meas tran out_offset avg out_diff from=$&offset_start to=$&offset_stop
 let offset_mv = out_offset/10*1000
 let done_us = done_us*1e6
 print tone_gain_db offset_mv done_us
+
+* waveforms for the datasheet's plot
+wrdata channel_wave.txt out_diff v(done) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc
 .end

@@ -41,10 +41,11 @@ yet. Offsets are input-referred to the source, the output's differential offset 
 | PSRR at 100 kHz, 10 mismatch samples (stretch) | at least 40 dB | 64.6 worst | | | psrr |
 | Whole channel from power-up, 10 kHz tone gain | 19.4 to 20.6 dB | 20.13 | 20.27 | 19.53 | channel |
 
-The gain's margin at fast_hot is small, because the OTA's loop gain falls to about 10 when hot
-(see `doc/notes/ota-loop-gain.md`), and so is the noise's. Rows not met or not built yet are
-listed in `signoff/pending`, which CI prints. The real-number model, the logic's bench around it,
-its reset test and flow, and the drawn core are among them.
+`doc/datasheet.md` has the block figures and the plots. The margins of the gain and the noise
+at fast_hot are small, because the OTA's loop gain falls to about 10 when hot (see
+`doc/notes/ota-loop-gain.md`). Rows not met or not built yet are listed in `signoff/pending`,
+which CI prints. The real-number model, the logic's bench around it, its reset test and flow,
+and the drawn core are among them.
 
 ## Ports
 
@@ -91,6 +92,7 @@ review findings and the runs that cover them, and `doc/notes/` one note per desi
 | `benches/` | one plain ngspice deck per row, and `thd.py` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | the logic's Icarus bench, the search test on a stand-in core, tests of the measurements, planted faults |
+| `doc/` | datasheet and its plots (drawn by `scripts/plot_datasheet.py`), design review, one note per design failure |
 
 ## Running
 

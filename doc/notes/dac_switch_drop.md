@@ -12,4 +12,4 @@ A switch that is on has its gate at VSS, so its source settles wherever its curr
 
 The switch width now follows the bit current, 1 um per unit (bit 6 has w=64u in 16 fingers, bit 0 has w=1u), so every switch runs at the same current density and every common source sits at the same voltage (0.408 V at typical). dnl_max_lsb fell to 5e-5 at typical and stays below 1.1e-4 at the slow and fast corners.
 
-The unit length was tuned afterwards in the DAC with the real bias cell. A unit at w=1u, l=8u gave 22.1 nA from a diode fed with exactly 1 uA per PMOS unit, but 23.9 nA from the bias cell, whose NMOS mirror runs its drains at VBP (0.43 V against 0.28 V on the input diode) and so puts 2.14 uA into the PMOS line. The length is now 8.6 um, which gives i_unit_na = 22.3 at typical.
+The unit length was tuned afterwards in the DAC with the real bias cell. A unit at w=1u, l=8u gave 22.1 nA from a diode fed with exactly 1 uA per PMOS unit, but 23.9 nA from the bias cell, whose NMOS mirror runs its drains at VBP (0.43 V against 0.28 V on the input diode) and so puts 2.14 uA into the PMOS line. The length is now 8.6 um, which gave i_unit_na = 22.3 at typical. After the NMOS unit of the bias went to 16 um, which keeps the PMOS line within 6 % of 1 uA a unit at the three corners (`bias` bench), the `dac` bench reads 21.1 nA.
