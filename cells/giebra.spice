@@ -23,14 +23,14 @@ Aout_bridge [done_d strobe_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d tri
 .model logic_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=2n t_fall=2n
 
 * core drivers
-Xstrobe_buf strobe_in strobe_b VDDD VSS sg13g2_buf_1   $ one comparator inverter input
-Xtrim6_buf trim_in6 trim6_b VDDD VSS sg13g2_buf_1      $ one cell input in the DAC
-Xtrim5_buf trim_in5 trim5_b VDDD VSS sg13g2_buf_1      $ one cell input in the DAC
-Xtrim4_buf trim_in4 trim4_b VDDD VSS sg13g2_buf_1      $ one cell input in the DAC
-Xtrim3_buf trim_in3 trim3_b VDDD VSS sg13g2_buf_1      $ one cell input in the DAC
-Xtrim2_buf trim_in2 trim2_b VDDD VSS sg13g2_buf_1      $ one cell input in the DAC
-Xtrim1_buf trim_in1 trim1_b VDDD VSS sg13g2_buf_1      $ one cell input in the DAC
-Xtrim0_buf trim_in0 trim0_b VDDD VSS sg13g2_buf_1      $ one cell input in the DAC
+Xstrobe_buf strobe_in strobe_b VDDD VSS sg13g2_buf_1   $ one standard-cell input in the analog top
+Xtrim6_buf trim_in6 trim6_b VDDD VSS sg13g2_buf_1      $ two cell inputs, D and DB drivers in the analog top
+Xtrim5_buf trim_in5 trim5_b VDDD VSS sg13g2_buf_1      $ two cell inputs, D and DB drivers in the analog top
+Xtrim4_buf trim_in4 trim4_b VDDD VSS sg13g2_buf_1      $ two cell inputs, D and DB drivers in the analog top
+Xtrim3_buf trim_in3 trim3_b VDDD VSS sg13g2_buf_1      $ two cell inputs, D and DB drivers in the analog top
+Xtrim2_buf trim_in2 trim2_b VDDD VSS sg13g2_buf_1      $ two cell inputs, D and DB drivers in the analog top
+Xtrim1_buf trim_in1 trim1_b VDDD VSS sg13g2_buf_1      $ two cell inputs, D and DB drivers in the analog top
+Xtrim0_buf trim_in0 trim0_b VDDD VSS sg13g2_buf_1      $ two cell inputs, D and DB drivers in the analog top
 Cwstrobe strobe_in VSS 5f                             $ wire
 Cwtrim6 trim_in6 VSS 5f                               $ wire
 Cwtrim5 trim_in5 VSS 5f                               $ wire

@@ -3,7 +3,7 @@
 
 * input pair, tail 60 units of the vbp line
 * Every bulk-driven device sits in its own n-well. The wells' ddnwpsub diodes hang on
-* INP, INN, SENC and VOCM in giebra_analog, because signoff rejects ddnwpsub inside a cell.
+* INP, INN, SENC and VOCM in giebra_core, because signoff rejects ddnwpsub inside a cell.
 XMT TAIL VBP VDDA VDDA sg13_lv_pmos w=480u l=1u ng=120      $ 60 uA, wide so that 0.2 V VSD is enough
 XM1 XP VSS TAIL INP sg13_lv_pmos w=160u l=8u ng=16          $ 30 uA, 1280 um2 against flicker, which the bulk drive multiplies by 1/eta^2
 XM2 XN VSS TAIL INN sg13_lv_pmos w=160u l=8u ng=16           $ as XM1, own n-well

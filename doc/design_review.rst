@@ -23,7 +23,7 @@ otherwise.
      - The error amplifier's output is its diode, mirrored into a third of each first-stage
        load. The second-stage loads got a bias line of their own (``vbo``), because the output
        swing coupled through their gate-drain capacitance into ``vbp`` and moved the tail, which
-       cost 20 degrees (see the note on the common-mode loop).
+       cost about 35 degrees (see the note on the common-mode loop).
      - ``loop`` bench, ``pm_cm_deg``: 56.2 typical, 58.2 slow_cold, 58.5 fast_hot (limit 45).
        Met.
    * - DR2
