@@ -5,8 +5,11 @@
 * Every bulk-driven device sits in its own n-well. The wells' ddnwpsub diodes hang on
 * INP, INN, SENC and VOCM in giebra_core, because signoff rejects ddnwpsub inside a cell.
 XMT TAIL VBP VDDA VDDA sg13_lv_pmos w=480u l=1u ng=120      $ 60 uA, wide so that 0.2 V VSD is enough
-XM1 XP VSS TAIL INP sg13_lv_pmos w=160u l=8u ng=16          $ 30 uA, 1280 um2 against flicker, which the bulk drive multiplies by 1/eta^2
-XM2 XN VSS TAIL INN sg13_lv_pmos w=160u l=8u ng=16           $ as XM1, own n-well
+* Each side is two halves in wells of their own, drawn as a common-centroid quad.
+XM1A XP VSS TAIL INP sg13_lv_pmos w=80u l=8u ng=8            $ 15 uA, half of 1280 um2 against flicker, which the bulk drive multiplies by 1/eta^2
+XM1B XP VSS TAIL INP sg13_lv_pmos w=80u l=8u ng=8            $ as XM1A, own n-well
+XM2A XN VSS TAIL INN sg13_lv_pmos w=80u l=8u ng=8            $ as XM1A, own n-well
+XM2B XN VSS TAIL INN sg13_lv_pmos w=80u l=8u ng=8            $ as XM1A, own n-well
 
 * load line copied from vbp, so that the loads follow the tail's own line
 XML1 VBL VBP VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2           $ two PMOS units, 2 uA
