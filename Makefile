@@ -7,7 +7,7 @@ RTL_SOURCES := rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 COSIM_DIR := $(BUILD)/rtl
 COSIM_LIB := $(COSIM_DIR)/sar_cal.so
 
-.PHONY: all cosim channel test test-logic test-measure logic-bench sar-search signoff plots
+.PHONY: all cosim channel test test-logic test-measure test-benches logic-bench sar-search signoff plots
 
 all: cosim
 
@@ -15,10 +15,14 @@ all: cosim
 channel: cosim
 	signoff sim signoff/giebra.toml channel --corner typical
 
-test: test-logic test-measure
+test: test-logic test-measure test-benches
 
 test-measure:
 	python3 -m unittest discover -s tests/measure -p 'test_*.py' -v
+
+# benches whose figures we compute in the deck, against known inputs
+test-benches:
+	python3 -m unittest discover -s tests/benches -p 'test_*.py' -v
 
 signoff: cosim
 	signoff run signoff/giebra.toml

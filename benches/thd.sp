@@ -5,12 +5,20 @@ Giebra thd: 20 kHz at 400 mV peak-to-peak differential output
 
 .include common/supplies.inc
 .include common/midscale.inc
-VIP sp 0 dc 0.4 sin(0.4 10.2m 20k)
-VIN sn 0 dc 0.4 sin(0.4 -10.2m 20k)
+VIP sp 0 dc 0.4 ac 0.5 sin(0.4 10m 20k)
+VIN sn 0 dc 0.4 ac 0.5 180 sin(0.4 -10m 20k)
 XDUT vdda vddd 0 inp inn outp outn ibias strobe trim6 trim5 trim4 trim3 trim2 trim1 trim0 cmp giebra_analog
 
-* two periods to settle, four to analyse in benches/thd.py
+* The input is set from this corner's own gain at 20 kHz, so that the output is 400 mVppd.
+* Two periods settle, four are analysed in benches/thd.py, which prints the swing.
 .control
+ac lin 1 20k 20k
+let gain_20k = mag(v(outp) - v(outn))
+let amplitude = 0.1/gain_20k
+let amplitude_neg = -amplitude
+print gain_20k amplitude
+alter @vip[sin] = [ 0.4 $&amplitude 20k ]
+alter @vin[sin] = [ 0.4 $&amplitude_neg 20k ]
 tran 50n 300u 0 50n
 wrdata thd_wave.txt v(outp) v(outn)
 .endc
