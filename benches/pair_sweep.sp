@@ -1,13 +1,13 @@
-Giebra pair sweep: one input device at 30 uA, bulk swept around 0.4 V
+Giebra pair sweep: one half of an OTA input device at its own 15 uA, bulk swept around 0.4 V
 
 .param vdd=0.8 vddd=1.2
 
-* the OTA's input device, drain at the second stage's gate level
-XM1 drain gate source bulk sg13_lv_pmos w=112u l=5.6u ng=16
+* XM1A of the OTA, drain at the second stage's gate level
+XM1A drain gate source bulk sg13_lv_pmos w=120u l=8u ng=12
 VGATE gate 0 0
-VDRAIN drain 0 0.29
+VDRAIN drain 0 0.28
 VBULK bulk 0 0.4
-ISOURCE 0 source 30u
+ISOURCE 0 source 15u
 
 * At constant current the source moves by gm_b/(gm + gm_b + gds) for a bulk step and by
 * gm/(gm + gm_b + gds) for a gate step, so their ratio is eta.
@@ -26,15 +26,15 @@ let dvs_dvg = deriv(v(source))
 meas dc source_per_gate find dvs_dvg at=0
 set per_gate = "$&source_per_gate"
 
-dc isource 29.5u 30.5u 0.5u
+dc isource 14.5u 15.5u 0.5u
 let dvs_di = deriv(v(source))
-meas dc source_per_amp find dvs_di at=30u
+meas dc source_per_amp find dvs_di at=15u
 
 let eta = $per_bulk/$per_gate
 let gm_total = 1/source_per_amp
 let gmb_us = gm_total*eta/(1 + eta)*1e6
 let gm_us = gm_total/(1 + eta)*1e6
-let gmb_per_id = gmb_us/30
+let gmb_per_id = gmb_us/15
 print eta gmb_us gm_us gmb_per_id
 .endc
 .end
