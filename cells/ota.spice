@@ -57,10 +57,4 @@ XME2 EDUMP VSS ETAIL VOCM sg13_lv_pmos w=8u l=2u ng=2        $ as XME1, referenc
 XMD1 CMFB CMFB VSS VSS sg13_lv_nmos w=12u l=6u ng=6          $ low-impedance output, so no second integrator
 XMD2 EDUMP EDUMP VSS VSS sg13_lv_nmos w=12u l=6u ng=6        $ as XMD1, takes the reference side current
 
-* wire loads
-CW1 XP VSS 5f                                                $ wire
-CW2 XN VSS 5f                                                $ wire
-CW3 OUTP VSS 10f                                             $ wire
-CW4 OUTN VSS 10f                                             $ wire
-CW5 TAIL VSS 10f                                             $ wire
 .ends ota
