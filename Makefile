@@ -2,12 +2,13 @@ BUILD ?= build
 NGSPICE ?= ngspice
 IVERILOG ?= iverilog
 VVP ?= vvp
+KLAYOUT ?= klayout
 
 RTL_SOURCES := rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 COSIM_DIR := $(BUILD)/rtl
 COSIM_LIB := $(COSIM_DIR)/sar_cal.so
 
-.PHONY: all cosim channel test test-logic test-measure logic-bench sar-search signoff plots
+.PHONY: all cosim channel test test-logic test-measure logic-bench sar-search signoff plots layout
 
 all: cosim
 
@@ -22,6 +23,10 @@ test-measure:
 
 signoff: cosim
 	signoff run signoff/giebra.toml
+
+# build/gds/ota.gds, drawn from the sizes in cells/ota.spice
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/ota.py
 
 # doc/plots from the ac bench at every corner and the channel bench at typical; needs matplotlib
 plots: cosim
