@@ -32,8 +32,8 @@ CLN outn 0 2p
 CFP outp 0 1.35p
 CFN outn 0 1.35p
 VSUM sum 0 0.4
-R2P outp sum 420k
-R2N outn sum 420k
+R2P outp sum 427k
+R2N outn sum 427k
 
 .control
 op

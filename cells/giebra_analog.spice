@@ -15,11 +15,13 @@ XBIAS VDDA VSS IBIAS VBN VBP VOCM bias
 XRC INP INN SUMP SUMN OUTP OUTN VSS rc_network
 XOTA VDDA VSS SUMP SUMN OAP OAN OUTP OUTN SENC VBN VBP VOCM XP XN ota
 
-* n-wells of the OTA's bulk-driven devices
-XDW1 SUMP VSS ddnwpsub w=170u l=16u                          $ input pair, INP side
-XDW2 SUMN VSS ddnwpsub w=170u l=16u                          $ input pair, INN side
-XDW3 SENC VSS ddnwpsub w=12u l=8u                            $ error amplifier, sense side
-XDW4 VOCM VSS ddnwpsub w=12u l=8u                            $ error amplifier, reference side
+* n-wells of the OTA's bulk-driven devices, as drawn by layout/ota.py
+XDW1A SUMP VSS ddnwpsub w=44.7u l=40.52u                     $ XM1A's well, INP side
+XDW1B SUMP VSS ddnwpsub w=44.7u l=40.52u                     $ XM1B's well, INP side
+XDW2A SUMN VSS ddnwpsub w=44.7u l=40.52u                     $ XM2A's well, INN side
+XDW2B SUMN VSS ddnwpsub w=44.7u l=40.52u                     $ XM2B's well, INN side
+XDW3 SENC VSS ddnwpsub w=7.56u l=8.64u                       $ XME1's well, sense side
+XDW4 VOCM VSS ddnwpsub w=7.56u l=8.64u                       $ XME2's well, reference side
 
 * trim DAC and its switch drivers
 XDAC VDDA VSS VBP XP XN D6 D5 D4 D3 D2 D1 D0 D6B D5B D4B D3B D2B D1B D0B trim_dac

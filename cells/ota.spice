@@ -6,10 +6,10 @@
 * INP, INN, SENC and VOCM in giebra_core, because signoff rejects ddnwpsub inside a cell.
 XMT TAIL VBP VDDA VDDA sg13_lv_pmos w=480u l=1u ng=120      $ 60 uA, wide so that 0.2 V VSD is enough
 * Each side is two halves in wells of their own, drawn as a common-centroid quad.
-XM1A XP VSS TAIL INP sg13_lv_pmos w=80u l=8u ng=8            $ 15 uA, half of 1280 um2 against flicker, which the bulk drive multiplies by 1/eta^2
-XM1B XP VSS TAIL INP sg13_lv_pmos w=80u l=8u ng=8            $ as XM1A, own n-well
-XM2A XN VSS TAIL INN sg13_lv_pmos w=80u l=8u ng=8            $ as XM1A, own n-well
-XM2B XN VSS TAIL INN sg13_lv_pmos w=80u l=8u ng=8            $ as XM1A, own n-well
+XM1A XP VSS TAIL INP sg13_lv_pmos w=140u l=8u ng=14          $ 15 uA, W/L 17.5 for gm_b/ID, wider would starve the pair's VSD when hot
+XM1B XP VSS TAIL INP sg13_lv_pmos w=140u l=8u ng=14          $ as XM1A, own n-well
+XM2A XN VSS TAIL INN sg13_lv_pmos w=140u l=8u ng=14          $ as XM1A, own n-well
+XM2B XN VSS TAIL INN sg13_lv_pmos w=140u l=8u ng=14          $ as XM1A, own n-well
 
 * load line copied from vbp, so that the loads follow the tail's own line
 XML1 VBL VBP VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2           $ two PMOS units, 2 uA
@@ -20,12 +20,12 @@ XML4 VBL VBL VSS VSS sg13_lv_nmos w=4u l=16u ng=1            $ as XML3
 * first-stage loads, 70 % on vbl, the rest on the CMFB line, long against gds and noise
 XM3 XP VBL VSS VSS sg13_lv_nmos w=84u l=16u ng=21            $ 21 units of the vbl line, the pair's current less the CMFB share
 XM4 XN VBL VSS VSS sg13_lv_nmos w=84u l=16u ng=21            $ as XM3
-XM3C XP CMFB VSS VSS sg13_lv_nmos w=36u l=6u ng=18          $ three times the error amplifier's diode, 216 um2 against flicker
-XM4C XN CMFB VSS VSS sg13_lv_nmos w=36u l=6u ng=18           $ as XM3C
+XM3C XP CMFB VSS VSS sg13_lv_nmos w=40u l=6u ng=20          $ 2.5 times the diode, balances XM3 plus XM9's current at VOCM
+XM4C XN CMFB VSS VSS sg13_lv_nmos w=40u l=6u ng=20           $ as XM3C
 
 * cross-coupled pair, cancels about half of the first stage's output conductance
-XM9 XP XN VSS VSS sg13_lv_nmos w=1.7u l=3u ng=1              $ about 12 uS, sized against XM5 so its current follows VGS2
-XM10 XN XP VSS VSS sg13_lv_nmos w=1.7u l=3u ng=1             $ as XM9
+XM9 XP XN VSS VSS sg13_lv_nmos w=2u l=3u ng=1                $ loop gain 9.9 at fast_hot, 76 at slow_cold, short of latching
+XM10 XN XP VSS VSS sg13_lv_nmos w=2u l=3u ng=1               $ as XM9
 
 * second stage, its loads on a line of their own so that the outputs' swing, coupled
 * through their gate-drain capacitance, never moves the tail
@@ -33,14 +33,14 @@ XMB1 VBO VBN VSS VSS sg13_lv_nmos w=4u l=16u ng=1            $ two NMOS units, 2
 XMB2 VBO VBN VSS VSS sg13_lv_nmos w=4u l=16u ng=1            $ as XMB1
 XMB3 VBO VBO VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2           $ two PMOS units, diode of the vbo line
 XMB4 VBO VBO VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2           $ as XMB3
-XM5 OUTP XP VSS VSS sg13_lv_nmos w=40u l=2u ng=8           $ 30 uA, L=2u for gain, VGS near 0.3 V gives the loads their drain room
-XM6 OUTN XN VSS VSS sg13_lv_nmos w=40u l=2u ng=8             $ as XM5
+XM5 OUTP XP VSS VSS sg13_lv_nmos w=80u l=4u ng=16           $ 30 uA, L=4u for gain, VGS near 0.3 V gives the loads their drain room
+XM6 OUTN XN VSS VSS sg13_lv_nmos w=80u l=4u ng=16            $ as XM5
 XM7 OUTP VBO VDDA VDDA sg13_lv_pmos w=240u l=1u ng=60       $ 30 units of the vbo line
 XM8 OUTN VBO VDDA VDDA sg13_lv_pmos w=240u l=1u ng=60        $ as XM7
 
 * Miller compensation, Rz puts the zero in the left half-plane
-XCC1 XP ZP cap_cmim w=20u l=20u                             $ 0.6 pF, wu = gm_b/Cc near 16 MHz
-XCC2 XN ZN cap_cmim w=20u l=20u                              $ as XCC1
+XCC1 XP ZP cap_cmim w=21.6u l=21.6u                         $ 0.7 pF against XM5's gate, 62 degrees at slow_cold
+XCC2 XN ZN cap_cmim w=21.6u l=21.6u                          $ as XCC1
 XRZ1 ZP OUTP VSS rppd w=1u l=19u b=0                        $ 5 kohm
 XRZ2 ZN OUTN VSS rppd w=1u l=19u b=0                         $ as XRZ1
 
@@ -51,10 +51,10 @@ XCS1 SENP SENC cap_cmim w=20u l=20u                          $ 0.6 pF, large aga
 XCS2 SENN SENC cap_cmim w=20u l=20u                          $ as XCS1
 
 * bulk-driven error amplifier, output at its diode
-XME ETAIL VBP VDDA VDDA sg13_lv_pmos w=48u l=1u ng=12       $ 6 units of the vbp line
-XME1 CMFB VSS ETAIL SENC sg13_lv_pmos w=8u l=2u ng=2         $ 3 uA, moderate inversion like the main pair
+XME ETAIL VBP VDDA VDDA sg13_lv_pmos w=64u l=1u ng=16       $ 8 units of the vbp line
+XME1 CMFB VSS ETAIL SENC sg13_lv_pmos w=8u l=2u ng=2         $ 4 uA, low gm_b keeps the CM loop's crossover below its diode pole
 XME2 EDUMP VSS ETAIL VOCM sg13_lv_pmos w=8u l=2u ng=2        $ as XME1, reference side
-XMD1 CMFB CMFB VSS VSS sg13_lv_nmos w=12u l=6u ng=6          $ low-impedance output, so no second integrator
-XMD2 EDUMP EDUMP VSS VSS sg13_lv_nmos w=12u l=6u ng=6        $ as XMD1, takes the reference side current
+XMD1 CMFB CMFB VSS VSS sg13_lv_nmos w=16u l=6u ng=8          $ low-impedance output, so no second integrator
+XMD2 EDUMP EDUMP VSS VSS sg13_lv_nmos w=16u l=6u ng=8        $ as XMD1, takes the reference side current
 
 .ends ota

@@ -5,9 +5,9 @@
 XR1P INP SUMP VSS rppd w=1u l=37.7u b=3                  $ 39.8 kohm in four legs
 XR1N INN SUMN VSS rppd w=1u l=37.7u b=3                  $ as XR1P
 
-* R2, 420 kohm, 5 % above 10 (R1 + 200 ohm), since the OTA's loop gain falls to about 10 when hot
-XR2P SUMP OUTN VSS rppd w=1u l=80.3u b=19                $ 420 kohm in twenty legs
-XR2N SUMN OUTP VSS rppd w=1u l=80.3u b=19                $ as XR2P
+* R2, 427 kohm, 7 % above 10 (R1 + 200 ohm), which centres the gain between a loop gain of 10 when hot and 76 when cold
+XR2P SUMP OUTN VSS rppd w=1u l=81.7u b=19                $ 427 kohm in twenty legs
+XR2N SUMN OUTP VSS rppd w=1u l=81.7u b=19                $ as XR2P
 
 * Cf, 1.35 pF, RC corner 295 kHz
 XCFP SUMP OUTN cap_cmim w=30u l=30u                      $ 1.35 pF
