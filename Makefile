@@ -8,7 +8,7 @@ RTL_SOURCES := rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 COSIM_DIR := $(BUILD)/rtl
 COSIM_LIB := $(COSIM_DIR)/sar_cal.so
 
-.PHONY: all cosim channel test test-logic test-measure test-benches logic-bench sar-search signoff plots layout
+.PHONY: all cosim channel test test-logic test-measure test-benches logic-bench sar-search signoff plots layout crossings
 
 all: cosim
 
@@ -31,6 +31,11 @@ signoff: cosim
 # build/gds/ota.gds, drawn from the sizes in cells/ota.spice
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/ota.py
+
+# Each block's shortest benches at the crossings that the locked corners miss; writes doc/crossings.md.
+# Outside CI, about 10 minutes on 8 cores.
+crossings: cosim layout
+	python3 scripts/crossings.py
 
 # doc/plots from the ac bench at every corner and the channel bench at typical; needs matplotlib
 plots: cosim
