@@ -2,12 +2,13 @@ BUILD ?= build
 NGSPICE ?= ngspice
 IVERILOG ?= iverilog
 VVP ?= vvp
+PYTHON_EXE ?= /opt/eda/bin/python
 
 RTL_SOURCES := rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 COSIM_DIR := $(BUILD)/rtl
 COSIM_LIB := $(COSIM_DIR)/sar_cal.so
 
-.PHONY: all cosim channel test test-logic test-measure logic-bench sar-search signoff plots
+.PHONY: all cosim channel test test-logic test-measure test-layout logic-bench sar-search signoff plots kit-rules
 
 all: cosim
 
@@ -15,10 +16,18 @@ all: cosim
 channel: cosim
 	signoff sim signoff/giebra.toml channel --corner typical
 
-test: test-logic test-measure
+test: test-logic test-measure test-layout
 
 test-measure:
 	python3 -m unittest discover -s tests/measure -p 'test_*.py' -v
+
+# needs klayout.db, and klayout with the kit for the PCell case
+test-layout:
+	$(PYTHON_EXE) -m unittest discover -s tests/layout -p 'test_*.py' -v
+
+# LU.b and the wide-metal spacing rules on the drawn OTA core
+kit-rules:
+	$(PYTHON_EXE) scripts/kit_rules.py build/gds/ota.gds ota
 
 signoff: cosim
 	signoff run signoff/giebra.toml

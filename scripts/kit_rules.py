@@ -9,6 +9,7 @@ import klayout.db as db
 LAYERS = {
     "Activ": (1, 0),
     "Cont": (6, 0),
+    "nSD": (7, 0),
     "nSD:block": (7, 21),
     "Metal1": (8, 0),
     "Metal2": (10, 0),
@@ -16,6 +17,7 @@ LAYERS = {
     "IND": (27, 0),
     "Metal3": (30, 0),
     "NWell": (31, 0),
+    "PWell": (46, 0),
     "PWell:block": (46, 21),
     "Metal4": (50, 0),
     "Metal5": (67, 0),
@@ -67,32 +69,30 @@ def read_layers(layout, cell):
     return regions
 
 
-def disk(radius, dbu):
-    # Vertices on the circle, so the polygon lies inside it and a grown region never
-    # covers more than the true distance. Enough vertices keep the gap under half a grid step.
-    gap = 0.5 * dbu / max(radius, dbu)
-    count = max(64, math.ceil(math.pi / math.acos(1 - min(gap, 0.5))))
-    points = [db.Point(round(radius / dbu * math.cos(2 * math.pi * step / count)),
-                       round(radius / dbu * math.sin(2 * math.pi * step / count))) for step in range(count)]
-    return db.Polygon(points)
+def disk(radius):
+    # The vertices lie on the circle, so a tie grown by this polygon never reaches further
+    # than the true distance. Their count keeps the polygon within half a grid step of the circle.
+    count = max(64, math.ceil(math.pi / math.acos(1 - 0.5 / max(radius, 1))))
+    angles = [2 * math.pi * step / count for step in range(count)]
+    return db.Polygon([db.Point(round(radius * math.cos(angle)), round(radius * math.sin(angle))) for angle in angles])
 
 
-def beyond(area, ties, radius, dbu):
-    """The parts of area farther than radius from every tie."""
+def beyond(area, ties, radius):
+    """The parts of area farther than radius (database units) from every tie."""
     if radius <= 0:
         return area - ties
-    return area - ties.minkowski_sum(disk(radius, dbu)).merged()
+    return area - ties.minkowski_sum(disk(radius))
 
 
-def farthest(area, ties, low, high, dbu):
-    """Distance from ties of the farthest point of area, known to lie between low and high."""
-    while high - low > 0.25 * dbu:
-        middle = 0.5 * (low + high)
-        if beyond(area, ties, middle, dbu).is_empty():
+def farthest(area, ties, low, high):
+    """Distance from ties of the farthest point of area, in database units, above low and at most high."""
+    while high - low > 1:
+        middle = (low + high) // 2
+        if beyond(area, ties, middle).is_empty():
             high = middle
         else:
             low = middle
-    return 0.5 * (low + high)
+    return high
 
 
 def box_text(box, dbu):
@@ -102,9 +102,13 @@ def box_text(box, dbu):
 
 def latchup(regions, dbu):
     """LU.b: (worst distance in um, violation lines)."""
+    # derived layers as the rules define them
+    activ = regions["Activ"]
+    n_plus = (activ - regions["pSD"] - regions["nSD:block"]) + (activ & regions["nSD"])
+    p_plus = activ & regions["pSD"]
     not_pwell = regions["NWell"] + regions["PWell:block"]
-    n_plus = regions["Activ"] - regions["pSD"] - regions["nSD:block"] - not_pwell
-    p_plus = (regions["Activ"] & regions["pSD"]) - not_pwell
+    n_plus = (n_plus - not_pwell) + (n_plus & regions["PWell"])
+    p_plus = (p_plus - not_pwell) + (p_plus & regions["PWell"])
     ties = p_plus.interacting(regions["Cont"] & regions["Metal1"] & p_plus)
 
     if n_plus.is_empty():
@@ -113,12 +117,14 @@ def latchup(regions, dbu):
         return math.inf, [f"LU.b: N+ Activ with no substrate tie in the cell, {box_text(piece.bbox(), dbu)}"
                           for piece in n_plus.each()]
 
-    span = (n_plus + ties).bbox().to_dtype(dbu)
-    reach = math.hypot(span.width(), span.height()) + 1.0
-    worst = farthest(n_plus, ties, 0.0, reach, dbu)
+    span = (n_plus + ties).bbox()
+    reach = math.ceil(math.hypot(span.width(), span.height())) + 2
+    limit = round(LU_B_UM / dbu)
+    worst = farthest(n_plus, ties, 0, reach) * dbu
+    # every part beyond the limit, however close the rest of its shape
     lines = []
-    for piece in beyond(n_plus, ties, LU_B_UM, dbu).each():
-        distance = farthest(db.Region(piece), ties, LU_B_UM, reach, dbu)
+    for piece in beyond(n_plus, ties, limit).each():
+        distance = farthest(db.Region(piece), ties, limit, reach) * dbu
         lines.append(f"LU.b: N+ Activ {distance:.3f} um from the nearest substrate tie (max {LU_B_UM:g}), "
                      f"{box_text(piece.bbox(), dbu)}")
     return worst, lines
@@ -144,16 +150,18 @@ def wide_metal(regions, dbu):
         # TM2.bR is not checked within IND regions.
         lines_from = metal - regions["IND"] if layer == "TopMetal2" else metal
         half = round(width / 2 / dbu)
-        wide = lines_from.sized(-half).sized(half).sized(2)
+        wide = lines_from.sized(-half).sized(half)
+        # two grid steps larger, so that the wide lines' own edges fall inside
+        near_wide = wide.sized(2)
 
         # Every gap under the limit first, then those with a wide line on one side over a long
         # enough run. A separation check of the metal against its own wide part, as the kit's
-        # deck does it, misses the gap between two wide lines: each line's edge is in both
-        # inputs and shields the other.
+        # deck does it, misses the gap between two wide lines, because each line's edge is in
+        # both inputs and shields the other.
         kept = []
         for pair in metal.space_check(round(space / dbu), False, db.Metrics.Euclidian, None, None, None, True).each():
             for side, other in ((pair.first, pair.second), (pair.second, pair.first)):
-                if any(run_length(portion, other) > round(run / dbu) for portion in db.Edges([side]).inside_part(wide).each()):
+                if any(run_length(portion, other) > round(run / dbu) for portion in db.Edges([side]).inside_part(near_wide).each()):
                     kept.append(pair)
                     break
         if not kept:

@@ -19,6 +19,7 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 ACTIV, CONT, METAL1, METAL2, PSD, IND, NWELL, TOPMETAL2 = (1, 0), (6, 0), (8, 0), (10, 0), (14, 0), (27, 0), (31, 0), (134, 0)
 METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0)}
 METAL3, METAL4 = METALS["Metal3"], METALS["Metal4"]
+NSD_BLOCK, PWELL, PWELL_BLOCK = (7, 21), (46, 0), (46, 21)
 
 
 def tie(left, bottom, right, top):
@@ -99,6 +100,15 @@ class LatchupKnownAnswers(Drawn):
         self.assertFails(result, ["LU.b"])
         self.assertAlmostEqual(result.figures["lu_b_worst_um"], 15 * math.sqrt(2), delta=0.003)
 
+    def test_off_axis_is_euclidean(self):
+        # 3-4-5 triangles at 53 degrees, between the vertices of a coarse circle
+        for scale, clean in ((3.9, True), (4.1, False)):
+            x, y = 1 + 3 * scale, 1 + 4 * scale
+            with self.subTest(distance=5 * scale):
+                result = self.check(tie(0, 0, 1, 1) + [(ACTIV, (x - 0.5, y - 0.5, x, y))])
+                self.assertEqual(result.code, 0 if clean else 1, result.out)
+                self.assertAlmostEqual(result.figures["lu_b_worst_um"], 5 * scale, delta=0.003)
+
     def test_long_strip_fails_at_its_far_end(self):
         # the strip starts 1 um from the tie and ends 25 um from it
         result = self.check(tie(0, 0, 1, 1) + [(ACTIV, (2, 0, 26, 0.5))])
@@ -125,6 +135,14 @@ class LatchupKnownAnswers(Drawn):
         far = (30, 0, 31, 1)
         self.assertClean(self.check(tie(0, 0, 1, 1) + [(ACTIV, far), (NWELL, (29, -1, 32, 2))]))
         self.assertClean(self.check(tie(0, 0, 1, 1) + [(ACTIV, far), (PSD, (29, -1, 32, 2))]))
+
+    def test_blocks_and_pwell_drawing(self):
+        far = (30, 0, 31, 1)
+        self.assertClean(self.check(tie(0, 0, 1, 1) + [(ACTIV, far), (NSD_BLOCK, (29, -1, 32, 2))]))
+        self.assertClean(self.check(tie(0, 0, 1, 1) + [(ACTIV, far), (PWELL_BLOCK, (29, -1, 32, 2))]))
+        # PWell:drawing makes PWell even inside NWell
+        shapes = tie(0, 0, 1, 1) + [(ACTIV, far), (NWELL, (29, -1, 32, 2))]
+        self.assertFails(self.check(shapes + [(PWELL, (29.5, -0.5, 31.5, 1.5))]), ["LU.b"])
 
     def test_tie_needs_contact_and_metal(self):
         # N+ 5 um from a P+ Activ that lacks a contact or Metal1, and 21 um from a real tie
