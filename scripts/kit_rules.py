@@ -77,18 +77,64 @@ def disk(radius):
     return db.Polygon([db.Point(round(radius * math.cos(angle)), round(radius * math.sin(angle))) for angle in angles])
 
 
+def grown(ties, radius):
+    """Ties (a list of polygons) grown by radius in database units: a band along each edge and a disk at each vertex."""
+    circle = disk(radius)
+    parts = db.Region()
+    for tie in ties:
+        parts.insert(tie)
+        for edge in tie.each_edge():
+            length = math.hypot(edge.dx(), edge.dy())
+            shift = db.Vector(round(-edge.dy() * radius / length), round(edge.dx() * radius / length))
+            parts.insert(db.Polygon([edge.p1 + shift, edge.p2 + shift, edge.p2 - shift, edge.p1 - shift]))
+            parts.insert(circle.moved(edge.p1.x, edge.p1.y))
+    return parts
+
+
 def beyond(area, ties, radius):
     """The parts of area farther than radius (database units) from every tie."""
-    if radius <= 0:
-        return area - ties
-    return area - ties.minkowski_sum(disk(radius))
+    return area - grown(ties, radius) if radius > 0 else area - db.Region(ties)
 
 
-def farthest(area, ties, low, high):
-    """Distance from ties of the farthest point of area, in database units, above low and at most high."""
+def point_distance(point, ties):
+    best = math.inf
+    for tie in ties:
+        if tie.inside(point):
+            return 0.0
+        for edge in tie.each_edge():
+            best = min(best, db.DEdge(edge.x1, edge.y1, edge.x2, edge.y2).euclidian_distance(db.DPoint(point.x, point.y)))
+    return best
+
+
+def box_distance(first, second):
+    return math.hypot(max(0, first.left - second.right, second.left - first.right),
+                      max(0, first.bottom - second.top, second.bottom - first.top))
+
+
+def nearby(piece, ties):
+    """The ties that can be nearest to some point of piece, and a distance that no point of piece exceeds."""
+    # any point of a tie bounds the distance of the whole piece from above
+    box = piece.bbox()
+    corners = [db.Point(x, y) for x in (box.left, box.right) for y in (box.bottom, box.top)]
+    bound = min(max(corner.distance(next(tie.each_point_hull())) for corner in corners) for tie in ties)
+    return [tie for tie in ties if box_distance(box, tie.bbox()) <= bound], bound
+
+
+def farthest(piece, ties):
+    """Distance in database units from the nearest tie to the farthest point of one polygon."""
+    near, bound = nearby(piece, ties)
+    area = db.Region(piece)
+
+    # The farthest vertex bounds the answer from below and is most often the answer. A
+    # grown tie that covers the piece a grid step or two further bounds it from above.
+    vertices = list(piece.each_point_hull()) + [point for hole in range(piece.holes()) for point in piece.each_point_hole(hole)]
+    at_vertex = max(point_distance(vertex, near) for vertex in vertices)
+    low, high = math.ceil(at_vertex) + 1, math.ceil(bound) + 2
+    if beyond(area, near, low).is_empty():
+        return at_vertex
     while high - low > 1:
         middle = (low + high) // 2
-        if beyond(area, ties, middle).is_empty():
+        if beyond(area, near, middle).is_empty():
             high = middle
         else:
             low = middle
@@ -117,16 +163,18 @@ def latchup(regions, dbu):
         return math.inf, [f"LU.b: N+ Activ with no substrate tie in the cell, {box_text(piece.bbox(), dbu)}"
                           for piece in n_plus.each()]
 
-    span = (n_plus + ties).bbox()
-    reach = math.ceil(math.hypot(span.width(), span.height())) + 2
+    ties = list(ties.each())
     limit = round(LU_B_UM / dbu)
-    worst = farthest(n_plus, ties, 0, reach) * dbu
-    # every part beyond the limit, however close the rest of its shape
-    lines = []
-    for piece in beyond(n_plus, ties, limit).each():
-        distance = farthest(db.Region(piece), ties, limit, reach) * dbu
-        lines.append(f"LU.b: N+ Activ {distance:.3f} um from the nearest substrate tie (max {LU_B_UM:g}), "
-                     f"{box_text(piece.bbox(), dbu)}")
+    worst, lines = 0.0, []
+    for shape in n_plus.each():
+        distance = farthest(shape, ties)
+        worst = max(worst, distance * dbu)
+        if distance <= limit:
+            continue
+        # every part beyond the limit, however close the rest of its shape
+        for piece in beyond(db.Region(shape), nearby(shape, ties)[0], limit).each():
+            lines.append(f"LU.b: N+ Activ {farthest(piece, ties) * dbu:.3f} um from the nearest substrate tie "
+                         f"(max {LU_B_UM:g}), {box_text(piece.bbox(), dbu)}")
     return worst, lines
 
 

@@ -117,6 +117,26 @@ class LatchupKnownAnswers(Drawn):
         self.assertIn("25.000 um", result.violations[0])
         self.assertIn("(21.000, 0.000) to (26.000, 0.500)", result.violations[0])
 
+    def test_strip_between_two_ties_fails_in_its_middle(self):
+        # both ends 1 um from a tie, the middle 19.5 um and then 20.5 um from both
+        for gap, clean in ((40, True), (42, False)):
+            with self.subTest(gap=gap):
+                result = self.check(tie(0, 0, 1, 1) + tie(gap, 0, gap + 1, 1) + [(ACTIV, (2, 0, gap - 1, 0.5))])
+                self.assertEqual(result.code, 0 if clean else 1, result.out)
+                self.assertAlmostEqual(result.figures["lu_b_worst_um"], gap / 2 - 0.5, delta=0.003)
+        self.assertIn("(21.000, 0.000) to (22.000, 0.500)", result.violations[0])
+
+    def test_guard_ring_is_farthest_from_the_middle(self):
+        # N+ 2 um square in a ring of P+ Activ 1 um wide: its middle is the farthest point
+        for inner, clean in ((19.8, True), (20.2, False)):
+            ring = [(-inner - 1, -inner - 1, inner + 1, -inner), (-inner - 1, inner, inner + 1, inner + 1),
+                    (-inner - 1, -inner, -inner, inner), (inner, -inner, inner + 1, inner)]
+            shapes = [(ACTIV, side) for side in ring] + [(PSD, side) for side in ring] + tie(inner, -0.5, inner + 1, 0.5)
+            with self.subTest(inner=inner):
+                result = self.check(shapes + [(ACTIV, (-1, -1, 1, 1))])
+                self.assertEqual(result.code, 0 if clean else 1, result.out)
+                self.assertAlmostEqual(result.figures["lu_b_worst_um"], inner, delta=0.003)
+
     def test_worst_of_two_both_orders(self):
         # 22 um to the right of one tie and 24 um to the left of it, then mirrored
         for sign in (1, -1):
