@@ -3,12 +3,13 @@ NGSPICE ?= ngspice
 IVERILOG ?= iverilog
 VVP ?= vvp
 KLAYOUT ?= klayout
+PYTHON_EXE ?= /opt/eda/bin/python
 
 RTL_SOURCES := rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 COSIM_DIR := $(BUILD)/rtl
 COSIM_LIB := $(COSIM_DIR)/sar_cal.so
 
-.PHONY: all cosim channel test test-logic test-measure test-benches logic-bench sar-search signoff plots layout crossings
+.PHONY: all cosim channel test test-logic test-measure test-benches test-layout logic-bench sar-search signoff plots layout crossings kit-rules
 
 all: cosim
 
@@ -16,7 +17,7 @@ all: cosim
 channel: cosim
 	signoff sim signoff/giebra.toml channel --corner typical
 
-test: test-logic test-measure test-benches
+test: test-logic test-measure test-benches test-layout
 
 test-measure:
 	python3 -m unittest discover -s tests/measure -p 'test_*.py' -v
@@ -24,6 +25,14 @@ test-measure:
 # benches whose figures we compute in the deck, against known inputs
 test-benches:
 	python3 -m unittest discover -s tests/benches -p 'test_*.py' -v
+
+# needs klayout.db, and klayout with the kit for the PCell case
+test-layout:
+	$(PYTHON_EXE) -m unittest discover -s tests/layout -p 'test_*.py' -v
+
+# LU.b and the wide-metal spacing rules on the drawn OTA core
+kit-rules:
+	$(PYTHON_EXE) scripts/kit_rules.py build/gds/ota.gds ota
 
 signoff: cosim
 	signoff run signoff/giebra.toml
