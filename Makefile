@@ -9,7 +9,7 @@ RTL_SOURCES := rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 COSIM_DIR := $(BUILD)/rtl
 COSIM_LIB := $(COSIM_DIR)/sar_cal.so
 
-.PHONY: all cosim channel test test-logic test-measure test-benches test-layout logic-bench sar-search signoff plots layout crossings kit-rules
+.PHONY: all cosim channel test test-logic test-measure test-benches test-layout logic-bench sar-search signoff plots layout extracted crossings kit-rules
 
 all: cosim
 
@@ -41,9 +41,15 @@ signoff: cosim
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/ota.py
 
+# Magic's extraction of the drawn core with its parallel fingers merged, which the channel's rows
+# simulate (extracted key of the ota cell in signoff/giebra.toml); 478 fingers make transients 3 times slower.
+extracted: layout
+	signoff extract signoff/ota.toml ota
+	python3 scripts/merge_fingers.py build/extracted/ota.spice build/extracted/ota_merged.spice
+
 # Each block's shortest benches at the crossings that the locked corners miss; writes doc/crossings.md.
 # Outside CI, about 10 minutes on 8 cores.
-crossings: cosim layout
+crossings: cosim extracted
 	python3 scripts/crossings.py
 
 # doc/plots from the ac bench at every corner and the channel bench at typical; needs matplotlib
