@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Run each block's shortest benches at the crossings of crossings/crossings.toml and write doc/crossings.md."""
 import argparse
+import concurrent.futures
 import csv
 import os
 import pathlib
@@ -87,10 +88,11 @@ def write(corners, rows, results, target, command):
         cells = []
         for corner in corners:
             value, unit, status = results[corner["name"]].get(name, ("", "", "not run"))
+            shown = f"{float(value):.4g}" if value else ""
             if status.startswith("met"):
-                cells.append(f"{value}")
+                cells.append(shown)
             else:
-                cells.append(f"**not met** {value}".strip())
+                cells.append(f"**not met** {shown}".strip())
                 unmet.append(f"{name} at {corner['name']} ({describe(corner)}): {status}, {value} {unit}".strip())
         unit = next((results[c["name"]][name][1] for c in corners if results[c["name"]].get(name, ("", ""))[1]), "")
         lines.append(f"| {name} ({unit}) | " + " | ".join(cells) + " |")
@@ -114,10 +116,14 @@ def main():
     if not corners:
         print("crossings: no crossing selected", file=sys.stderr)
         return 1
+    # the crossings run side by side, sharing the cores
+    each = max(1, arguments.jobs // len(corners))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(corners), arguments.jobs)) as pool:
+        folders = dict(zip([c["name"] for c in corners], pool.map(lambda c: run(c["name"], each), corners)))
     results = {}
     for corner in corners:
         try:
-            results[corner["name"]] = read_table(run(corner["name"], arguments.jobs), rows)
+            results[corner["name"]] = read_table(folders[corner["name"]], rows)
         except ValueError as error:
             print(f"crossings: {error}", file=sys.stderr)
             return 1
