@@ -2,6 +2,7 @@ Giebra calibration: reset to 10 us after DONE, offset before and after, VDDA cur
 
 .include common/cells.inc
 .param vdd=0.8 vddd=1.2
+.param vinject=0
 
 VDDA vdda 0 pwl(0 0 2u {vdd})
 VDDD vddd 0 pwl(0 0 2u {vddd})
@@ -9,7 +10,9 @@ IBIAS 0 ibias pwl(0 0 2u 2u)
 VCM cm 0 pwl(0 0 2u 0.4)
 VRST rst_src 0 pwl(0 0 10u 0 10.005u {vddd})
 .include common/logic_drive.inc
-RSP cm inp 200
+* source, with an injected offset in series with INP
+VINJECT injp cm {vinject}
+RSP injp inp 200
 RSN cm inn 200
 CLP outp 0 2p
 CLN outn 0 2p

@@ -7,7 +7,7 @@ Giebra thd: 20 kHz at 400 mV peak-to-peak differential output
 .include common/midscale.inc
 VIP sp 0 dc 0.4 sin(0.4 10.2m 20k)
 VIN sn 0 dc 0.4 sin(0.4 -10.2m 20k)
-XDUT vdda vddd 0 inp inn outp outn ibias strobe trim6 trim5 trim4 trim3 trim2 trim1 trim0 cmp giebra_analog
+XDUT vdda vddd 0 inp inn outp outn ibias strobe trim6 trim5 trim4 trim3 trim2 trim1 trim0 half cmp giebra_analog
 
 * two periods to settle, four to analyse in benches/thd.py
 .control

@@ -2,7 +2,8 @@
 
 .subckt giebra VDDA VDDD VSS INP INN OUTP OUTN IBIAS CLK RST_N DONE TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
-Xanalog VDDA VDDD VSS INP INN OUTP OUTN IBIAS strobe_in trim_in6 trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 cmp giebra_analog
+Xanalog VDDA VDDD VSS INP INN OUTP OUTN IBIAS strobe_in trim_in6 trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0
++ half_in cmp giebra_analog
 
 * logic inputs
 Xclk_buf clk_buf CLK VDDD VSS sg13g2_buf_1          $ one bridge input, no fan-out
@@ -13,13 +14,14 @@ Cwcmp cmp VSS 3f                                    $ wire
 Ain_bridge [cmp clk_buf rst_buf] [cmp_d clk_d rst_n_d] logic_in
 .model logic_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p
 
-* calibration logic, input {cmp, rst_n, clk}, output {done, strobe, trim[6:0]}
-Acal [cmp_d rst_n_d clk_d] [done_d strobe_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] sar_logic
+* calibration logic, input {cmp, rst_n, clk}, output {done, strobe, half, trim[6:0]}
+Acal [cmp_d rst_n_d clk_d] [done_d strobe_d half_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
++ sar_logic
 .model sar_logic d_cosim simulation="$ROOT/build/rtl/sar_cal.so" delay=1n
 
 * logic outputs
-Aout_bridge [done_d strobe_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
-+ [done_b strobe_b trim6_b trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b] logic_out
+Aout_bridge [done_d strobe_d half_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
++ [done_b strobe_b half_b trim6_b trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=2n t_fall=2n
 
 * core drivers
@@ -31,6 +33,7 @@ Xtrim3_buf trim_in3 trim3_b VDDD VSS sg13g2_buf_1      $ two cell inputs, D and 
 Xtrim2_buf trim_in2 trim2_b VDDD VSS sg13g2_buf_1      $ two cell inputs, D and DB drivers in the analog top
 Xtrim1_buf trim_in1 trim1_b VDDD VSS sg13g2_buf_1      $ two cell inputs, D and DB drivers in the analog top
 Xtrim0_buf trim_in0 trim0_b VDDD VSS sg13g2_buf_1      $ two cell inputs, D and DB drivers in the analog top
+Xhalf_buf half_in half_b VDDD VSS sg13g2_buf_1        $ two cell inputs, D and DB drivers in the analog top
 Cwstrobe strobe_in VSS 5f                             $ wire
 Cwtrim6 trim_in6 VSS 5f                               $ wire
 Cwtrim5 trim_in5 VSS 5f                               $ wire
@@ -39,6 +42,7 @@ Cwtrim3 trim_in3 VSS 5f                               $ wire
 Cwtrim2 trim_in2 VSS 5f                               $ wire
 Cwtrim1 trim_in1 VSS 5f                               $ wire
 Cwtrim0 trim_in0 VSS 5f                               $ wire
+Cwhalf half_in VSS 5f                                 $ wire
 
 * pin drivers
 Xdone_buf DONE done_b VDDD VSS sg13g2_buf_1          $ test pin, light on-chip load

@@ -1,14 +1,14 @@
 * Giebra analog top: bias, OTA, RC network, trim DAC, comparator and their logic buffers
 .subckt giebra_analog VDDA VDDD VSS INP INN OUTP OUTN IBIAS STROBE_IN TRIM_IN6 TRIM_IN5 TRIM_IN4 TRIM_IN3
-+ TRIM_IN2 TRIM_IN1 TRIM_IN0 CMP
++ TRIM_IN2 TRIM_IN1 TRIM_IN0 HALF_IN CMP
 XCORE VDDA VDDD VSS INP INN OUTP OUTN OUTP OUTN IBIAS STROBE_IN TRIM_IN6 TRIM_IN5 TRIM_IN4 TRIM_IN3
-+ TRIM_IN2 TRIM_IN1 TRIM_IN0 CMP giebra_core
++ TRIM_IN2 TRIM_IN1 TRIM_IN0 HALF_IN CMP giebra_core
 .ends giebra_analog
 
 * The OTA's outputs (OAP, OAN) join the loads, the feedback and the CMFB sense (OUTP, OUTN)
 * only in giebra_analog, so that the loop bench can break both loops there.
 .subckt giebra_core VDDA VDDD VSS INP INN OAP OAN OUTP OUTN IBIAS STROBE_IN TRIM_IN6 TRIM_IN5 TRIM_IN4
-+ TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 CMP
++ TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 HALF_IN CMP
 
 * signal path
 XBIAS VDDA VSS IBIAS VBN VBP VOCM bias
@@ -22,7 +22,7 @@ XDW3 SENC VSS ddnwpsub w=12u l=8u                            $ error amplifier, 
 XDW4 VOCM VSS ddnwpsub w=12u l=8u                            $ error amplifier, reference side
 
 * trim DAC and its switch drivers
-XDAC VDDA VSS VBP XP XN D6 D5 D4 D3 D2 D1 D0 D6B D5B D4B D3B D2B D1B D0B trim_dac
+XDAC VDDA VSS VBP XP XN D6 D5 D4 D3 D2 D1 D0 D6B D5B D4B D3B D2B D1B D0B HALF HALFB trim_dac
 XBD6 D6 TRIM_IN6 VDDD VSS sg13g2_buf_1                       $ smallest buffer, one DAC switch gate
 XBD5 D5 TRIM_IN5 VDDD VSS sg13g2_buf_1                       $ smallest buffer, one DAC switch gate
 XBD4 D4 TRIM_IN4 VDDD VSS sg13g2_buf_1                       $ smallest buffer, one DAC switch gate
@@ -30,6 +30,7 @@ XBD3 D3 TRIM_IN3 VDDD VSS sg13g2_buf_1                       $ smallest buffer, 
 XBD2 D2 TRIM_IN2 VDDD VSS sg13g2_buf_1                       $ smallest buffer, one DAC switch gate
 XBD1 D1 TRIM_IN1 VDDD VSS sg13g2_buf_1                       $ smallest buffer, one DAC switch gate
 XBD0 D0 TRIM_IN0 VDDD VSS sg13g2_buf_1                       $ smallest buffer, one DAC switch gate
+XBDH HALF HALF_IN VDDD VSS sg13g2_buf_1                      $ smallest buffer, one DAC switch gate
 XID6 D6B TRIM_IN6 VDDD VSS sg13g2_inv_1                      $ smallest inverter, the other switch gate
 XID5 D5B TRIM_IN5 VDDD VSS sg13g2_inv_1                      $ smallest inverter, the other switch gate
 XID4 D4B TRIM_IN4 VDDD VSS sg13g2_inv_1                      $ smallest inverter, the other switch gate
@@ -37,6 +38,7 @@ XID3 D3B TRIM_IN3 VDDD VSS sg13g2_inv_1                      $ smallest inverter
 XID2 D2B TRIM_IN2 VDDD VSS sg13g2_inv_1                      $ smallest inverter, the other switch gate
 XID1 D1B TRIM_IN1 VDDD VSS sg13g2_inv_1                      $ smallest inverter, the other switch gate
 XID0 D0B TRIM_IN0 VDDD VSS sg13g2_inv_1                      $ smallest inverter, the other switch gate
+XIDH HALFB HALF_IN VDDD VSS sg13g2_inv_1                     $ smallest inverter, the other switch gate
 
 * comparator, strobe driver and output buffers
 XCMP VDDD VSS OUTP OUTN STROBE Q QB comparator

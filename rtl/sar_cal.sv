@@ -3,7 +3,8 @@
 // are decided in steps of four clock cycles. The comparator is strobed in the second half of
 // each step's last cycle and its held decision is taken on the rising edge that ends the step,
 // the same edge that sets the next trial bit. DONE then rises and the code and strobe freeze
-// until the next reset.
+// until the next reset. HALF follows DONE and moves the DAC's half element from XN to XP, which
+// shifts the final residual by half a step so that it is centred on zero.
 //
 //   rising edge n after release | action
 //   ----------------------------+-----------------------------------------------------------
@@ -11,7 +12,7 @@
 //   8 + 4k (k = 0..6)           | step k starts, trial bit 6-k is 1
 //   11.5 + 4k to 12 + 4k        | strobe high (falling edge to the next rising edge)
 //   12 + 4k                     | bit 6-k := cmp, trial bit 5-k set
-//   36                          | bit 0 := cmp, DONE rises (35 to 36 us after release at 1 MHz)
+//   36                          | bit 0 := cmp, DONE and HALF rise (35 to 36 us after release)
 
 module sar_cal (
     input  logic       clk,
@@ -19,6 +20,7 @@ module sar_cal (
     input  logic       cmp,
     output logic       done,
     output logic       strobe,
+    output logic       half,
     output logic [6:0] trim
 );
 
@@ -62,5 +64,8 @@ module sar_cal (
   end
 
   assign strobe = strobe_window & strobe_late;
+
+  // Half element
+  assign half = done;
 
 endmodule

@@ -2,15 +2,16 @@
 
 module sar_cal_cosim (
     input  logic [2:0] din,   // {cmp, rst_n, clk}
-    output logic [8:0] dout   // {done, strobe, trim[6:0]}
+    output logic [9:0] dout   // {done, strobe, half, trim[6:0]}
 );
 
   sar_cal core (
       .clk   (din[0]),
       .rst_n (din[1]),
       .cmp   (din[2]),
-      .done  (dout[8]),
-      .strobe(dout[7]),
+      .done  (dout[9]),
+      .strobe(dout[8]),
+      .half  (dout[7]),
       .trim  (dout[6:0])
   );
 

@@ -1,4 +1,5 @@
-* trim code 1000000 and a low strobe, each through 1 kohm
+* trim code 1000000, the half element on XN as during the search, and a low strobe,
+* each through 1 kohm
 VLOGIC1 logic1 0 {vddd}
 RT6 logic1 trim6 1k
 RT5 0 trim5 1k
@@ -7,4 +8,5 @@ RT3 0 trim3 1k
 RT2 0 trim2 1k
 RT1 0 trim1 1k
 RT0 0 trim0 1k
+RHALF 0 half 1k
 RSTB 0 strobe 1k

@@ -8,12 +8,15 @@ Giebra SAR search through d_cosim with a behavioural stand-in for the analog cor
 * stand-in analog core
 * The input difference plays the offset. The comparator tracks while STROBE_IN is high and
 * holds afterwards, like the StrongARM with its NOR latch, so a late read is still caught.
+* The half element is worth one lsb of difference, half a step, and is on XN while HALF_IN is low.
 .subckt giebra_analog VDDA VDDD VSS INP INN OUTP OUTN IBIAS STROBE_IN TRIM_IN6 TRIM_IN5 TRIM_IN4
-+ TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 CMP
++ TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 HALF_IN CMP
 Bcode code VSS V = 64*(V(TRIM_IN6,VSS) > vddd/2) + 32*(V(TRIM_IN5,VSS) > vddd/2)
 + + 16*(V(TRIM_IN4,VSS) > vddd/2) + 8*(V(TRIM_IN3,VSS) > vddd/2) + 4*(V(TRIM_IN2,VSS) > vddd/2)
 + + 2*(V(TRIM_IN1,VSS) > vddd/2) + (V(TRIM_IN0,VSS) > vddd/2)
-Bdiff diff VSS V = 10*(V(INP,INN) - lsb*(2*V(code,VSS) - 127))
+Bhalf half VSS V = (V(HALF_IN,VSS) > vddd/2) - 0.5
+Bdiff diff VSS V = 10*(V(INP,INN) - lsb*(2*V(code,VSS) - 127 + V(half,VSS)))
+Bresidual residual VSS V = V(diff,VSS)/10/lsb
 Boutp OUTP VSS V = V(VDDA,VSS)/2 + V(diff,VSS)/2
 Boutn OUTN VSS V = V(VDDA,VSS)/2 - V(diff,VSS)/2
 Btrack VSS hold I = 1m*(vddd*(V(OUTP,OUTN) > 0) - V(hold,VSS))*(V(STROBE_IN,VSS) > vddd/2)
@@ -45,27 +48,35 @@ let failures = 0
 * offsets in volts, expected codes from the stand-in's threshold
 compose offsets values 10m (-7m) 60m (-60m) 0.1m
 compose expected_codes values 79 52 127 0 63
+compose in_range values 1 1 0 0 1
 let index = 0
 while index lt length(offsets)
   alter Voffset dc = offsets[index]
   tran 10n 46u 0 20n
 
-  * A failed measure leaves its -1, which fails the checks below.
+  * A failed measure leaves its -1, or 1000 for the residual, which fails the checks below.
+  let residual_lsb = 1000
   let supply = -1
   let release = -1
   let first_edge = -1
   let done_time = -1
   let strobe_after = -1
   let done_before = -1
+  let half_before = -1
+  let half_after = -1
   meas tran supply find v(vddd) at=1u
   meas tran release when v(rst_n)=0.6 rise=1
   meas tran first_edge when v(clk)=0.6 rise=1 td=3.2u
   meas tran done_time when v(done)=0.6 rise=1
   meas tran strobe_after max v(xchannel.strobe_in) from=40u to=46u
   meas tran done_before max v(done) from=4u to=38u
+  meas tran half_before max v(xchannel.half_in) from=2u to=38u
+  meas tran half_after min v(xchannel.half_in) from=40u to=46u
+  meas tran residual_lsb avg v(xchannel.xanalog.residual) from=44u to=45u
   let half = supply/2
   let valid = (supply gt 0) and (release gt 0) and (first_edge gt 0) and (done_time gt 0)
   let valid = valid and (strobe_after gt -1) and (done_before gt -1)
+  let valid = valid and (half_before gt -1) and (half_after gt -1)
 
   * code read from the TRIM pins, during reset and after DONE
   let code = 0
@@ -92,9 +103,14 @@ while index lt length(offsets)
   echo "reset_code_$&index = $&reset_code"
   echo "done_after_release_us_$&index = $&done_us"
   echo "done_edge_$&index = $&done_edge"
+  echo "residual_lsb_$&index = $&residual_lsb"
   let failed = (valid eq 0) or (code ne expected) or (reset_code ne 64)
   let failed = failed or (done_us lt 35) or (done_us gt 36) or (done_edge lt 36) or (done_edge gt 36.01)
   let failed = failed or (strobe_after gt 0.1) or (done_before gt 0.1)
+
+  * HALF_IN low through the search and high after DONE; in range, the residual within one lsb
+  let failed = failed or (half_before gt 0.1) or (half_after lt supply - 0.1)
+  let failed = failed or (in_range[index] and (abs(residual_lsb) gt 1))
   let failures = failures + failed
   let index = index + 1
 end

@@ -66,6 +66,7 @@ for index in 0 1 2 3 4; do
   expected=$(figure "expected_code_$index")
   [ -n "$code" ] && [ -n "$expected" ] || fail "no code figure for case $index"
   [ "$code" = "$expected" ] || fail "case $index ends on code $code, expected $expected"
+  [ -n "$(figure "residual_lsb_$index")" ] || fail "no residual figure for case $index"
 done
 
 failures=$(figure search_failures)

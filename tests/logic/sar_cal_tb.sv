@@ -12,6 +12,7 @@ module sar_cal_tb;
   logic cmp = 1'b0;
   logic done;
   logic strobe;
+  logic half;
   logic [6:0] trim;
 
   int target = 0;
@@ -29,6 +30,7 @@ module sar_cal_tb;
       .cmp(cmp),
       .done(done),
       .strobe(strobe),
+      .half(half),
       .trim(trim)
   );
 
@@ -85,12 +87,21 @@ module sar_cal_tb;
     check(last_rise == $realtime, "DONE is not on a rising clock edge");
   end
 
+  // Half element moves to XP on the edge where DONE rises, and only then
+  always @(posedge half) begin
+    check(rst_n && edges == LastEdge, $sformatf("HALF rises on edge %0d", edges));
+    check(last_rise == $realtime, "HALF is not on a rising clock edge");
+  end
+
+  always @(negedge half) check(!rst_n, "HALF falls outside reset");
+
   // One search from reset
   task automatic run_search(input int code, input realtime release_delay);
     target = code;
     rst_n = 1'b0;
     #1;
-    check(trim == 7'b1000000 && !strobe && !done, "reset values not applied asynchronously");
+    check(trim == 7'b1000000 && !strobe && !done && !half,
+          "reset values not applied asynchronously");
     @(posedge clk);
     #(Period * 2 + release_delay);
     strobe_pulses = 0;
@@ -101,17 +112,19 @@ module sar_cal_tb;
     repeat (8) begin
       @(posedge clk);
       #1;
-      check(trim == 7'b1000000 && !done, "code moved while settling");
+      check(trim == 7'b1000000 && !done && !half, "code moved while settling");
     end
 
     for (int step = 0; step < 7; step++) begin
       check(trim[6-step] == 1'b1, $sformatf("trial bit %0d not set", 6 - step));
       check((trim & ((7'd1 << (6 - step)) - 7'd1)) == '0, "bits below the trial bit not clear");
+      check(!half, $sformatf("HALF high in step %0d", step));
       repeat (4) @(posedge clk);
       #1;
     end
 
     check(done, "DONE not high after 36 edges");
+    check(half, "HALF not high with DONE");
     check(strobe_pulses == 7, $sformatf("%0d strobe pulses", strobe_pulses));
     check(int'(trim) == code, $sformatf("final code %0d, expected %0d", trim, code));
 
@@ -121,7 +134,7 @@ module sar_cal_tb;
       cmp = ~cmp;
       @(posedge clk);
       #1;
-      check(int'(trim) == code && done && !strobe, "code or DONE moved after DONE");
+      check(int'(trim) == code && done && half && !strobe, "code, DONE or HALF moved after DONE");
     end
     check(strobe_pulses == 7, "strobe after DONE");
     $display("final_code_%0d = %0d", code, trim);
@@ -141,7 +154,7 @@ module sar_cal_tb;
     check(strobe, "strobe not high in the fourth cycle of step 2");
     rst_n = 1'b0;
     #1;
-    check(trim == 7'b1000000 && !strobe && !done, "asynchronous reset during a strobe");
+    check(trim == 7'b1000000 && !strobe && !done && !half, "asynchronous reset during a strobe");
   endtask
 
   int codes[12] = '{0, 1, 63, 64, 126, 127, 5, 42, 85, 100, 21, 106};
@@ -151,7 +164,7 @@ module sar_cal_tb;
     $timeformat(-9, 1, " ns", 0);
     rst_n = 1'b0;
     #1;
-    check(trim == 7'b1000000 && !strobe && !done, "outputs during reset at start");
+    check(trim == 7'b1000000 && !strobe && !done && !half, "outputs during reset at start");
     foreach (codes[index]) run_search(codes[index], 37.0 * index + 1.0);
     run_abort();
     run_search(64, 999.0);

@@ -16,7 +16,7 @@ comparator, so the signal path never switches.
                 |     +-------^-------+     |                                 |
  INN ---/\/\/---+--------------/\/\/--------+                                 | cmp
            R1                 |   R2 || Cf                                    v
-                          trim_dac <------------ TRIM[6:0] ------------- sar_cal
+                          trim_dac <--------- TRIM[6:0], HALF ---------- sar_cal
                               ^                                       CLK, RST_N, DONE
    IBIAS (2 uA) --> bias -----+----> tail, loads, second stage, CMFB
 ```
@@ -27,15 +27,18 @@ All figures are on the schematic (transistors with the kit's junction areas, est
 loads and the n-well diodes), from `signoff run signoff/giebra.toml`, which leaves them in
 `build/signoff/giebra/spec/table.md`. Nothing is drawn or extracted yet, and there is no model
 yet. Offsets are input-referred to the source, the output's differential offset divided by 10.
+The two calibration rows were taken again on the DAC with its half element, with
+`signoff sim signoff/giebra.toml calibration --corner CORNER`, and the others are from the last
+full run.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | Gain at 10 kHz | 19.4 to 20.6 dB | 20.13 | 20.27 | 19.53 | ac |
 | -3 dB corner | 180 to 340 kHz | 243.9 | 203.2 | 301.3 | ac |
-| Offset after calibration, 10 mismatch samples | within ±2.0 mV | 0.24 to 0.96 | 0.21 to 0.75 | 0.04 to 0.83 | calibration |
+| Offset after calibration, 10 mismatch samples | within ±2.0 mV | -0.40 to 0.33 | -0.20 to 0.19 | -0.17 to 0.20 | calibration |
 | THD at 400 mVppd out, 20 kHz | at most -40 dB | -80.4 | -82.9 | -73.6 | thd |
 | Input noise, 1 Hz to 250 kHz | at most 60 uVrms | 55.9 | 54.5 | 59.5 | noise |
-| VDDA current after calibration | at most 150 uA | 138.3 | | | calibration |
+| VDDA current after calibration | at most 150 uA | 137.6 | | | calibration |
 | Differential phase margin | at least 55 deg | 65.3 | 64.9 | 70.2 | loop |
 | Common-mode phase margin | at least 45 deg | 56.2 | 58.2 | 58.5 | loop |
 | PSRR at 100 kHz, 10 mismatch samples (stretch) | at least 40 dB | 64.6 worst | | | psrr |
@@ -58,7 +61,7 @@ and the drawn core are among them.
 | CLK | input | VDDD | 1 MHz calibration clock, running during reset |
 | RST_N | input | VDDD | asynchronous reset; calibration starts on its release |
 | DONE | output | VDDD | high once the trim code is final |
-| TRIM6 to TRIM0 | output | VDDD | final trim code, for test |
+| TRIM6 to TRIM0 | output | VDDD | final trim code, for test (the half element follows DONE and has no pin) |
 
 RST_N must stay low until VDDA, VDDD, IBIAS and the input common mode are all valid, and for at
 least 10 us after that. Released earlier, the search runs on outputs that are not yet alive,
@@ -75,6 +78,16 @@ comparator is strobed in the second half of each step's last cycle and read on t
 that ends the step, while its NOR latch holds the decision. A code above midscale steers net DAC
 current so that OUTP - OUTN falls, and a step keeps its bit when OUTP is above OUTN. DONE rises
 on the 36th rising edge after the release and the code is held.
+
+The search therefore stops on the last code that leaves OUTP above OUTN, with a residual between
+zero and one step. To centre it, the DAC has a half-weight element (two units in series, half a
+unit's current) with its own switch pair. It draws its current all the time and sits on XN during
+the search. `sar_cal`'s HALF output rises with DONE and moves it to XP, which lowers OUTP - OUTN by
+half a step, so the final residual lies within half a step either way. One step is 0.63 mV at the
+source at typical (schematic, `signoff sim signoff/giebra.toml dac_step --corner typical`). DONE
+rises even when the offset is out of range, so a final code of 0 or 127 may mean an offset only
+partly trimmed (the datasheet, section Calibration, gives the range). In ngspice the logic's d_cosim
+output vector is ten bits wide, {done, strobe, half, trim[6:0]}.
 
 The OTA's input pair is bulk-driven, with gates at VSS and each device in its own n-well. Its
 first-stage loads are split between a line copied from the tail's own bias line and the CMFB
