@@ -14,7 +14,7 @@ COSIM_LIB := $(COSIM_DIR)/sar_cal.so
 all: cosim
 
 # the whole channel at typical: power-up, its own calibration, then the 10 kHz tone
-channel: cosim
+channel: cosim extracted
 	signoff sim signoff/giebra.toml channel --corner typical
 
 test: test-logic test-measure test-benches test-layout
@@ -34,7 +34,7 @@ test-layout:
 kit-rules:
 	$(PYTHON_EXE) scripts/kit_rules.py build/gds/ota.gds ota
 
-signoff: cosim
+signoff: cosim extracted
 	signoff run signoff/giebra.toml
 
 # build/gds/ota.gds, drawn from the sizes in cells/ota.spice
@@ -53,7 +53,7 @@ crossings: cosim extracted
 	python3 scripts/crossings.py
 
 # doc/plots from the ac bench at every corner and the channel bench at typical; needs matplotlib
-plots: cosim
+plots: cosim extracted
 	signoff sim signoff/giebra.toml ac
 	signoff sim signoff/giebra.toml channel --corner typical
 	python3 scripts/plot_datasheet.py

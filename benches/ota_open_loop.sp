@@ -10,9 +10,10 @@ IBIAS 0 ibias 2u
 XBIAS vdda 0 ibias vbn vbp vocm bias
 XDUT vdda 0 inp inn outp outn outp outn senc vbn vbp vocm xp xn ota
 
-* trim DAC at midscale, 1000000, so the first stage carries its current as in the channel
+* trim DAC at midscale, 1000000, with the half element on XN as during the search, so the
+* first stage carries its current as in the channel
 VHIGH high 0 {vddd}
-XDAC vdda 0 vbp xp xn high 0 0 0 0 0 0 0 high high high high high high trim_dac
+XDAC vdda 0 vbp xp xn high 0 0 0 0 0 0 0 high high high high high high 0 high trim_dac
 
 * R1 and R2 scaled up 10,000 times set the channel's operating point without loading it.
 * The 1 F capacitors hold the inputs at the ac drive, so the loop is open at every frequency swept.

@@ -2,10 +2,13 @@ Design review
 =============
 
 The architecture was reviewed once by reading, before any circuit existed, and a second
-reading of the plan and the specification added case R7. Each finding is kept here with the
-case that breaks the plan, its severity, the fix and the run that covers it. Figures are from
-``signoff sim signoff/giebra.toml BENCH --corner CORNER`` on the schematic unless a row says
-otherwise.
+reading of the plan and the specification added case R7. Runs of the first cut outside CI, at
+the crossings of the specification's ranges and with offsets injected at the input, then led to
+revision 2 and its review, DR8 to DR13. Each finding is kept here with the case that breaks the
+plan, its severity, the fix and the run that covers it. Figures are from
+``signoff run signoff/giebra.toml`` with the drawn OTA core extracted and every other block on
+its schematic, unless a row says otherwise. Crossing figures are from ``make crossings``
+(``doc/crossings.md``).
 
 .. list-table::
    :header-rows: 1
@@ -24,33 +27,33 @@ otherwise.
        load. The second-stage loads got a bias line of their own (``vbo``), because the output
        swing coupled through their gate-drain capacitance into ``vbp`` and moved the tail, which
        cost about 35 degrees (see the note on the common-mode loop).
-     - ``loop`` bench, ``pm_cm_deg``: 56.2 typical, 58.2 slow_cold, 58.5 fast_hot (limit 45).
+     - ``loop`` bench, ``pm_cm_deg``: 54.7 typical, 57.4 slow_cold, 58.7 fast_hot (limit 45).
        Met.
    * - DR2
      - With a PMOS second stage the pair's source-drain voltage was VSG1 + VSG2 - VDDA, negative
        at fast_hot.
      - serious
      - NMOS common-source second stage, so the pair has VSG1 - VGS2 whatever VDDA is.
-     - ``ac`` bench prints ``tail_vsd_v``, ``pair_vsd_v`` and ``load_vds_v``. Pair 0.22 V
-       typical, 0.21 V slow_cold, 0.23 V fast_hot; tail 0.20 V at slow_cold. The crossing fast
-       and hot at 0.75 V has not been run yet.
+     - ``ac`` bench prints ``tail_vsd_v``, ``pair_vsd_v`` and ``load_vds_v``. In revision 2 the
+       pair has 0.19 V at typical and slow_cold and 0.20 V at fast_hot, the tail 0.24 V at
+       slow_cold. The crossings are in ``doc/crossings.md``.
    * - DR3
      - The corner budget ignored the OTA's bandwidth through the noise gain of 11, so the corner
        fell to about 170 kHz with slow passives.
      - serious
      - Cf = 1.35 pF, an RC corner near 290 kHz, and an OTA with unity-gain frequency above
        10 MHz.
-     - ``ac`` bench, ``f3db_khz``: 244 typical, 203 slow_cold, 301 fast_hot (180 to 340). The
-       crossing wcs passives at 85 C has not been run yet.
+     - ``ac`` bench, ``f3db_khz``: 244 typical, 204 slow_cold, 302 fast_hot (180 to 340), and
+       the crossings in ``doc/crossings.md``. The OTA's own wu (``signoff/ota.toml``, row
+       ``ota_unity_gain``) is 11.8, 11.3 and 10.3 MHz at the three corners, and 8.7 MHz at ff,
+       0.75 V, 85 C with wcs passives, below the plan's 10 MHz; the corner row holds there.
    * - DR4
      - eta was taken as 0.3, twice the kit's value.
      - serious
      - One sweep of the pair device before sizing (``pair`` bench): eta is 0.20 and gm_b/ID is
        2.0 per volt at 30 uA, not the 5 per volt the plan hoped for. The pair runs at 30 uA a
        side with 1280 um2 each, and the noise was closed with longer loads and CMFB mirrors.
-     - ``pair`` bench; ``noise`` bench, ``vn_in_uvrms``: 55.9 typical, 54.5 slow_cold, 59.5
-       fast_hot (limit 60), met with little margin when hot. The calibration bench's code spread
-       runs on ten mismatch samples a corner in CI.
+     - ``pair`` bench; the noise when hot that this left is DR8 and DR10.
    * - DR5
      - A NAND latch after a PMOS-input StrongARM read both outputs low as set and reset, so the
        value after reset was a race.
@@ -80,3 +83,52 @@ otherwise.
        table's timing the ``supply_order`` bench (VDDD first, VDDA 90 us later) reads 0.40 mV,
        the project's own row ``offset_supply_order``; the ``channel`` bench brings all supplies
        up together. The misuse itself is not simulated in CI.
+   * - DR8
+     - Noise above 60 uVrms when hot: 60.2 at tt, 0.8 V, 85 C and 61.2 at ss, 0.75 V, 85 C with
+       wcs passives. The locked fast_hot corner read 59.5 only because its resistors are bcs.
+     - serious
+     - The redesign of DR10, and two rows of our own for the crossings that a locked corner
+       reaches by temperature.
+     - Rows ``noise_hot_typical`` 53.1 and ``noise_hot_slow`` 53.9 uVrms; ``noise`` 49.0
+       typical, 47.5 slow_cold, 52.6 fast_hot. Met, and the aim of 54 is met.
+   * - DR9
+     - Moving current between the stages cuts the cross-coupled pair's cancellation, so the
+       gain fails at fast_hot, or the first stage latches at slow_cold.
+     - serious
+     - XM9 and XM10 re-sized in the same step as every change of the stage currents, and a
+       step kept only with a dc loop gain of at least 9.2 at fast_hot and 8.7 at ff, 0.75 V,
+       85 C (note on noise when hot).
+     - Revision 2 reads 9.9 and 9.3, and 76 at slow_cold (``loop`` bench,
+       ``dc_loop_gain_dm``). Row ``gain_slow_samples``: 20.42 to 20.45 dB on ten mismatch
+       samples at slow_cold. Met.
+   * - DR10
+     - Current and load gm/ID alone cannot reach the noise target, for lack of supply current
+       and of the loads' drain room.
+     - serious
+     - A per-device breakdown at ss, 0.75 V, 85 C (``noise_breakdown`` bench) showed white
+       noise of the pair and its loads. The input halves went from 80/8 to 140/8 um for
+       gm_b/ID, the second stage to L = 4 um, and the CMFB was rebalanced, which lifts the
+       output common mode and with it the second stage's gain. Halving R1 and R2 was tried and
+       dropped, since it cost 18 degrees of margin for 2.5 uVrms.
+     - Note on noise when hot, with its thirteen recorded steps. 53.9 uVrms at ss, 0.75 V,
+       85 C and 140.1 uA at typical (limit 150). Met.
+   * - DR11
+     - The search's residual lay between zero and one step, all thirty CI samples +0.04 to
+       +0.96 mV, and a step was 0.8 mV.
+     - moderate
+     - A half-weight DAC element, two units in series, on XN during the search and on XP from
+       DONE on. The unit re-tuned to 0.63 mV a step on the revision 2 OTA.
+     - Row ``offset``: -0.27 to 0.19 mV typical, -0.25 to 0.32 slow_cold, -0.24 to 0.25
+       fast_hot. Row ``offset_injected`` (±30 mV): within 0.31 mV at every corner. Row
+       ``dac_step``: 0.631 mV. Met.
+   * - DR12
+     - The pair bench swept a 112/5.6 um device while the OTA used 160/8 um.
+     - moderate
+     - The bench sweeps XM1A, the OTA's own half device, at its own 15 uA, hung from VDDA.
+     - ``pair`` bench: eta 0.20 and gm_b/ID 2.38 per volt at typical (note on the pair sweep).
+   * - DR13
+     - The thd bench drove one input amplitude at every corner, so its output ran from 383 to
+       419 mVppd.
+     - minor
+     - The bench runs an AC analysis at 20 kHz first and sets its input from that gain.
+     - Row ``thd_swing``: 399.7 to 399.9 mVppd. Met.

@@ -23,32 +23,49 @@ comparator, so the signal path never switches.
 
 ## Results
 
-All figures are on the schematic (transistors with the kit's junction areas, estimated wire
-loads and the n-well diodes), from `signoff run signoff/giebra.toml`, which leaves them in
-`build/signoff/giebra/spec/table.md`. Nothing is drawn or extracted yet, and there is no model
-yet. Offsets are input-referred to the source, the output's differential offset divided by 10.
-The two calibration rows were taken again on the DAC with its half element, with
-`signoff sim signoff/giebra.toml calibration --corner CORNER`, and the others are from the last
-full run.
+The figures are from `signoff run signoff/giebra.toml`, which leaves them in
+`build/signoff/giebra/spec/table.md`. They are **extracted**: the OTA core is drawn
+(`layout/ota.py`) and every row simulates Magic's extraction of it, while the other blocks are on
+their schematics (the kit's junction areas, estimated wire loads and n-well diodes sized from the
+drawn wells). signoff's table calls them "met on the schematic" because those other blocks are
+not drawn. There is no model yet. Offsets are input-referred to the source, the output's
+differential offset divided by 10.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Gain at 10 kHz | 19.4 to 20.6 dB | 20.13 | 20.27 | 19.53 | ac |
-| -3 dB corner | 180 to 340 kHz | 243.9 | 203.2 | 301.3 | ac |
-| Offset after calibration, 10 mismatch samples | within ±2.0 mV | -0.40 to 0.33 | -0.20 to 0.19 | -0.17 to 0.20 | calibration |
-| THD at 400 mVppd out, 20 kHz | at most -40 dB | -80.4 | -82.9 | -73.6 | thd |
-| Input noise, 1 Hz to 250 kHz | at most 60 uVrms | 55.9 | 54.5 | 59.5 | noise |
-| VDDA current after calibration | at most 150 uA | 137.6 | | | calibration |
-| Differential phase margin | at least 55 deg | 65.3 | 64.9 | 70.2 | loop |
-| Common-mode phase margin | at least 45 deg | 56.2 | 58.2 | 58.5 | loop |
-| PSRR at 100 kHz, 10 mismatch samples (stretch) | at least 40 dB | 64.6 worst | | | psrr |
-| Whole channel from power-up, 10 kHz tone gain | 19.4 to 20.6 dB | 20.13 | 20.27 | 19.53 | channel |
+| Gain at 10 kHz | 19.4 to 20.6 dB | 20.34 | 20.43 | 19.70 | ac |
+| -3 dB corner | 180 to 340 kHz | 244.4 | 203.5 | 301.9 | ac |
+| Offset after calibration, 10 mismatch samples | within ±2.0 mV | -0.27 to 0.19 | -0.25 to 0.32 | -0.24 to 0.25 | calibration |
+| THD at 400 mVppd out, 20 kHz | at most -40 dB | -82.8 | -84.9 | -73.6 | thd |
+| Input noise, 1 Hz to 250 kHz | at most 60 uVrms | 49.0 | 47.5 | 52.6 | noise |
+| VDDA current after calibration | at most 150 uA | 140.1 | | | calibration |
+| Differential phase margin | at least 55 deg | 63.3 | 62.8 | 70.5 | loop |
+| Common-mode phase margin | at least 45 deg | 54.7 | 57.4 | 58.7 | loop |
+| PSRR at 100 kHz, 10 mismatch samples (stretch) | at least 40 dB | 69.7 worst | | | psrr |
+| Whole channel from power-up, 10 kHz tone gain | 19.4 to 20.6 dB | 20.34 | 20.43 | 19.69 | channel |
 
-`doc/datasheet.md` has the block figures and the plots. The margins of the gain and the noise
-at fast_hot are small, because the OTA's loop gain falls to about 10 when hot (see
-`doc/notes/ota-loop-gain.md`). Rows not met or not built yet are listed in `signoff/pending`,
-which CI prints. The real-number model, the logic's bench around it, its reset test and flow,
-and the drawn core are among them.
+Rows of our own, in the same run:
+
+| Row | Limit | Figure | Bench |
+|---|---|---|---|
+| Noise at tt, 0.8 V, 85 C | at most 60 uVrms | 53.1 | noise |
+| Noise at ss, 0.75 V, 85 C, wcs passives | at most 60 uVrms | 53.9 | noise |
+| Gain on 10 mismatch samples at slow_cold | 19.4 to 20.6 dB | 20.42 to 20.45 | ac |
+| Offset after calibration, ±30 mV injected, every corner | within ±2.0 mV | -0.31 to 0.27 | calibration |
+| DAC step at the source, code 63 to 64, typical | 0.57 to 0.69 mV | 0.631 | dac_step |
+| DAC smallest step, 30 mismatch samples | above 0 | 0.68 LSB | dac |
+| Comparator offset, sigma of 30 samples | at most 3 mV | 1.30 | comparator_offset |
+| THD bench output swing | 396 to 404 mVppd | 399.7 to 399.9 | thd |
+| Offset, VDDD 90 us before VDDA | within ±2.0 mV | 0.16 | supply_order |
+
+`signoff run signoff/ota.toml` passes DRC, LVS and extraction of the drawn core, and its own row:
+the open-loop gain-bandwidth with the channel's loads, 11.8, 11.3 and 10.3 MHz at the three
+corners (at least 10). `make kit-rules` measures two kit rules on the same GDS (LU.b, worst 13 um
+against 20, and the wide-metal spacing rules, no violation). `doc/crossings.md` holds the same
+benches at the crossings of the specification's ranges (`make crossings`), and
+`doc/datasheet.md` the block figures and the plots. Rows not met or not built yet are listed in
+`signoff/pending`, which CI prints: the real-number model, the logic's bench around it, its reset
+test and flow are among them.
 
 ## Ports
 
@@ -89,11 +106,12 @@ rises even when the offset is out of range, so a final code of 0 or 127 may mean
 partly trimmed (the datasheet, section Calibration, gives the range). In ngspice the logic's d_cosim
 output vector is ten bits wide, {done, strobe, half, trim[6:0]}.
 
-The OTA's input pair is bulk-driven, with gates at VSS and each device in its own n-well. Its
-first-stage loads are split between a line copied from the tail's own bias line and the CMFB
-line, the diode output of a bulk-driven five-transistor error amplifier. A small cross-coupled
-NMOS pair cancels about half of the first stage's output conductance. The NMOS common-source
-second stage has PMOS loads on a bias line of their own. `doc/design_review.rst` keeps the
+The OTA's input pair is bulk-driven, with gates at VSS. Each side is two halves in n-wells of
+their own, drawn as a common-centroid quad. Its first-stage loads are split between a line copied
+from the tail's own bias line and the CMFB line, the diode output of a bulk-driven
+five-transistor error amplifier. A small cross-coupled NMOS pair cancels most of the first
+stage's output conductance, so the OTA's loop gain at dc is about 10 at fast_hot and 76 at
+slow_cold. The NMOS common-source second stage has PMOS loads on a bias line of their own. `doc/design_review.rst` keeps the
 review findings and the runs that cover them, and `doc/notes/` one note per design failure.
 
 ## Files
@@ -102,27 +120,35 @@ review findings and the runs that cover them, and `doc/notes/` one note per desi
 |---|---|
 | `cells/` | one subcircuit a file: `bias`, `ota`, `trim_dac` (generated by `scripts/gen_trim_dac.py`), `comparator`, `rc_network`; `giebra_analog` and the channel top `giebra` |
 | `rtl/` | `sar_cal.sv` and its d_cosim wrapper |
-| `benches/` | one plain ngspice deck per row, and `thd.py` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | the logic's Icarus bench, the search test on a stand-in core, tests of the measurements, planted faults |
-| `doc/` | datasheet and its plots (drawn by `scripts/plot_datasheet.py`), design review, one note per design failure |
+| `layout/` | `ota.py`, which draws the OTA core from the sizes in `cells/ota.spice` |
+| `benches/` | one plain ngspice deck per row, `thd.py`, and the hand-run `pair` and `noise_breakdown` decks |
+| `signoff/` | the sign-off configurations (`giebra.toml` for the channel, `ota.toml` for the drawn core), the locked limits and the pending list |
+| `crossings/` | the crossings' corners, for `make crossings` only |
+| `scripts/` | the DAC generator, the kit-rule check, the finger merge of the extraction, the crossing run and the plots |
+| `tests/` | the logic's Icarus bench, the search test on a stand-in core, tests of the measurements, the comparator offset bench, the kit-rule check and the finger merge, planted faults |
+| `doc/` | datasheet and its plots (drawn by `scripts/plot_datasheet.py` and `scripts/plot_layout.py`), design review, crossings, one note per design failure |
 
 ## Running
 
-The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Python 3,
-GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges
-every row against the specification's limits. Only a run whose last line is SIGNOFF PASS is
-signed off; while rows stand in `signoff/pending`, `signoff run` ends in SIGNOFF OPEN at best.
+The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, KLayout with
+its Python module (`$PYTHON_EXE`), Python 3, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and
+`signoff`, the sign-off command that judges every row against the specification's limits. Only a
+run whose last line is SIGNOFF PASS is signed off; while rows stand in `signoff/pending`,
+`signoff run` ends in SIGNOFF OPEN at best.
 
 The main job, the whole channel at typical from power-up through its own calibration to the
 10 kHz tone, with its figures printed:
 
     make channel
 
-The tests (the logic's Icarus bench, the search on a stand-in analog core in ngspice, and the
-tests of the loop and THD measurements):
+The tests (the logic's Icarus bench, the search on a stand-in analog core in ngspice, the tests of
+the loop, THD and crossing-table measurements, the comparator offset bench against known offsets,
+and the kit-rule check and finger merge on small drawn or typed cases):
 
     make test
 
-Both build the Verilator library for d_cosim from source first. `make signoff` runs the whole
-sign-off, which `.ci/run` does on every configuration after `make test`.
+`make channel` first builds the Verilator library for d_cosim, draws the OTA core
+(`make layout`, `build/gds/ota.gds`) and extracts it (`make extracted`). `make signoff` runs the
+channel's sign-off; `.ci/run` runs `make test`, `make kit-rules` and `signoff run` on every
+configuration. `make crossings` (outside CI, about 20 minutes on 8 cores) rewrites
+`doc/crossings.md`.

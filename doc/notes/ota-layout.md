@@ -44,32 +44,35 @@ stand for the drawn wells. The sizes below are from `make layout`.
 
 | Well | Net | Size | Area |
 |---|---|---|---|
-| XM1A, XM1B, each | INP | 36.32 x 28.48 um | 1034 um2 |
-| XM2A, XM2B, each | INN | 36.32 x 28.48 um | 1034 um2 |
+| XM1A, XM1B, each | INP | 44.70 x 40.52 um | 1811 um2 |
+| XM2A, XM2B, each | INN | 44.70 x 40.52 um | 1811 um2 |
 | XME1 | SENC | 7.56 x 8.64 um | 65 um2 |
 | XME2 | VOCM | 7.56 x 8.64 um | 65 um2 |
 
-Each input therefore carries 2068 um2 of well, against the 2720 um2 (170 x 16 um) of XDW1 and XDW2,
-and each error amplifier well 65 um2 against 96 um2.
+`giebra_core` carries one diode per well with these sides.
 
 ## Results
 
-`signoff run signoff/ota.toml -j 2` passes DRC, LVS (30 devices after merging, 22 nets) and
-extraction, and the row below. The row's bench, `benches/ota_open_loop.sp`, loads each output with
-2 pF, all of Cf and R2, and sets the channel's operating point through R1 and R2 scaled up
-10,000 times, with the trim DAC at midscale.
+`signoff run signoff/ota.toml` passes DRC, LVS and extraction, and the row below. The row's
+bench, `benches/ota_open_loop.sp`, loads each output with 2 pF, all of Cf and R2, and sets the
+channel's operating point through R1 and R2 scaled up 10,000 times, with the trim DAC at
+midscale.
 
 | Figure, extracted | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| wu, gain-bandwidth at 1 MHz (row, at least 10 MHz) | 12.04 MHz | 11.49 MHz | 11.12 MHz |
-| 0 dB crossing of the loaded open loop | 9.24 MHz | 9.28 MHz | 8.02 MHz |
-| dc gain | 51.3 dB | 57.6 dB | 40.7 dB |
+| wu, gain-bandwidth at 1 MHz (row, at least 10 MHz) | 11.75 MHz | 11.32 MHz | 10.27 MHz |
+| 0 dB crossing of the loaded open loop | 7.79 MHz | 7.97 MHz | 6.53 MHz |
+| dc gain | 53.9 dB | 58.9 dB | 40.0 dB |
 
-On the schematic the same bench gives wu of 12.9, 12.3 and 11.9 MHz and a crossing of 10.5, 10.5
-and 8.9 MHz. The row takes wu as the plan's gm_b/Cc, the figure that the corner-frequency budget
-uses. With 3.4 pF on each output the second pole lies below wu, so the 0 dB crossing is lower.
-That pole is judged by the loop bench's phase margins in the channel.
+The row takes wu as the plan's gm_b/Cc, the figure that the corner-frequency budget uses. With
+3.4 pF on each output the second pole lies below wu, so the 0 dB crossing is lower. That pole is
+judged by the loop bench's phase margins in the channel. At ff, 0.75 V, 85 C with wcs passives wu
+falls to 8.7 MHz, and at ss, 0.75 V, 85 C with wcs passives to 9.5 MHz, below the plan's 10 MHz
+(`signoff sim` on a copy of `signoff/ota.toml` with those corners added, run once by hand); the
+channel's corner row holds at both (`doc/crossings.md`).
 
-With the drawn core in the channel (`layout` key of the ota cell in `signoff/giebra.toml`),
-`signoff sim signoff/giebra.toml ac --corner typical -j 2` gives 20.13 dB and 242.2 kHz, and
-`signoff sim signoff/giebra.toml loop --corner typical -j 2` gives 66.4 and 53.9 degrees.
+The channel's rows simulate this extraction with its parallel fingers merged
+(`scripts/merge_fingers.py`, `make extracted`): 478 fingers become 24 devices, and a calibration
+run takes 78 s instead of 210 s. At typical the merged netlist reads the same gain as Magic's
+flat one (20.339 dB), a corner 0.3 % higher (244.4 against 243.8 kHz) and a differential margin
+0.5 degrees lower (63.3 against 63.8).
