@@ -10,17 +10,21 @@ import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CONFIG = "crossings/crossings.toml"
-BENCHES = ["ac", "loop", "noise", "thd", "bias", "dac", "comparator", "channel", "supply_order"]
-LOCKED = ["typical", "slow_cold", "fast_hot"]
+# each configuration with its benches: the channel's blocks, and the drawn OTA core alone
+RUNS = {
+    "crossings/crossings.toml": ["ac", "loop", "noise", "thd", "bias", "dac", "comparator", "channel", "supply_order"],
+    "crossings/ota.toml": ["ota_open_loop"],
+}
 
 
 def load(path):
     """The configuration with its includes, as one list of corners and one of rows."""
     data = tomllib.loads((ROOT / path).read_text())
     corners, rows = [], []
-    if "include" in data:
-        corners, rows = load(data["include"])
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        more_corners, more_rows = load(name)
+        corners, rows = corners + more_corners, rows + more_rows
     return corners + data.get("corner", []), rows + data.get("spec", [])
 
 
@@ -54,12 +58,13 @@ def read_table(folder, rows):
     return found
 
 
-def run(corner, jobs):
-    folder = ROOT / "build" / "crossings" / corner
-    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", corner, "--samples", "0", "-j", str(jobs), "--out", str(folder)]
+def run(config, corner, jobs):
+    tag = f"{pathlib.Path(config).stem}_{corner}"
+    folder = ROOT / "build" / "crossings" / tag
+    command = ["signoff", "sim", config, *RUNS[config], "--corner", corner, "--samples", "0", "-j", str(jobs), "--out", str(folder)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (ROOT / "build" / "crossings").mkdir(parents=True, exist_ok=True)
-    (ROOT / "build" / "crossings" / f"{corner}.log").write_text(done.stdout + done.stderr)
+    (ROOT / "build" / "crossings" / f"{tag}.log").write_text(done.stdout + done.stderr)
     return folder
 
 
@@ -108,26 +113,28 @@ def main():
     parser.add_argument("--only", help="crossings to run, with commas between them")
     parser.add_argument("--output", default="doc/crossings.md")
     arguments = parser.parse_args()
-    corners, rows = load(CONFIG)
-    corners = [corner for corner in corners if corner["name"] not in LOCKED]
+    corners, rows = load("crossings/corners.toml")
+    rows = {config: load(config)[1] for config in RUNS}
     if arguments.only:
         wanted = arguments.only.split(",")
         corners = [corner for corner in corners if corner["name"] in wanted]
     if not corners:
         print("crossings: no crossing selected", file=sys.stderr)
         return 1
-    # the crossings run side by side, sharing the cores
-    each = max(1, arguments.jobs // len(corners))
-    with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(corners), arguments.jobs)) as pool:
-        folders = dict(zip([c["name"] for c in corners], pool.map(lambda c: run(c["name"], each), corners)))
-    results = {}
-    for corner in corners:
+    # every configuration at every crossing, side by side, sharing the cores
+    jobs = [(config, corner["name"]) for config in RUNS for corner in corners]
+    each = max(1, arguments.jobs // len(jobs))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(jobs), arguments.jobs)) as pool:
+        folders = dict(zip(jobs, pool.map(lambda job: run(job[0], job[1], each), jobs)))
+    results = {corner["name"]: {} for corner in corners}
+    for config, name in jobs:
         try:
-            results[corner["name"]] = read_table(folders[corner["name"]], rows)
+            results[name].update(read_table(folders[(config, name)], rows[config]))
         except ValueError as error:
             print(f"crossings: {error}", file=sys.stderr)
             return 1
-    unmet = write(corners, rows, results, ROOT / arguments.output, "make crossings")
+    every_row = [row for config in RUNS for row in rows[config]]
+    unmet = write(corners, every_row, results, ROOT / arguments.output, "make crossings")
     print(f"crossings: {len(corners)} crossings, {len(unmet)} rows not met; see {arguments.output}")
     return 0
 

@@ -70,12 +70,12 @@ way, plus the comparator's offset over 10.
 
 DONE rises after the last step whether or not the offset was in range, so a final code of 0 or
 127 may mean that the offset was out of range and is only partly trimmed. With 48 mV injected
-at slow_cold the search ended at code 0 with -12.2 mV left (and at code 127 with 11.2 mV left
-for +48 mV), and with 70 mV injected at typical it ended at code 127 with 30.5 mV left (code 0
-and -31.6 mV for -70 mV). DONE rose in all four runs. These are schematic runs of the first-cut OTA with the half element
-and a unit of 10.9 um (a step of 0.63 mV on that OTA), from `signoff sim signoff/giebra.toml calibration --corner slow_cold --at vinject=-0.048,0.048
---samples 0` and `... --corner typical --at vinject=-0.07,0.07 --samples 0`. The typical pair
-puts the DAC's range at -35.7 to +38.2 mV at the source.
+at slow_cold the search ended at code 0 with -13.7 mV left (and at code 127 with 12.7 mV left
+for +48 mV), and with 70 mV injected at typical it ended at code 127 with 32.1 mV left (code 0
+and -33.4 mV for -70 mV). DONE rose 35.5 us after the release in all four runs. These are
+extracted runs of `signoff sim signoff/giebra.toml calibration --corner slow_cold
+--at vinject=-0.048,0.048 --samples 0` and `... --corner typical --at vinject=-0.07,0.07
+--samples 0`. The typical pair puts the DAC's range at -36.6 to +37.9 mV at the source.
 
 ## Blocks
 
