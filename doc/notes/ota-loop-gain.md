@@ -16,3 +16,6 @@ Fix, in steps, each checked with the `ac` and `loop` benches at the three corner
 
 Gain is now 20.13 dB typical, 20.27 dB slow_cold and 19.53 dB fast_hot (limit 19.4 to 20.6).
 The fast_hot margin is small, and the loop gain there (about 10) is what limits it.
+
+Revision 2 moved these figures; the note on noise when hot records how the loop gain was kept at
+9.2 or more at fast_hot while the pair grew.

@@ -41,3 +41,9 @@ are final, L is scaled by the measured step over 0.63 mV and the file regenerate
 With L = 10.9 um, `signoff sim signoff/giebra.toml calibration --corner CORNER` reads -0.40 to
 +0.33 mV at typical, -0.20 to +0.19 mV at slow_cold and -0.17 to +0.20 mV at fast_hot, on ten
 mismatch samples each, so the residual now straddles zero at every corner.
+
+The sweep above is on the first-cut OTA. Revision 2 raised the pair's gm_b by about 18 %, so the
+step fell to 0.534 mV with L = 10.9 um, and L was scaled to 9.2 um, which reads 0.631 mV
+(`signoff sim signoff/giebra.toml dac_step --corner typical`, extracted core). The sign-off run
+then reads -0.27 to +0.19 mV at typical, -0.25 to +0.32 mV at slow_cold and -0.24 to +0.25 mV at
+fast_hot.
