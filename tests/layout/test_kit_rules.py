@@ -279,7 +279,7 @@ class BadInputs(Drawn):
         self.assertCannotRun(run(os.path.join(self.folder, "absent.gds")), "no file")
 
     def test_garbled_gds(self):
-        self.assertCannotRun(run(os.path.join(CASES, "kit_rules_garbled.gds")), "not a GDS file")
+        self.assertCannotRun(run(os.path.join(CASES, "kit_rules_garbled.bin")), "not a GDS file")
 
     def test_cut_short_gds(self):
         self.check(lines(METAL1, 0.5, 0.3))
