@@ -19,7 +19,11 @@ corners do not reach, on the schematic with the drawn OTA core extracted. Writte
 | offset_supply_order (mV) | 0.1463 | 0.1461 | 0.1503 | 0.1615 | 0.1637 | 0.1622 | 0.1566 | 0.1563 |
 | comparator_decisions () | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | dac_monotonic (LSB) | 0.9999 | 0.9999 | 1 | 0.9999 | 0.9999 | 0.9999 | 0.9999 | 1 |
+| ota_unity_gain (MHz) | 12.18 | 13.17 | **not met** 9.489 | **not met** 9.308 | **not met** 8.999 | **not met** 8.735 | 12.43 | 10.19 |
 
 ## Not met
 
-Every row above was met at every crossing.
+- ota_unity_gain at ss_85c_075_wcs (ss, 0.75 V, 85 C, wcs passives): missed, 9.4888919204 MHz
+- ota_unity_gain at ff_85c_075 (ff, 0.75 V, 85 C): missed, 9.3076061951 MHz
+- ota_unity_gain at ff_85c_09_wcs (ff, 0.9 V, 85 C, wcs passives): missed, 8.9986218127 MHz
+- ota_unity_gain at ff_85c_075_wcs (ff, 0.75 V, 85 C, wcs passives): missed, 8.7345392352 MHz
