@@ -23,7 +23,7 @@ XM4 XN VBL VSS VSS sg13_lv_nmos w=84u l=16u ng=21            $ as XM3
 XM3C XP CMFB VSS VSS sg13_lv_nmos w=40u l=6u ng=20          $ 2.5 times the diode, balances XM3 plus XM9's current at VOCM
 XM4C XN CMFB VSS VSS sg13_lv_nmos w=40u l=6u ng=20           $ as XM3C
 
-* cross-coupled pair, cancels about half of the first stage's output conductance
+* cross-coupled pair, cancels most of the first stage's output conductance
 XM9 XP XN VSS VSS sg13_lv_nmos w=2u l=3u ng=1                $ loop gain 9.9 at fast_hot, 76 at slow_cold, short of latching
 XM10 XN XP VSS VSS sg13_lv_nmos w=2u l=3u ng=1               $ as XM9
 
