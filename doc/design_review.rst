@@ -80,7 +80,8 @@ its schematic, unless a row says otherwise. Crossing figures are from ``make cro
      - The case holds: a copy of the ``supply_order`` bench with RST_N released at 10 us and
        VDDA arriving at 100 us, run once by hand at typical, ended the search at DONE (45.5 us)
        with bits 6 and 0 set, and read -50.4 mV of offset once VDDA was up. With the port
-       table's timing the ``supply_order`` bench (VDDD first, VDDA 90 us later) reads 0.40 mV,
+       table's timing the ``supply_order`` bench (VDDD first, VDDA 90 us later) read 0.40 mV on the
+       first cut and reads 0.16 mV on revision 2,
        the project's own row ``offset_supply_order``; the ``channel`` bench brings all supplies
        up together. The misuse itself is not simulated in CI.
    * - DR8

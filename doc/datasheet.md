@@ -84,8 +84,8 @@ extracted runs of `signoff sim signoff/giebra.toml calibration --corner slow_col
 | Input pair eta, gm_b/ID of one half device at 15 uA | 0.20, 2.38 per volt | schematic, `signoff sim signoff/giebra.toml pair` |
 | OTA open-loop wu, gain-bandwidth at 1 MHz, channel loads | 11.8 MHz (10.3 at fast_hot) | extracted, `signoff run signoff/ota.toml` |
 | OTA core area | 59,150 um2 | drawn, `signoff run signoff/ota.toml` |
-| DAC unit current (w=1u, l=9.2u) | 19.7 nA | schematic, `signoff sim signoff/giebra.toml dac --corner typical` |
-| DAC half element, two units in series | 9.9 nA, 0.50 of a unit | schematic, `signoff sim signoff/giebra.toml dac --corner typical` |
+| DAC unit current (w=1u, l=9.2u) | 19.7 nA | schematic, dac (`i_unit_na`) |
+| DAC half element, two units in series | 9.9 nA, 0.50 of a unit | schematic, dac (`i_half_na`) |
 | DAC step at the source, code 63 to 64 | 0.631 mV | extracted, dac_step (row `dac_step`) |
 | DAC smallest step over 128 codes, 30 mismatch samples | 0.68 LSB | schematic, dac (row `dac_monotonic_samples`) |
 | Comparator decision delay | 4.7 ns (6.5 ns at slow_cold) | schematic, comparator |

@@ -54,8 +54,8 @@ degrees of margin.
 
 The longer second stage (L = 4 um) gains less than its length suggests, because the kit's NMOS
 output conductance hardly improves with L at 0.35 V of drain voltage. Most of its gain came from
-the output common mode, which the rebalanced CMFB lifts by about 90 mV to within 40 mV of VOCM, so
-XM5 and XM6 get more drain voltage.
+the output common mode, which the rebalanced CMFB lifts by about 90 mV, so XM5 and XM6 get more
+drain voltage. It now sits 7 to 52 mV above VOCM at the three corners (`ac` bench, `out_cm_v`).
 
 Revision 2 costs 2 uA more VDDA current (140 uA at typical) and holds its gain on ten mismatch
 samples at slow_cold (20.41 to 20.45 dB), where the loop gain at dc is 76.
