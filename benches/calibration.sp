@@ -10,8 +10,9 @@ IBIAS 0 ibias pwl(0 0 2u 2u)
 VCM cm 0 pwl(0 0 2u 0.4)
 VRST rst_src 0 pwl(0 0 10u 0 10.005u {vddd})
 .include common/logic_drive.inc
-* source, with an injected offset in series with INP
-VINJECT injp cm {vinject}
+* source, with an injected offset in series with INP and a 4 mV step once the offset is read,
+* which gives the run's own gain
+VINJECT injp cm pwl(0 {vinject} 58u {vinject} 58.1u {vinject + 4m})
 RSP injp inp 200
 RSN cm inn 200
 CLP outp 0 2p
@@ -21,31 +22,45 @@ XDUT vdda vddd 0 inp inn outp outn ibias clk rst_n done trim6 trim5 trim4 trim3 
 
 * DONE is due 36 us after the release, so the run ends about 15 us after it
 .control
-tran 20n 62u 0 50n
+tran 20n 64u 0 50n
 let out_diff = v(outp) - v(outn)
+let in_diff = v(injp) - v(cm)
 
-* settle phase at code 1000000, the last 3 us before the first trial
-meas tran before avg out_diff from=15u to=18u
-let offset_before_mv = before/10*1000
+* DONE is due 36 us after the release; the settle window must close before the step
+meas tran done_s when v(done)=0.6 rise=1
+let settle_start = done_s + 3u
+let settle_stop = done_s + 10u
+if settle_stop gt 58u
+  echo "Error: DONE at $&done_s s leaves no settle window before the gain step"
+else
 
-meas tran done_us when v(done)=0.6 rise=1
-let settle_start = done_us + 3u
-let settle_stop = done_us + 10u
-meas tran after avg out_diff from=$&settle_start to=$&settle_stop
-meas tran idda avg i(vdda) from=$&settle_start to=$&settle_stop
-let offset_mv = after/10*1000
-let idd_ua = -idda*1e6
+  * gain from the source, from the step
+  meas tran after avg out_diff from=$&settle_start to=$&settle_stop
+  meas tran in_after avg in_diff from=$&settle_start to=$&settle_stop
+  meas tran stepped avg out_diff from=61u to=64u
+  meas tran in_stepped avg in_diff from=61u to=64u
+  let gain = (stepped - after)/(in_stepped - in_after)
+  let step_gain_db = 20*log10(gain)
 
-meas tran bit6 find v(trim6) at=$&settle_stop
-meas tran bit5 find v(trim5) at=$&settle_stop
-meas tran bit4 find v(trim4) at=$&settle_stop
-meas tran bit3 find v(trim3) at=$&settle_stop
-meas tran bit2 find v(trim2) at=$&settle_stop
-meas tran bit1 find v(trim1) at=$&settle_stop
-meas tran bit0 find v(trim0) at=$&settle_stop
-let high = v(vddd)[length(v(vddd)) - 1]/2
-let code = 64*(bit6 gt high) + 32*(bit5 gt high) + 16*(bit4 gt high) + 8*(bit3 gt high) + 4*(bit2 gt high) + 2*(bit1 gt high) + (bit0 gt high)
-let done_us = done_us*1e6
-print offset_mv offset_before_mv idd_ua code done_us
+  * offsets at the source: the settle phase at code 1000000, the last 3 us before the first
+  * trial, and after DONE
+  meas tran before avg out_diff from=15u to=18u
+  let offset_before_mv = before/gain*1000
+  let offset_mv = after/gain*1000
+  meas tran idda avg i(vdda) from=$&settle_start to=$&settle_stop
+  let idd_ua = -idda*1e6
+
+  meas tran bit6 find v(trim6) at=$&settle_stop
+  meas tran bit5 find v(trim5) at=$&settle_stop
+  meas tran bit4 find v(trim4) at=$&settle_stop
+  meas tran bit3 find v(trim3) at=$&settle_stop
+  meas tran bit2 find v(trim2) at=$&settle_stop
+  meas tran bit1 find v(trim1) at=$&settle_stop
+  meas tran bit0 find v(trim0) at=$&settle_stop
+  let high = v(vddd)[length(v(vddd)) - 1]/2
+  let code = 64*(bit6 gt high) + 32*(bit5 gt high) + 16*(bit4 gt high) + 8*(bit3 gt high) + 4*(bit2 gt high) + 2*(bit1 gt high) + (bit0 gt high)
+  let done_us = done_s*1e6
+  print offset_mv offset_before_mv idd_ua code done_us step_gain_db
+end
 .endc
 .end

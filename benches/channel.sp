@@ -30,17 +30,17 @@ XDUT vdda vddd 0 inp inn outp outn ibias clk rst_n done trim6 trim5 trim4 trim3 
 tran 20n 320u 0 50n
 let out_diff = v(outp) - v(outn)
 let in_diff = v(sp) - v(sn)
-meas tran done_us when v(done)=0.6 rise=1
-let offset_start = done_us + 3u
-let offset_stop = done_us + 10u
-let window_start = done_us + 30u
-let window_stop = done_us + 230u
+meas tran done_s when v(done)=0.6 rise=1
+let offset_start = done_s + 3u
+let offset_stop = done_s + 10u
+let window_start = done_s + 30u
+let window_stop = done_s + 230u
 meas tran out_pp pp out_diff from=$&window_start to=$&window_stop
 meas tran in_pp pp in_diff from=$&window_start to=$&window_stop
 let tone_gain_db = 20*log10(out_pp/in_pp)
 meas tran out_offset avg out_diff from=$&offset_start to=$&offset_stop
-let offset_mv = out_offset/10*1000
-let done_us = done_us*1e6
+let offset_mv = out_offset/(out_pp/in_pp)*1000
+let done_us = done_s*1e6
 print tone_gain_db offset_mv done_us
 
 * waveforms for the datasheet's plot

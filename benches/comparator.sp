@@ -9,6 +9,7 @@ Giebra comparator: decisions at +-5 and +-1 mV, decision delay and VDDD charge
 * supplies
 Vvddd vddd 0 {vddd}
 Vcell vddd vddd_cell 0
+Rrst vddd rst_n 1k
 Vvss vss 0 0
 
 * inputs, one step per 4 us
@@ -24,7 +25,7 @@ Vclk clk_src 0 pulse(0 {vddd} 3.5u 5n 5n 0.495u 4u)
 Rclk clk_src clk 1k
 Xstrobe strobe clk vddd vss sg13g2_buf_1
 
-Xdut vddd_cell vss inp inn strobe q qb comparator
+Xdut vddd_cell vss inp inn strobe rst_n q qb comparator
 
 * one standard-cell input on each output
 Xloadq q_buf q vddd vss sg13g2_buf_1

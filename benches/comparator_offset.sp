@@ -10,6 +10,7 @@ Giebra comparator offset: the input at which the decision flips, by a binary sea
 
 * supplies
 Vvddd vddd 0 {vddd}
+Rrst vddd rst_n 1k
 Vvss vss 0 0
 
 * inputs through the same 10 kohm as the decision bench, vos in series with INP for tests
@@ -26,7 +27,7 @@ Vclk clk_src 0 pulse(0 {vddd} 1u 5n 5n 0.495u 4u)
 Rclk clk_src clk 1k
 Xstrobe strobe clk vddd vss sg13g2_buf_1
 
-Xdut vddd vss inp inn strobe q qb comparator
+Xdut vddd vss inp inn strobe rst_n q qb comparator
 Xloadq q_buf q vddd vss sg13g2_buf_1
 Xloadqb qb_buf qb vddd vss sg13g2_buf_1
 

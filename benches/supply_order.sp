@@ -9,7 +9,9 @@ IBIAS 0 ibias pwl(0 0 90u 0 100u 2u)
 VCM cm 0 pwl(0 0 90u 0 100u 0.4)
 VRST rst_src 0 pwl(0 0 110u 0 110.005u {vddd})
 .include common/logic_drive.inc
-RSP cm inp 200
+* a 4 mV step once the offset is read gives the run's own gain
+VSTEP injp cm pwl(0 0 158u 0 158.1u 4m)
+RSP injp inp 200
 RSN cm inn 200
 CLP outp 0 2p
 CLN outn 0 2p
@@ -17,14 +19,23 @@ CLN outn 0 2p
 XDUT vdda vddd 0 inp inn outp outn ibias clk rst_n done trim6 trim5 trim4 trim3 trim2 trim1 trim0 giebra
 
 .control
-tran 20n 160u 0 50n
+tran 20n 166u 0 50n
 let out_diff = v(outp) - v(outn)
-meas tran done_us when v(done)=0.6 rise=1
-let settle_start = done_us + 3u
-let settle_stop = done_us + 10u
-meas tran after avg out_diff from=$&settle_start to=$&settle_stop
-let offset_mv = after/10*1000
-let done_us = done_us*1e6
-print offset_mv done_us
+let in_diff = v(injp) - v(cm)
+meas tran done_s when v(done)=0.6 rise=1
+let settle_start = done_s + 3u
+let settle_stop = done_s + 10u
+if settle_stop gt 158u
+  echo "Error: DONE at $&done_s s leaves no settle window before the gain step"
+else
+  meas tran after avg out_diff from=$&settle_start to=$&settle_stop
+  meas tran in_after avg in_diff from=$&settle_start to=$&settle_stop
+  meas tran stepped avg out_diff from=161u to=166u
+  meas tran in_stepped avg in_diff from=161u to=166u
+  let gain = (stepped - after)/(in_stepped - in_after)
+  let offset_mv = after/gain*1000
+  let done_us = done_s*1e6
+  print offset_mv done_us
+end
 .endc
 .end

@@ -1,6 +1,6 @@
 * comparator: PMOS-input StrongARM latch with NOR SR output latch, on VDDD
 
-.subckt comparator VDDD VSS INP INN STROBE Q QB
+.subckt comparator VDDD VSS INP INN STROBE RST_N Q QB
 
 * strobe inverter
 XMsip strobe_n STROBE VDDD VDDD sg13_lv_pmos w=4u l=0.13u ng=2   $ drives the tail gate and four reset gates within 1 ns
@@ -49,5 +49,10 @@ XMbpa qb_a set VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1          $ series pair, 
 XMbpb QB Q qb_a VDDD sg13_lv_pmos w=2u l=0.13u ng=1               $ series pair, twice the NMOS width
 XMbna QB set VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1             $ light, QB drives one standard-cell input
 XMbnb QB Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1               $ light, QB drives one standard-cell input
+
+* latch clear
+* The NOR latch holds whatever it powered up in, and from a symmetric start it resolved on
+* mismatch while VDDD was still rising. Holding QB high while RST_N is low gives it a state.
+XMclr QB RST_N VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1           $ overrides XMbnb with Q high, for a reset during the search
 
 .ends comparator

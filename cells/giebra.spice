@@ -3,7 +3,7 @@
 .subckt giebra VDDA VDDD VSS INP INN OUTP OUTN IBIAS CLK RST_N DONE TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
 Xanalog VDDA VDDD VSS INP INN OUTP OUTN IBIAS strobe_in trim_in6 trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0
-+ half_in cmp giebra_analog
++ half_in rst_buf cmp giebra_analog
 
 * logic inputs
 Xclk_buf clk_buf CLK VDDD VSS sg13g2_buf_1          $ one bridge input, no fan-out

@@ -1,14 +1,14 @@
 * Giebra analog top: bias, OTA, RC network, trim DAC, comparator and their logic buffers
 .subckt giebra_analog VDDA VDDD VSS INP INN OUTP OUTN IBIAS STROBE_IN TRIM_IN6 TRIM_IN5 TRIM_IN4 TRIM_IN3
-+ TRIM_IN2 TRIM_IN1 TRIM_IN0 HALF_IN CMP
++ TRIM_IN2 TRIM_IN1 TRIM_IN0 HALF_IN RST_N CMP
 XCORE VDDA VDDD VSS INP INN OUTP OUTN OUTP OUTN IBIAS STROBE_IN TRIM_IN6 TRIM_IN5 TRIM_IN4 TRIM_IN3
-+ TRIM_IN2 TRIM_IN1 TRIM_IN0 HALF_IN CMP giebra_core
++ TRIM_IN2 TRIM_IN1 TRIM_IN0 HALF_IN RST_N CMP giebra_core
 .ends giebra_analog
 
 * The OTA's outputs (OAP, OAN) join the loads, the feedback and the CMFB sense (OUTP, OUTN)
 * only in giebra_analog, so that the loop bench can break both loops there.
 .subckt giebra_core VDDA VDDD VSS INP INN OAP OAN OUTP OUTN IBIAS STROBE_IN TRIM_IN6 TRIM_IN5 TRIM_IN4
-+ TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 HALF_IN CMP
++ TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 HALF_IN RST_N CMP
 
 * signal path
 XBIAS VDDA VSS IBIAS VBN VBP VOCM bias
@@ -43,7 +43,7 @@ XID0 D0B TRIM_IN0 VDDD VSS sg13g2_inv_1                      $ smallest inverter
 XIDH HALFB HALF_IN VDDD VSS sg13g2_inv_1                     $ smallest inverter, the other switch gate
 
 * comparator, strobe driver and output buffers
-XCMP VDDD VSS OUTP OUTN STROBE Q QB comparator
+XCMP VDDD VSS OUTP OUTN STROBE RST_N Q QB comparator
 XBS STROBE STROBE_IN VDDD VSS sg13g2_buf_2                   $ twice the drive for the strobe inverter inside the comparator
 XBQ CMP Q VDDD VSS sg13g2_buf_1                              $ one bridge input
 XBQB QBLOAD QB VDDD VSS sg13g2_buf_1                         $ matches the load on Q

@@ -1,4 +1,4 @@
-* trim code 1000000, the half element on XN as during the search, and a low strobe,
+* trim code 1000000, the half element on XN as during the search, a low strobe and reset released,
 * each through 1 kohm
 VLOGIC1 logic1 0 {vddd}
 RT6 logic1 trim6 1k
@@ -10,3 +10,4 @@ RT1 0 trim1 1k
 RT0 0 trim0 1k
 RHALF 0 half 1k
 RSTB 0 strobe 1k
+RRST logic1 rst_n 1k

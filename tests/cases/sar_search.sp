@@ -10,7 +10,7 @@ Giebra SAR search through d_cosim with a behavioural stand-in for the analog cor
 * holds afterwards, like the StrongARM with its NOR latch, so a late read is still caught.
 * The half element is worth one lsb of difference, half a step, and is on XN while HALF_IN is low.
 .subckt giebra_analog VDDA VDDD VSS INP INN OUTP OUTN IBIAS STROBE_IN TRIM_IN6 TRIM_IN5 TRIM_IN4
-+ TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 HALF_IN CMP
++ TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 HALF_IN RST_N CMP
 Bcode code VSS V = 64*(V(TRIM_IN6,VSS) > vddd/2) + 32*(V(TRIM_IN5,VSS) > vddd/2)
 + + 16*(V(TRIM_IN4,VSS) > vddd/2) + 8*(V(TRIM_IN3,VSS) > vddd/2) + 4*(V(TRIM_IN2,VSS) > vddd/2)
 + + 2*(V(TRIM_IN1,VSS) > vddd/2) + (V(TRIM_IN0,VSS) > vddd/2)

@@ -23,7 +23,7 @@ it, 0.502 of a unit, and the `dac_step` bench 0.317 mV at the source for the mov
 direction that lowers OUTP - OUTN. The residual is now centred.
 
 The unit length is now the generator's only sizing parameter (`--unit-length`, default 10.9 um).
-We swept it with `python3 scripts/gen_trim_dac.py --unit-length L` and
+We swept it with `python3 cells/gen_trim_dac.py --unit-length L` and
 `signoff sim signoff/giebra.toml dac_step --corner typical` (and `dac` for the unit current):
 
 | Unit L | i_unit_na | dac_step_mv | half_step_mv |
