@@ -9,7 +9,7 @@ RTL_SOURCES := rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 COSIM_DIR := $(BUILD)/rtl
 COSIM_LIB := $(COSIM_DIR)/sar_cal.so
 
-.PHONY: all cosim channel test test-logic test-measure test-benches test-layout logic-bench sar-search signoff plots layout extracted crossings kit-rules
+.PHONY: all cosim channel test test-logic test-measure test-benches test-layout test-flow logic-bench sar-search signoff plots layout extracted crossings kit-rules flow
 
 all: cosim
 
@@ -17,7 +17,7 @@ all: cosim
 channel: cosim extracted
 	signoff sim signoff/giebra.toml channel --corner typical
 
-test: test-logic test-measure test-benches test-layout
+test: test-logic test-measure test-benches test-layout test-flow
 
 test-measure:
 	python3 -m unittest discover -s tests/measure -p 'test_*.py' -v
@@ -25,6 +25,14 @@ test-measure:
 # benches whose figures we compute in the deck, against known inputs
 test-benches:
 	python3 -m unittest discover -s tests/benches -p 'test_*.py' -v
+
+# the flow's report reader, on short reports of known figures; runs no flow
+test-flow:
+	python3 -m unittest discover -s tests/flow -p 'test_*.py' -v
+
+# the stock ORFS flow on sar_cal under build/flow, with its violations and slack; about a minute
+flow:
+	flow/run.sh
 
 # needs klayout.db, and klayout with the kit for the PCell case
 test-layout:

@@ -1,0 +1,27 @@
+current_design sar_cal
+
+set period 1000.0
+create_clock -name clk -period $period [get_ports clk]
+
+# 5 % on every cell and net delay
+set_timing_derate -early -cell_delay -net_delay 0.95
+set_timing_derate -late -cell_delay -net_delay 1.05
+
+# drivers and loads
+# The outputs drive standard-cell buffers on the analog top.
+set_driving_cell -lib_cell sg13g2_buf_2 -pin X [all_inputs]
+set_load 0.01 [all_outputs]
+
+# The comparator's NOR latch changes cmp after the strobe rises on the falling clock edge.
+set_input_delay -clock clk -clock_fall -max 50.0 [get_ports cmp]
+set_input_delay -clock clk -clock_fall -min 0.0 [get_ports cmp]
+
+# The trim code, strobe, done and half cross to the DAC switches and the comparator.
+set_output_delay -clock clk -max 50.0 [all_outputs]
+set_output_delay -clock clk -min 0.0 [all_outputs]
+
+# rst_n is released asynchronously, and every flop but count[0] holds its reset value on
+# the first edge after release, so the release is bounded in delay and not checked for hold.
+set_input_delay -clock clk 0.0 [get_ports rst_n]
+set_max_delay 100.0 -ignore_clock_latency -from [get_ports rst_n]
+set_false_path -hold -from [get_ports rst_n]
