@@ -20,8 +20,9 @@ set_input_delay -clock clk -clock_fall -min 0.0 [get_ports cmp]
 set_output_delay -clock clk -max 50.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
-# rst_n is released asynchronously, and every flop but count[0] holds its reset value on
-# the first edge after release, so the release is bounded in delay and not checked for hold.
+# rst_n is released asynchronously. Every flop but count[0] holds its reset value on the first
+# edge after release, so the release gets a bound on its delay and no removal check. The zero
+# input delay only gives it an arrival, since set_max_delay replaces the clock's requirement.
 set_input_delay -clock clk 0.0 [get_ports rst_n]
 set_max_delay 100.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]

@@ -1,2 +1,4 @@
+# Global routing holds back 30 % of each layer's tracks (the platform's script 5 %) to spread
+# the routes ahead of the detailed router.
 set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

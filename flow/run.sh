@@ -13,7 +13,8 @@ rm -rf "$work"
 mkdir -p "$work"
 
 # flow
-if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+# The project's PYTHON_EXE is the one with KLayout's module, so ORFS gets its own default python3.
+if ! env -u PYTHON_EXE make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
     NUM_CORES="${NUM_CORES:-2}" > "$work/flow.log" 2>&1; then
   tail -n 30 "$work/flow.log" >&2
   echo "flow: the ORFS flow failed, see $work/flow.log" >&2
