@@ -64,8 +64,23 @@ corners (at least 10). `make kit-rules` measures two kit rules on the same GDS (
 against 20, and the wide-metal spacing rules, no violation). `doc/crossings.md` holds the same
 benches at the crossings of the specification's ranges (`make crossings`), and
 `doc/datasheet.md` the block figures and the plots. Rows not met or not built yet are listed in
-`signoff/pending`, which CI prints: the real-number model, the logic's bench around it, its reset
-test and flow are among them.
+`signoff/pending`, which CI prints: the real-number model, the logic's bench around it and its
+reset test are among them.
+
+The stock OpenROAD flow places and routes `sar_cal` at 1 MHz (`make flow`, or the `flow` bench of
+`signoff sim signoff/giebra.toml flow --corner typical`). OpenSTA then reads the routed result
+once with each corner's Liberty, with the 5 % derate of `flow/constraint.sdc`.
+
+| Figure | Limit | Result |
+|---|---|---|
+| Routing and antenna violations | 0 | 0 |
+| Worst slack, slow Liberty (1.08 V, 125 C) | at least 0 ns | 0.465 ns (hold; setup 99.19) |
+| Worst slack, fast Liberty (1.32 V, -40 C) | at least 0 ns | 0.195 ns (hold; setup 99.66) |
+| Cells, flip-flops | | 98, 16 |
+| Cell area, core, die | | 1589 um2, 100.8 x 102.06 um, 145 x 145 um |
+
+The setup figures are set by the 100 ns bound on the asynchronous reset's release; every
+clocked path has about 450 ns or more.
 
 ## Ports
 
@@ -124,14 +139,16 @@ review findings and the runs that cover them, and `doc/notes/` one note per desi
 | `benches/` | one plain ngspice deck per row, `thd.py`, and the hand-run `pair` and `noise_breakdown` decks |
 | `signoff/` | the sign-off configurations (`giebra.toml` for the channel, `ota.toml` for the drawn core), the locked limits and the pending list |
 | `crossings/` | the crossings' corners, for `make crossings` only |
+| `flow/` | the ORFS configuration and constraints of `sar_cal`, `run.sh`, its OpenSTA script and report reader |
 | `scripts/` | the DAC generator, the kit-rule check, the finger merge of the extraction, the crossing run and the plots |
-| `tests/` | the logic's Icarus bench, the search test on a stand-in core, tests of the measurements, the comparator offset bench, the kit-rule check and the finger merge, planted faults |
+| `tests/` | the logic's Icarus bench, the search test on a stand-in core, tests of the measurements, the comparator offset bench, the kit-rule check, the finger merge and the flow's report reader, planted faults |
 | `doc/` | datasheet and its plots (drawn by `scripts/plot_datasheet.py` and `scripts/plot_layout.py`), design review, crossings, one note per design failure |
 
 ## Running
 
 The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, KLayout with
-its Python module (`$PYTHON_EXE`), Python 3, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and
+its Python module (`$PYTHON_EXE`), Python 3, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`,
+OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) with its Yosys and OpenROAD, and
 `signoff`, the sign-off command that judges every row against the specification's limits. Only a
 run whose last line is SIGNOFF PASS is signed off; while rows stand in `signoff/pending`,
 `signoff run` ends in SIGNOFF OPEN at best.
@@ -143,12 +160,14 @@ The main job, the whole channel at typical from power-up through its own calibra
 
 The tests (the logic's Icarus bench, the search on a stand-in analog core in ngspice, the tests of
 the loop, THD and crossing-table measurements, the comparator offset bench against known offsets,
-and the kit-rule check and finger merge on small drawn or typed cases):
+the kit-rule check and finger merge on small drawn or typed cases, and the flow's report reader
+on short reports):
 
     make test
 
 `make channel` first builds the Verilator library for d_cosim, draws the OTA core
 (`make layout`, `build/gds/ota.gds`) and extracts it (`make extracted`). `make signoff` runs the
 channel's sign-off; `.ci/run` runs `make test`, `make kit-rules` and `signoff run` on every
-configuration. `make crossings` (outside CI, about 20 minutes on 8 cores) rewrites
+configuration. `make flow` takes about a minute on two cores and leaves
+its reports in `build/flow`. `make crossings` (outside CI, about 20 minutes on 8 cores) rewrites
 `doc/crossings.md`.
