@@ -1,0 +1,67 @@
+Giebra model OTA: open-loop gain, input capacitance and input noise, loaded as in the channel
+
+.include ../cells/bias.spice
+.include ../cells/trim_dac.spice
+.include ../cells/ota.spice
+.include ../cells/rc_network.spice
+.include ../cells/comparator.spice
+.param vdd=0.8 vddd=1.2
+.options sparse
+
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vddd}
+IBIAS 0 ibias 2u
+XBIAS vdda 0 ibias vbn vbp vocm bias
+XDUT vdda 0 inp inn outp outn outp outn senc vbn vbp vocm xp xn ota
+
+* trim DAC at 1000000 with the half element on XN, as during the search
+XDAC vdda 0 vbp xp xn vddd 0 0 0 0 0 0 0 vddd vddd vddd vddd vddd vddd 0 vddd trim_dac
+
+* input wells, the ddnwpsub lines of giebra_core (written by scripts/model_bench.py)
+.include wells.inc
+
+* R1 and R2 scaled up 10,000 times set the operating point without loading the inputs.
+* The 1 F capacitors hold the inputs at the ac drive, so the loop is open at every frequency.
+VCM cm 0 0.4
+RIP inp cm 398meg
+RIN inn cm 398meg
+RFP outn inp 4.2g
+RFN outp inn 4.2g
+CBP inp sp 1
+CBN inn sn 1
+VIP sp 0 dc 0 ac 0.5
+VIN sn 0 dc 0 ac 0.5 180
+
+* output loads of the channel: the bench's 2 pF, the wire, the comparator, and the rc_network
+* cell with its summing nodes held still, so that R2 and Cf load each output
+CLP outp 0 2p
+CLN outn 0 2p
+CWP outp 0 15f
+CWN outn 0 15f
+XCMP vddd 0 outp outn 0 q qb comparator
+VSUM sum 0 0.4
+XRC sum sum sum sum outp outn 0 rc_network
+
+.control
+op
+let out_cm_v = (v(outp) + v(outn))/2
+let in_cm_v = (v(inp) + v(inn))/2
+print out_cm_v in_cm_v
+
+* gain and phase of v(outp, outn) over v(inp, inn)
+ac dec 40 10 100meg
+let gain = (v(outp) - v(outn))/(v(inp) - v(inn))
+let gain_mag = mag(gain)
+let gain_phase = cph(gain)*180/pi
+* the admittance into INP, per side
+let input_y = -i(vip)/v(inp)
+let input_c = imag(input_y)/(2*pi*frequency)
+let input_g = real(input_y)
+wrdata ota_response.txt gain_mag gain_phase input_c input_g
+
+* differential input noise of the OTA with its DAC, bias and CMFB
+noise v(outp, outn) vip dec 10 1 1meg
+setplot previous
+wrdata ota_noise.txt inoise_spectrum
+.endc
+.end
