@@ -45,6 +45,8 @@ let current = (i(vxp) - i(vxn))/2
 if length(current) < 1290
   echo "Error: transient ended before the half element moved"
 else
+  * the whole record on its grid, for the model bench's 128-code transfer
+  wrdata dac_current.txt current
   let level = vector(128)
   let code = 0
   while code < 128

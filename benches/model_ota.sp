@@ -55,7 +55,7 @@ let gain_mag = mag(gain)
 let gain_phase = cph(gain)*180/pi
 * the admittance into INP, per side
 let input_y = -i(vip)/v(inp)
-let input_c = imag(input_y)/(2*pi*frequency)
+let input_c = imag(input_y)/(2*pi*real(frequency))
 let input_g = real(input_y)
 wrdata ota_response.txt gain_mag gain_phase input_c input_g
 

@@ -442,9 +442,9 @@ module giebra_model (
   end
 
   // Comparator: decides on the strobe's rising edge and holds through its fall, like the
-  // StrongARM with its NOR latch. cmp = 1 when OUTP is above OUTN.
+  // StrongARM with its NOR latch. cmp = 1 when OUTP is above OUTN by more than cmp_offset_mv.
   always @(posedge strobe) begin
-    cmp <= (voutp - voutn) * 1.0e3 + cmp_offset_mv + (noise_on ? cmp_noise_mv * gaussian() : 0.0) > 0.0;
+    cmp <= (voutp - voutn) * 1.0e3 - cmp_offset_mv + (noise_on ? cmp_noise_mv * gaussian() : 0.0) > 0.0;
   end
 
 endmodule
