@@ -20,13 +20,16 @@ XDAC vdda 0 vbp xp xn vddd 0 0 0 0 0 0 0 vddd vddd vddd vddd vddd vddd 0 vddd tr
 * input wells, the ddnwpsub lines of giebra_core (written by scripts/model_bench.py)
 .include wells.inc
 
-* R1 and R2 scaled up 10,000 times set the operating point without loading the inputs.
-* The 1 F capacitors hold the inputs at the ac drive, so the loop is open at every frequency.
-VCM cm 0 0.4
-RIP inp cm 398meg
-RIN inn cm 398meg
-RFP outn inp 4.2g
-RFN outp inn 4.2g
+* Each input's dc level is the channel's divider between the 0.4 V source, through 200 ohm
+* and R1, and the opposite output, through R2 (values from the rc_network run, written by
+* scripts/model_bench.py). It is fed through 1 GH, so the loop is open at every frequency
+* swept. We do not bias through scaled-up resistors, because the wells' leakage then pulls
+* the inputs 50 mV low at fast_hot and the dc gain comes out 15 % low.
+.include network.inc
+BSP dcp 0 v=(0.4*r2_ohm + v(outn)*(r1_ohm + 200))/(r1_ohm + 200 + r2_ohm)
+BSN dcn 0 v=(0.4*r2_ohm + v(outp)*(r1_ohm + 200))/(r1_ohm + 200 + r2_ohm)
+LDP dcp inp 1g
+LDN dcn inn 1g
 CBP inp sp 1
 CBN inn sn 1
 VIP sp 0 dc 0 ac 0.5

@@ -247,8 +247,9 @@ def fit_noise(rows):
     return math.sqrt(white), math.sqrt(flicker), misfit
 
 
-def ota(context):
-    log, folder = ngspice("ota", "benches/model_ota.sp", context, {"wells.inc": well_lines()})
+def ota(context, passives):
+    network = f".param r1_ohm={passives['r1_ohm']:.10g} r2_ohm={passives['r2_ohm']:.10g}\n"
+    log, folder = ngspice("ota", "benches/model_ota.sp", context, {"wells.inc": well_lines(), "network.inc": network})
     figures = read_figures(log, ["out_cm_v"], "OTA open loop")
 
     # frequency, |A|, frequency, phase, frequency, Cin, frequency, G
@@ -373,7 +374,7 @@ def main():
     context = corner_context()
 
     passives = rc_network(context)
-    amplifier, noise_misfit = ota(context)
+    amplifier, noise_misfit = ota(context, passives)
     levels = dac(context)
     step_mv, half_share = dac_step(context)
     comparator_offset_mv = comparator(context)
