@@ -9,7 +9,7 @@ RTL_SOURCES := rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 COSIM_DIR := $(BUILD)/rtl
 COSIM_LIB := $(COSIM_DIR)/sar_cal.so
 
-.PHONY: all cosim channel test test-logic test-measure test-benches test-layout logic-bench sar-search signoff plots layout extracted crossings kit-rules
+.PHONY: all cosim channel test test-model test-logic test-measure test-benches test-layout logic-bench sar-search signoff plots layout extracted crossings kit-rules
 
 all: cosim
 
@@ -17,10 +17,14 @@ all: cosim
 channel: cosim extracted
 	signoff sim signoff/giebra.toml channel --corner typical
 
-test: test-logic test-measure test-benches test-layout
+test: test-logic test-measure test-benches test-layout test-model
 
 test-measure:
 	python3 -m unittest discover -s tests/measure -p 'test_*.py' -v
+
+# giebra_model, its response bench and the model bench's own parsing; needs Icarus and ngspice
+test-model:
+	python3 -m unittest discover -s tests/model -p 'test_*.py' -v
 
 # benches whose figures we compute in the deck, against known inputs
 test-benches:
