@@ -41,7 +41,7 @@ CLP outp 0 2p
 CLN outn 0 2p
 CWP outp 0 15f
 CWN outn 0 15f
-XCMP vddd 0 outp outn 0 q qb comparator
+XCMP vddd 0 outp outn 0 vddd q qb comparator
 VSUM sum 0 0.4
 XRC sum sum sum sum outp outn 0 rc_network
 
