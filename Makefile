@@ -9,7 +9,7 @@ RTL_SOURCES := rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 COSIM_DIR := $(BUILD)/rtl
 COSIM_LIB := $(COSIM_DIR)/sar_cal.so
 
-.PHONY: all cosim channel test test-model test-logic test-measure test-benches test-layout test-flow logic-bench sar-search signoff plots layout extracted crossings kit-rules flow
+.PHONY: all cosim channel test test-model test-logic test-measure test-benches test-layout test-flow logic-bench sar-search signoff plots layout extracted crossings kit-rules flow model-calibration model-trim model-noise
 
 all: cosim
 
@@ -94,3 +94,14 @@ logic-bench:
 
 sar-search: $(COSIM_LIB)
 	BUILD=$(BUILD) tests/logic/run_sar_search.sh
+
+# Long records on the model, outside CI; each writes doc/records/, failures too.
+# The calibration record needs the transistor calibration samples of a signoff run (make signoff).
+model-calibration: extracted
+	python3 scripts/model_records.py calibration
+
+model-trim: extracted
+	python3 scripts/model_records.py trim
+
+model-noise: extracted
+	python3 scripts/model_records.py noise

@@ -27,6 +27,7 @@ let vn_in_uvrms = inoise_total*1e6
 let vn_out_uvrms = onoise_total*1e6
 print vn_in_uvrms vn_out_uvrms
 setplot previous
+wrdata noise_density.txt inoise_spectrum
 * 20 points a decade from 1 Hz puts 10 kHz at index 80
 let vn_in_10k_nv = inoise_spectrum[80]*1e9
 let check_hz = frequency[80]

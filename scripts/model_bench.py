@@ -283,7 +283,12 @@ def ota(context, passives):
 def dac(context):
     log, folder = ngspice("dac", "benches/dac.sp", context)
     read_figures(log, ["i_unit_na", "half_lsb"], "dac")
-    rows = read_columns(folder / "dac_current.txt", 2, "dac")
+    return dac_levels(folder / "dac_current.txt")
+
+
+def dac_levels(path):
+    """The dac deck's current at each of the 128 codes, from its wrdata file."""
+    rows = read_columns(path, 2, "dac")
     # each code is read 0.9 us into its microsecond, on the deck's 0.1 us grid
     levels = []
     for code in range(CODES):
