@@ -9,7 +9,7 @@ RTL_SOURCES := rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 COSIM_DIR := $(BUILD)/rtl
 COSIM_LIB := $(COSIM_DIR)/sar_cal.so
 
-.PHONY: all cosim channel test test-logic test-measure test-benches test-layout logic-bench sar-search signoff plots layout extracted crossings kit-rules
+.PHONY: all cosim channel test test-logic test-measure test-benches test-layout logic-bench logic-checks sar-search signoff plots layout extracted crossings kit-rules
 
 all: cosim
 
@@ -72,13 +72,17 @@ $(COSIM_LIB): $(RTL_SOURCES)
 		|| { cat vlnggen.log; exit 1; }
 	test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
 
-test-logic: logic-bench sar-search
+test-logic: logic-bench logic-checks sar-search
 
 logic-bench:
 	mkdir -p $(BUILD)/logic
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $(BUILD)/logic/sar_cal_tb.vvp \
 		rtl/sar_cal.sv tests/logic/sar_cal_tb.sv
 	$(VVP) -n $(BUILD)/logic/sar_cal_tb.vvp
+
+# known answers for the checks of the logic and reset command benches
+logic-checks:
+	python3 -m unittest discover -s tests/logic -p 'test_*.py' -v
 
 sar-search: $(COSIM_LIB)
 	BUILD=$(BUILD) tests/logic/run_sar_search.sh

@@ -1,18 +1,8 @@
-// Start-up offset calibration by successive approximation.
-// After reset release the trim code rests at midscale for 8 settle cycles, then bits 6 to 0
-// are decided in steps of four clock cycles. The comparator is strobed in the second half of
-// each step's last cycle and its held decision is taken on the rising edge that ends the step,
-// the same edge that sets the next trial bit. DONE then rises and the code and strobe freeze
-// until the next reset. HALF follows DONE and moves the DAC's half element from XN to XP, which
-// shifts the final residual by half a step so that it is centred on zero.
-//
-//   rising edge n after release | action
-//   ----------------------------+-----------------------------------------------------------
-//   1 to 8                      | settle at 1000000
-//   8 + 4k (k = 0..6)           | step k starts, trial bit 6-k is 1
-//   11.5 + 4k to 12 + 4k        | strobe high (falling edge to the next rising edge)
-//   12 + 4k                     | bit 6-k := cmp, trial bit 5-k set
-//   36                          | bit 0 := cmp, DONE and HALF rise (35 to 36 us after release)
+// Start-up offset calibration by successive approximation. After reset is released the code
+// rests at midscale for 8 cycles while the channel settles, then bits 6 to 0 are decided in
+// steps of four cycles, each by strobing the comparator in the second half of the step's last
+// cycle and keeping the bit on a 1. DONE then rises, HALF moves the DAC's half element to the
+// other side, and the code and strobe hold until the next reset.
 
 module sar_cal (
     input  logic       clk,

@@ -1,0 +1,413 @@
+"""Checks of the logic bench: the trace of sar_cal around the model against the model's own transfer."""
+
+import cmath
+import math
+import re
+from dataclasses import dataclass, field
+
+CODES = 128
+STEPS = 7
+DONE_EDGE = 36
+PERIOD_NS = 1000.0
+SIGMAS = 5.0
+
+# A delayed netlist may move an edge by a little, and zero-delay RTL moves it by nothing.
+EDGE_TOLERANCE_NS = 1.0
+
+TRACE_KINDS = {"case", "clk", "reset", "cmp", "trim", "done", "half", "strobe", "residual", "end"}
+
+
+class CheckError(Exception):
+    pass
+
+
+# Parameters
+
+def read_parameters(text):
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        fields = line.split()
+        if len(fields) != 2:
+            raise CheckError(f"parameter line {number} is not 'name value': {line}")
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise CheckError(f"parameter {fields[0]} is not a number: {fields[1]}") from None
+        if not math.isfinite(value):
+            raise CheckError(f"parameter {fields[0]} is not finite")
+        values[fields[0]] = value
+    return values
+
+
+@dataclass
+class Channel:
+    """What the checks need from the model's parameters, in mV, ohms, farads and seconds."""
+    trim_mv: list
+    half_mv: float
+    comparator_offset_mv: float
+    comparator_sigma_mv: float
+    noise_mv: float
+    gain: float
+    tau_s: float
+    f3db_hz: float = 0.0
+
+    def step_mv(self, code):
+        return self.trim_mv[code] - self.trim_mv[code + 1]
+
+    @property
+    def offset_in_mv(self):
+        """Comparator offset referred to the source."""
+        return self.comparator_offset_mv / self.gain
+
+    @property
+    def sigma_in_mv(self):
+        """Decision noise referred to the source: the comparator's own and the channel's."""
+        return math.hypot(self.comparator_sigma_mv / self.gain, self.noise_mv)
+
+
+def channel_from(values):
+    def need(name):
+        if name not in values:
+            raise CheckError(f"parameter {name} is missing")
+        return values[name]
+
+    trim_mv = [need(f"trim_mv_{code:03d}") for code in range(CODES)]
+    gain, f3db = network_response(need("rs"), need("r1"), need("r2"), need("cf"), need("cin"),
+                                  need("a0"), need("wu"), need("p2"))
+    mid_step = trim_mv[63] - trim_mv[64]
+    return Channel(
+        trim_mv=trim_mv,
+        half_mv=-need("half_share") * mid_step,
+        comparator_offset_mv=need("cmp_offset_mv"),
+        comparator_sigma_mv=need("cmp_sigma_mv"),
+        noise_mv=need("vn_in_uvrms") * 1e-3,
+        gain=gain,
+        tau_s=1.0 / (2 * math.pi * f3db),
+        f3db_hz=f3db,
+    )
+
+
+def network_response(rs, r1, r2, cf, cin, a0, wu, p2):
+    """DC gain and -3 dB corner of the channel's differential half circuit.
+
+    The source and R1 feed the summing node, which carries Cin and returns through R2 and Cf
+    from the output. The OTA has its dc gain, a dominant pole at wu / a0 and a second pole.
+    """
+    def response(frequency):
+        s = 2j * math.pi * frequency
+        amplifier = a0 / ((1 + s * a0 / wu) * (1 + s / p2))
+        feedback = 1 / r2 + s * cf
+        return (1 / (rs + r1)) / (feedback + (1 / (rs + r1) + feedback + s * cin) / amplifier)
+
+    gain = abs(response(0.0))
+    low, high = 1e3, 1e9
+    if abs(response(low)) < gain / math.sqrt(2) or abs(response(high)) > gain / math.sqrt(2):
+        raise CheckError("the network's corner is not between 1 kHz and 1 GHz")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(response(middle)) > gain / math.sqrt(2):
+            low = middle
+        else:
+            high = middle
+    return gain, math.sqrt(low * high)
+
+
+# Trace
+
+@dataclass
+class Case:
+    index: int
+    offset_mv: float
+    abort_edges: int
+    start_ns: float
+    events: list = field(default_factory=list)
+    residual_v: float = None
+    ended: bool = False
+
+
+def read_trace(text):
+    cases = []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        kind = fields[0]
+        if kind not in TRACE_KINDS or len(fields) < 3:
+            raise CheckError(f"trace line {number} unreadable: {line}")
+        try:
+            time = float(fields[1])
+            if kind == "case":
+                if len(fields) != 5:
+                    raise ValueError
+                cases.append(Case(int(fields[2]), float(fields[3]), int(fields[4]), time))
+                continue
+            if not cases:
+                raise CheckError(f"trace line {number} comes before the first case: {line}")
+            case = cases[-1]
+            if case.ended:
+                continue
+            if kind == "end":
+                case.ended = True
+            elif kind == "residual":
+                case.residual_v = float(fields[2])
+            elif kind == "strobe":
+                case.events.append((time, kind, _level(fields[2]), float(fields[3])))
+            elif kind == "trim":
+                case.events.append((time, kind, int(fields[2]), None))
+            else:
+                case.events.append((time, kind, _level(fields[2]), None))
+        except ValueError:
+            raise CheckError(f"trace line {number} unreadable: {line}") from None
+    for case in cases:
+        if not case.ended or case.residual_v is None:
+            raise CheckError(f"case {case.index} did not finish in the trace")
+    return cases
+
+
+def _level(text):
+    if text in ("0", "1"):
+        return int(text)
+    if text in ("x", "z"):
+        return None
+    raise ValueError(text)
+
+
+# Expected code
+
+def decision_windows(channel, changes, strobe_times):
+    """Settling left at each strobe, in mV at the source, from earlier steps of the input or code.
+
+    The channel is taken as one pole at its -3 dB corner, so a change of size d leaves
+    d * exp(-t / tau) after t.
+    """
+    windows = []
+    for strobe_time in strobe_times:
+        left = sum(abs(size) * math.exp(-(strobe_time - time) * 1e-9 / channel.tau_s)
+                   for time, size in changes if time <= strobe_time)
+        windows.append(left)
+    return windows
+
+
+def expected_codes(channel, offset_mv, history, step_times, strobe_times):
+    """Every final code that the model's transfer allows, with the noise and settling windows.
+
+    history holds (time, size in mV) of the input and code changes before the search, and
+    step_times the times at which steps 1 to 6 set their trial code. A decision whose margin
+    lies within its window may go either way, so both branches are followed.
+    """
+    noise = SIGMAS * channel.sigma_in_mv
+    finals = set()
+
+    def search(step, decided, previous_trial, changes):
+        trial = decided | (1 << (6 - step))
+        if step > 0:
+            size = channel.trim_mv[trial] - channel.trim_mv[previous_trial]
+            changes = changes + [(step_times[step - 1], size)]
+        window = noise + decision_windows(channel, changes, [strobe_times[step]])[0]
+        margin = offset_mv + channel.trim_mv[trial] + channel.offset_in_mv
+        outcomes = []
+        if margin > -window:
+            outcomes.append(trial)
+        if margin < window:
+            outcomes.append(decided)
+        for result in outcomes:
+            if step == STEPS - 1:
+                finals.add(result)
+            else:
+                search(step + 1, result, trial, changes)
+
+    search(0, 0, 64, list(history))
+    return finals
+
+
+def nominal_code(channel, offset_mv):
+    code = 0
+    for bit in range(6, -1, -1):
+        trial = code | (1 << bit)
+        if offset_mv + channel.trim_mv[trial] + channel.offset_in_mv > 0:
+            code = trial
+    return code
+
+
+# Checks of one case
+
+@dataclass
+class Result:
+    checks: int = 0
+    failures: int = 0
+    messages: list = field(default_factory=list)
+    notes: list = field(default_factory=list)
+
+    def check(self, condition, message):
+        self.checks += 1
+        if not condition:
+            self.failures += 1
+            self.messages.append(message)
+
+
+def _times(events, kind, level, after):
+    return [time for time, name, value, _ in events if name == kind and value == level and time > after]
+
+
+def _near(time, edge):
+    return time is not None and edge <= time <= edge + EDGE_TOLERANCE_NS
+
+
+def _groups(events):
+    """Events grouped by time, since a state is only settled once its time step is over."""
+    groups = []
+    for event in events:
+        if groups and groups[-1][0][0] == event[0]:
+            groups[-1].append(event)
+        else:
+            groups.append([event])
+    return groups
+
+
+def check_case(channel, case, previous_offset_mv, previous_code, result):
+    label = f"case {case.index} ({case.offset_mv:+.3f} mV)"
+    events = case.events
+    releases = _times(events, "reset", 1, -math.inf)
+    asserts = _times(events, "reset", 0, case.start_ns)
+    result.check(len(releases) == (2 if case.abort_edges else 1),
+                 f"{label}: {len(releases)} reset releases")
+    if not releases:
+        return previous_code
+    release = releases[-1]
+
+    rising = _times(events, "clk", 1, release)
+    falling = _times(events, "clk", 0, release)
+    if len(rising) < DONE_EDGE + 1 or len(falling) < DONE_EDGE:
+        raise CheckError(f"{label}: the trace holds {len(rising)} rising edges after the release")
+
+    def falling_after(time):
+        return next(edge for edge in falling if edge > time)
+
+    # DONE on the 36th rising edge
+    done_rises = _times(events, "done", 1, release)
+    done_time = done_rises[0] if done_rises else None
+    result.check(len(done_rises) == 1 and _near(done_time, rising[DONE_EDGE - 1]),
+                 f"{label}: DONE rises at {done_rises} ns, edge {DONE_EDGE} is at "
+                 f"{rising[DONE_EDGE - 1]:.3f} ns")
+
+    # Strobes in the second half of each step's last cycle
+    strobe_rises = _times(events, "strobe", 1, release)
+    strobe_falls = _times(events, "strobe", 0, release)
+    result.check(len(strobe_rises) == STEPS and len(strobe_falls) == STEPS,
+                 f"{label}: {len(strobe_rises)} strobes after the release")
+    strobe_times = []
+    for step in range(STEPS):
+        last_cycle = rising[10 + 4 * step]
+        strobe_times.append(falling_after(last_cycle))
+        rise = strobe_rises[step] if step < len(strobe_rises) else None
+        fall = strobe_falls[step] if step < len(strobe_falls) else None
+        result.check(_near(rise, strobe_times[-1]) and _near(fall, rising[11 + 4 * step]),
+                     f"{label}: strobe {step} from {rise} to {fall} ns, its half cycle is "
+                     f"{strobe_times[-1]:.3f} to {rising[11 + 4 * step]:.3f} ns")
+
+    # Code against the model's transfer
+    history = [(case.start_ns, case.offset_mv - previous_offset_mv)]
+    code = previous_code
+    for time, kind, value, _ in events:
+        if kind == "trim" and time <= release:
+            history.append((time, channel.trim_mv[value] - channel.trim_mv[code]))
+            code = value
+    step_times = [rising[7 + 4 * step] for step in range(1, STEPS)]
+    allowed = expected_codes(channel, case.offset_mv, history, step_times, strobe_times)
+    final = None
+    for time, kind, value, _ in events:
+        if kind == "trim" and (done_time is None or time <= done_time):
+            final = value
+    result.check(final in allowed, f"{label}: code {final}, the model's transfer allows "
+                 f"{sorted(allowed)}")
+
+    # Residual, in range or beyond it
+    window = SIGMAS * channel.sigma_in_mv + max(
+        decision_windows(channel, history + _nominal_changes(channel, case.offset_mv, step_times),
+                         strobe_times))
+    residual = case.residual_v * 1e3 / channel.gain
+    top = case.offset_mv + channel.trim_mv[CODES - 1] + channel.offset_in_mv
+    bottom = case.offset_mv + channel.trim_mv[0] + channel.offset_in_mv
+    if top > window or bottom < -window:
+        end_code = CODES - 1 if top > window else 0
+        left = case.offset_mv + channel.trim_mv[end_code] + channel.half_mv
+        result.check(final == end_code and abs(residual - left) <= window,
+                     f"{label}: beyond the range, code {final} with {residual:.3f} mV left, "
+                     f"expected code {end_code} with {left:.3f} mV within {window:.3f} mV")
+        kind = "beyond"
+    else:
+        step = channel.step_mv(min(final if final is not None else 0, CODES - 2))
+        low = channel.half_mv - window - channel.offset_in_mv
+        high = step + channel.half_mv + window - channel.offset_in_mv
+        result.check(low <= residual <= high,
+                     f"{label}: residual {residual:.3f} mV outside {low:.3f} to {high:.3f} mV")
+        kind = "in range"
+
+    # HALF follows DONE, and the code and strobe hold after DONE
+    state = {"done": 0, "half": 0}
+    follows = True
+    for group in _groups([event for event in events if event[0] > release]):
+        for _, name, value, _ in group:
+            if name in state:
+                state[name] = value
+        follows = follows and state["half"] == state["done"]
+    result.check(follows, f"{label}: HALF does not follow DONE")
+    moved = [time for time, name, _, _ in events
+             if name in ("trim", "strobe") and done_time is not None and time > done_time]
+    result.check(done_time is not None and not moved,
+                 f"{label}: code or strobe moves after DONE at {moved[:3]} ns")
+
+    # Reset during the search
+    if case.abort_edges:
+        aborted = [time for time in asserts if releases[0] < time < release]
+        cleared = False
+        strobe_high = False
+        if aborted:
+            state = {"trim": None, "strobe": None, "done": None, "half": None}
+            for group in _groups(events):
+                if group[0][0] == aborted[0]:
+                    strobe_high = state["strobe"] == 1
+                for _, name, value, _ in group:
+                    if name in state:
+                        state[name] = value
+                if group[0][0] == aborted[0]:
+                    cleared = state == {"trim": 64, "strobe": 0, "done": 0, "half": 0}
+        result.check(strobe_high and cleared,
+                     f"{label}: reset during a strobe, strobe high before it {strobe_high}, "
+                     f"outputs cleared at once {cleared}")
+
+    result.notes.append(f"case {case.index}: {case.offset_mv:+.3f} mV, {kind}, code {final} "
+                        f"(transfer allows {sorted(allowed)}), residual {residual:+.3f} mV, "
+                        f"window {window:.3f} mV")
+    return final if final is not None else previous_code
+
+
+def _nominal_changes(channel, offset_mv, step_times):
+    changes = []
+    code = 0
+    previous = 64
+    for step in range(STEPS - 1):
+        trial = code | (1 << (6 - step))
+        if offset_mv + channel.trim_mv[trial] + channel.offset_in_mv > 0:
+            code = trial
+        following = code | (1 << (5 - step))
+        changes.append((step_times[step], channel.trim_mv[following] - channel.trim_mv[previous]))
+        previous = following
+    return changes
+
+
+def check_trace(channel, cases, table):
+    """Checks of every case; table holds the (offset, abort edges) that the bench was given."""
+    if [(case.offset_mv, case.abort_edges) for case in cases] != [
+            (round(offset, 6), edges) for offset, edges in table]:
+        raise CheckError("the trace's cases differ from the table that was run")
+    result = Result()
+    previous_offset = 0.0
+    previous_code = 64
+    for case in cases:
+        previous_code = check_case(channel, case, previous_offset, previous_code, result)
+        previous_offset = case.offset_mv
+    return result

@@ -1,0 +1,128 @@
+// sar_cal around the real-number model, one search per case; benches/logic.py checks the trace.
+
+`timescale 1ns / 1ps
+
+module logic_tb;
+
+  localparam realtime Period = 1000.0;
+  localparam real InputCommonMode = 0.4;
+  localparam realtime ResetHold = 20_000.0;
+  localparam int EdgesAfterDone = 10;
+  localparam int AverageSamples = 3000;
+  localparam realtime AverageStep = 10.0;
+
+  logic clk = 1'b0;
+  logic rst_n;
+  logic cmp;
+  logic done;
+  logic strobe;
+  logic half;
+  logic [6:0] trim;
+  real vinp = InputCommonMode;
+  real vinn = InputCommonMode;
+  real voutp;
+  real voutn;
+
+  int trace = 0;
+
+  sar_cal dut (
+      .clk(clk),
+      .rst_n(rst_n),
+      .cmp(cmp),
+      .done(done),
+      .strobe(strobe),
+      .half(half),
+      .trim(trim)
+  );
+
+  giebra_model model (
+      .vinp(vinp),
+      .vinn(vinn),
+      .voutp(voutp),
+      .voutn(voutn),
+      .trim(trim),
+      .half(half),
+      .strobe(strobe),
+      .cmp(cmp)
+  );
+
+  always #(Period / 2) clk = ~clk;
+
+  // Trace
+  // Times are in ns. Every change of a logic signal is written, and the output difference
+  // is written with each strobe edge. Changes at time zero come before the file is open and
+  // are left out, so the first case starts from reset.
+  always @(clk) if (trace) $fdisplay(trace, "clk %.3f %0d", $realtime, clk);
+  always @(rst_n) if (trace) $fdisplay(trace, "reset %.3f %0d", $realtime, rst_n);
+  always @(cmp) if (trace) $fdisplay(trace, "cmp %.3f %b", $realtime, cmp);
+  always @(trim) if (trace) $fdisplay(trace, "trim %.3f %0d", $realtime, trim);
+  always @(done) if (trace) $fdisplay(trace, "done %.3f %b", $realtime, done);
+  always @(half) if (trace) $fdisplay(trace, "half %.3f %b", $realtime, half);
+  always @(strobe)
+    if (trace) $fdisplay(trace, "strobe %.3f %b %.9e", $realtime, strobe, voutp - voutn);
+
+  // One case
+  // The reset is released at its own phase of the clock, away from both edges.
+  task automatic run_case(input int index, input real offset_mv, input int abort_edges,
+                          input realtime release_phase);
+    real sum;
+
+    rst_n = 1'b0;
+    vinp = InputCommonMode + offset_mv * 0.5e-3;
+    vinn = InputCommonMode - offset_mv * 0.5e-3;
+    $fdisplay(trace, "case %.3f %0d %.6f %0d", $realtime, index, offset_mv, abort_edges);
+    #(ResetHold);
+    @(posedge clk);
+    #(release_phase);
+    rst_n = 1'b1;
+
+    // Reset in the strobe of a step, then a new search
+    if (abort_edges > 0) begin
+      repeat (abort_edges) @(posedge clk);
+      #(Period * 3 / 4);
+      rst_n = 1'b0;
+      #(5 * Period);
+      @(posedge clk);
+      #(release_phase);
+      rst_n = 1'b1;
+    end
+
+    repeat (36 + EdgesAfterDone) @(posedge clk);
+
+    sum = 0.0;
+    repeat (AverageSamples) begin
+      #(AverageStep);
+      sum += voutp - voutn;
+    end
+    $fdisplay(trace, "residual %.3f %.9e", $realtime, sum / AverageSamples);
+    $fdisplay(trace, "end %.3f %0d", $realtime, index);
+  endtask
+
+  initial begin
+    string cases_file;
+    string trace_file;
+    int cases;
+    int fields;
+    int index;
+    real offset_mv;
+    int abort_edges;
+    real release_phase;
+
+    if (!$value$plusargs("cases=%s", cases_file)) $fatal(1, "no +cases=FILE");
+    if (!$value$plusargs("trace=%s", trace_file)) $fatal(1, "no +trace=FILE");
+    cases = $fopen(cases_file, "r");
+    if (cases == 0) $fatal(1, "cannot read %s", cases_file);
+    trace = $fopen(trace_file, "w");
+    if (trace == 0) $fatal(1, "cannot write %s", trace_file);
+
+    while (!$feof(cases)) begin
+      fields = $fscanf(cases, "%d %f %d %f\n", index, offset_mv, abort_edges, release_phase);
+      if (fields == 4) run_case(index, offset_mv, abort_edges, release_phase);
+      else if (fields != -1) $fatal(1, "unreadable line in %s", cases_file);
+    end
+
+    $fflush(trace);
+    $finish;
+  end
+
+endmodule
