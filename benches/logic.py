@@ -11,6 +11,8 @@ SOURCES = ["rtl/sar_cal.sv", "model/giebra_model.sv", "benches/logic_tb.sv"]
 PARAMETERS = "tests/cases/logic_model_typical.txt"
 CASES = "tests/cases/logic_cases.txt"
 
+MODEL_NOISE = "giebra_model: vn_in_uvrms "
+
 # Release phases within the clock period, in ns, away from both edges
 RELEASE_PHASES = [130.0, 370.0, 620.0, 880.0]
 
@@ -29,8 +31,9 @@ def read_cases(text, channel):
                 cases.append((name, values[0], 0))
             elif kind == "threshold" and len(values) == 2:
                 code = int(values[0])
-                offset = (-channel.trim_mv[code] - channel.offset_in_mv
-                          + values[1] * channel.step_mv(code))
+                margin = values[1] * channel.step_mv(code)
+                offset = (margin - 10.0 * channel.trim_mv[code]
+                          + channel.comparator_offset_mv) / channel.gain
                 cases.append((name, offset, 0))
             elif kind == "abort" and len(values) == 2:
                 cases.append((name, values[0], int(values[1])))
@@ -64,7 +67,10 @@ def main():
         output = icarus.simulate(compiled, [f"+model_params={Path(PARAMETERS).resolve()}",
                                             f"+cases={table}", f"+trace={trace}"],
                                  work / "vvp.log")
-        icarus.read_figures(output, [])
+        # The model prints its own integrated noise once; any other line of its own voids the run.
+        model_lines = [line for line in output.splitlines() if line.startswith(MODEL_NOISE)]
+        icarus.read_figures("\n".join(line for line in output.splitlines()
+                                      if not line.startswith(MODEL_NOISE)), [])
         if not trace.is_file():
             raise icarus.BenchError("the bench wrote no trace")
         result = logic_check.check_trace(
@@ -74,12 +80,14 @@ def main():
         print(f"logic: {error}", file=sys.stderr)
         return 1
 
+    for line in model_lines:
+        print(f"note: {line}")
     for (name, _, _), note in zip(cases, result.notes):
         print(f"note: {name}, {note}")
     for message in result.messages:
         print(f"check: {message}")
     print(f"tau_ns = {channel.tau_s * 1e9:.1f}")
-    print(f"sigma_in_mv = {channel.sigma_in_mv:.4f}")
+    print(f"decision_sigma_mv = {channel.sigma_mv:.4f}")
     print(f"checks = {result.checks}")
     print(f"failures = {result.failures}")
     return 0

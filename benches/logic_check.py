@@ -14,6 +14,8 @@ SIGMAS = 5.0
 # A delayed netlist may move an edge by a little, and zero-delay RTL moves it by nothing.
 EDGE_TOLERANCE_NS = 1.0
 
+BOLTZMANN = 1.380649e-23
+
 TRACE_KINDS = {"case", "clk", "reset", "cmp", "trim", "done", "half", "strobe", "residual", "end"}
 
 
@@ -44,28 +46,41 @@ def read_parameters(text):
 
 @dataclass
 class Channel:
-    """What the checks need from the model's parameters, in mV, ohms, farads and seconds."""
+    """What the checks need from the model's parameters.
+
+    Voltages are in mV at the output (OUTP - OUTN) unless a name says otherwise. The trim
+    table holds the output's offset over 10 at each code, as the model takes it.
+    """
     trim_mv: list
-    half_mv: float
-    comparator_offset_mv: float
-    comparator_sigma_mv: float
-    noise_mv: float
     gain: float
+    comparator_offset_mv: float
+    comparator_noise_mv: float
+    noise_out_mv: float
+    half_share: float
+    dac_step_mv: float
     tau_s: float
     f3db_hz: float = 0.0
 
+    def output_mv(self, offset_mv, code):
+        """Output for a source offset in mV with the half element on XN."""
+        return self.gain * offset_mv + 10.0 * self.trim_mv[code]
+
+    def margin_mv(self, offset_mv, code):
+        """What the comparator compares with zero, before its noise."""
+        return self.output_mv(offset_mv, code) - self.comparator_offset_mv
+
     def step_mv(self, code):
-        return self.trim_mv[code] - self.trim_mv[code + 1]
+        return 10.0 * (self.trim_mv[code] - self.trim_mv[code + 1])
 
     @property
-    def offset_in_mv(self):
-        """Comparator offset referred to the source."""
-        return self.comparator_offset_mv / self.gain
+    def half_mv(self):
+        """Output change when the half element moves to XP."""
+        return -10.0 * self.half_share * self.dac_step_mv
 
     @property
-    def sigma_in_mv(self):
-        """Decision noise referred to the source: the comparator's own and the channel's."""
-        return math.hypot(self.comparator_sigma_mv / self.gain, self.noise_mv)
+    def sigma_mv(self):
+        """Decision noise: the comparator's own and the channel's output noise."""
+        return math.hypot(self.comparator_noise_mv, self.noise_out_mv)
 
 
 def channel_from(values):
@@ -75,44 +90,104 @@ def channel_from(values):
         return values[name]
 
     trim_mv = [need(f"trim_mv_{code:03d}") for code in range(CODES)]
-    gain, f3db = network_response(need("rs"), need("r1"), need("r2"), need("cf"), need("cin"),
-                                  need("a0"), need("wu"), need("p2"))
-    mid_step = trim_mv[63] - trim_mv[64]
+    network = Network(need("rs_ohm"), need("r1_ohm"), need("r2_ohm"), need("cf_f"), need("cin_f"),
+                      need("a0"), need("wu_hz"), need("p2_hz"))
+    gain = abs(network.source(0.0))
+    f3db = network.corner()
+    noise_on = need("noise_on") != 0
+    noise_out = 0.0
+    if noise_on:
+        noise_out = network.output_noise_v(need("temp_c"), need("ota_white_nv"),
+                                           need("ota_flicker_nv_1hz"),
+                                           0.5e9 / need("step_ns")) * 1e3
     return Channel(
         trim_mv=trim_mv,
-        half_mv=-need("half_share") * mid_step,
-        comparator_offset_mv=need("cmp_offset_mv"),
-        comparator_sigma_mv=need("cmp_sigma_mv"),
-        noise_mv=need("vn_in_uvrms") * 1e-3,
         gain=gain,
+        comparator_offset_mv=need("cmp_offset_mv"),
+        comparator_noise_mv=need("cmp_noise_mv") if noise_on else 0.0,
+        noise_out_mv=noise_out,
+        half_share=need("half_share"),
+        dac_step_mv=need("dac_step_mv"),
         tau_s=1.0 / (2 * math.pi * f3db),
         f3db_hz=f3db,
     )
 
 
-def network_response(rs, r1, r2, cf, cin, a0, wu, p2):
-    """DC gain and -3 dB corner of the channel's differential half circuit.
+@dataclass
+class Network:
+    """The channel's differential half circuit, as the model integrates it.
 
     The source and R1 feed the summing node, which carries Cin and returns through R2 and Cf
-    from the output. The OTA has its dc gain, a dominant pole at wu / a0 and a second pole.
+    from the output. The OTA has its dc gain, a first pole at wu / a0 and a second pole.
     """
-    def response(frequency):
-        s = 2j * math.pi * frequency
-        amplifier = a0 / ((1 + s * a0 / wu) * (1 + s / p2))
-        feedback = 1 / r2 + s * cf
-        return (1 / (rs + r1)) / (feedback + (1 / (rs + r1) + feedback + s * cin) / amplifier)
+    rs: float
+    r1: float
+    r2: float
+    cf: float
+    cin: float
+    a0: float
+    wu_hz: float
+    p2_hz: float
 
-    gain = abs(response(0.0))
-    low, high = 1e3, 1e9
-    if abs(response(low)) < gain / math.sqrt(2) or abs(response(high)) > gain / math.sqrt(2):
-        raise CheckError("the network's corner is not between 1 kHz and 1 GHz")
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        if abs(response(middle)) > gain / math.sqrt(2):
-            low = middle
-        else:
-            high = middle
-    return gain, math.sqrt(low * high)
+    def _denominator(self, frequency):
+        s = 2j * math.pi * frequency
+        amplifier = self.a0 / ((1 + s * self.a0 / (2 * math.pi * self.wu_hz))
+                               * (1 + s / (2 * math.pi * self.p2_hz)))
+        feedback = 1 / self.r2 + s * self.cf
+        node = 1 / (self.rs + self.r1) + feedback + s * self.cin
+        return feedback + node / amplifier, node
+
+    def source(self, frequency):
+        """Output over the source difference."""
+        denominator, _ = self._denominator(frequency)
+        return (1 / (self.rs + self.r1)) / denominator
+
+    def ota_input(self, frequency):
+        """Output over a voltage at the OTA's input."""
+        denominator, node = self._denominator(frequency)
+        return node / denominator
+
+    def node_current(self, frequency):
+        """Output over a current into the summing node."""
+        denominator, _ = self._denominator(frequency)
+        return 1 / denominator
+
+    def corner(self):
+        gain = abs(self.source(0.0))
+        low, high = 1e3, 1e9
+        if abs(self.source(low)) < gain / math.sqrt(2) or abs(self.source(high)) > gain / math.sqrt(2):
+            raise CheckError("the network's corner is not between 1 kHz and 1 GHz")
+        for _ in range(200):
+            middle = math.sqrt(low * high)
+            if abs(self.source(middle)) > gain / math.sqrt(2):
+                low = middle
+            else:
+                high = middle
+        return math.sqrt(low * high)
+
+    def output_noise_v(self, temp_c, white_nv, flicker_nv_1hz, stop_hz):
+        """Rms output noise from 1 Hz to stop_hz, from the model's noise sources.
+
+        The comparator samples the output at an instant, so the whole band counts and not only
+        the 250 kHz of the specification. Above the corner the OTA's noise still sees the
+        summing node's Cin, so its share runs on towards the loop's crossover.
+        """
+        kelvin = temp_c + 273.15
+        series = 4 * BOLTZMANN * kelvin * 2 * (self.rs + self.r1)
+        current = 4 * BOLTZMANN * kelvin * 2 / self.r2
+        points = 4000
+        total = 0.0
+        last = None
+        for point in range(points + 1):
+            frequency = stop_hz ** (point / points)
+            ota = (white_nv * 1e-9) ** 2 + (flicker_nv_1hz * 1e-9) ** 2 / frequency
+            density = (series * abs(self.source(frequency)) ** 2
+                       + ota * abs(self.ota_input(frequency)) ** 2
+                       + current * abs(self.node_current(frequency)) ** 2)
+            if last is not None:
+                total += (density + last[1]) / 2 * (frequency - last[0])
+            last = (frequency, density)
+        return math.sqrt(total)
 
 
 # Trace
@@ -178,7 +253,7 @@ def _level(text):
 # Expected code
 
 def decision_windows(channel, changes, strobe_times):
-    """Settling left at each strobe, in mV at the source, from earlier steps of the input or code.
+    """Settling left at the output at each strobe, from earlier steps of the input or code.
 
     The channel is taken as one pole at its -3 dB corner, so a change of size d leaves
     d * exp(-t / tau) after t.
@@ -194,20 +269,20 @@ def decision_windows(channel, changes, strobe_times):
 def expected_codes(channel, offset_mv, history, step_times, strobe_times):
     """Every final code that the model's transfer allows, with the noise and settling windows.
 
-    history holds (time, size in mV) of the input and code changes before the search, and
+    history holds (time, output step in mV) of the input and code changes before the search, and
     step_times the times at which steps 1 to 6 set their trial code. A decision whose margin
     lies within its window may go either way, so both branches are followed.
     """
-    noise = SIGMAS * channel.sigma_in_mv
+    noise = SIGMAS * channel.sigma_mv
     finals = set()
 
     def search(step, decided, previous_trial, changes):
         trial = decided | (1 << (6 - step))
         if step > 0:
-            size = channel.trim_mv[trial] - channel.trim_mv[previous_trial]
+            size = 10.0 * (channel.trim_mv[trial] - channel.trim_mv[previous_trial])
             changes = changes + [(step_times[step - 1], size)]
         window = noise + decision_windows(channel, changes, [strobe_times[step]])[0]
-        margin = offset_mv + channel.trim_mv[trial] + channel.offset_in_mv
+        margin = channel.margin_mv(offset_mv, trial)
         outcomes = []
         if margin > -window:
             outcomes.append(trial)
@@ -227,7 +302,7 @@ def nominal_code(channel, offset_mv):
     code = 0
     for bit in range(6, -1, -1):
         trial = code | (1 << bit)
-        if offset_mv + channel.trim_mv[trial] + channel.offset_in_mv > 0:
+        if channel.margin_mv(offset_mv, trial) > 0:
             code = trial
     return code
 
@@ -309,11 +384,11 @@ def check_case(channel, case, previous_offset_mv, previous_code, result):
                      f"{strobe_times[-1]:.3f} to {rising[11 + 4 * step]:.3f} ns")
 
     # Code against the model's transfer
-    history = [(case.start_ns, case.offset_mv - previous_offset_mv)]
+    history = [(case.start_ns, channel.gain * (case.offset_mv - previous_offset_mv))]
     code = previous_code
     for time, kind, value, _ in events:
         if kind == "trim" and time <= release:
-            history.append((time, channel.trim_mv[value] - channel.trim_mv[code]))
+            history.append((time, 10.0 * (channel.trim_mv[value] - channel.trim_mv[code])))
             code = value
     step_times = [rising[7 + 4 * step] for step in range(1, STEPS)]
     allowed = expected_codes(channel, case.offset_mv, history, step_times, strobe_times)
@@ -325,25 +400,27 @@ def check_case(channel, case, previous_offset_mv, previous_code, result):
                  f"{sorted(allowed)}")
 
     # Residual, in range or beyond it
-    window = SIGMAS * channel.sigma_in_mv + max(
+    window = SIGMAS * channel.sigma_mv + max(
         decision_windows(channel, history + _nominal_changes(channel, case.offset_mv, step_times),
                          strobe_times))
-    residual = case.residual_v * 1e3 / channel.gain
-    top = case.offset_mv + channel.trim_mv[CODES - 1] + channel.offset_in_mv
-    bottom = case.offset_mv + channel.trim_mv[0] + channel.offset_in_mv
+    # Offsets and residuals are reported at the source as the output over 10.
+    residual = case.residual_v * 1e3
+    top = channel.margin_mv(case.offset_mv, CODES - 1)
+    bottom = channel.margin_mv(case.offset_mv, 0)
     if top > window or bottom < -window:
         end_code = CODES - 1 if top > window else 0
-        left = case.offset_mv + channel.trim_mv[end_code] + channel.half_mv
+        left = channel.output_mv(case.offset_mv, end_code) + channel.half_mv
         result.check(final == end_code and abs(residual - left) <= window,
-                     f"{label}: beyond the range, code {final} with {residual:.3f} mV left, "
-                     f"expected code {end_code} with {left:.3f} mV within {window:.3f} mV")
+                     f"{label}: beyond the range, code {final} with {residual / 10:.3f} mV left, "
+                     f"expected code {end_code} with {left / 10:.3f} mV within {window / 10:.3f} mV")
         kind = "beyond"
     else:
         step = channel.step_mv(min(final if final is not None else 0, CODES - 2))
-        low = channel.half_mv - window - channel.offset_in_mv
-        high = step + channel.half_mv + window - channel.offset_in_mv
+        low = channel.comparator_offset_mv + channel.half_mv - window
+        high = channel.comparator_offset_mv + step + channel.half_mv + window
         result.check(low <= residual <= high,
-                     f"{label}: residual {residual:.3f} mV outside {low:.3f} to {high:.3f} mV")
+                     f"{label}: residual {residual / 10:.3f} mV outside {low / 10:.3f} to "
+                     f"{high / 10:.3f} mV")
         kind = "in range"
 
     # HALF follows DONE, and the code and strobe hold after DONE
@@ -380,8 +457,8 @@ def check_case(channel, case, previous_offset_mv, previous_code, result):
                      f"outputs cleared at once {cleared}")
 
     result.notes.append(f"case {case.index}: {case.offset_mv:+.3f} mV, {kind}, code {final} "
-                        f"(transfer allows {sorted(allowed)}), residual {residual:+.3f} mV, "
-                        f"window {window:.3f} mV")
+                        f"(transfer allows {sorted(allowed)}), residual {residual / 10:+.3f} mV, "
+                        f"window {window / 10:.3f} mV")
     return final if final is not None else previous_code
 
 
@@ -391,10 +468,11 @@ def _nominal_changes(channel, offset_mv, step_times):
     previous = 64
     for step in range(STEPS - 1):
         trial = code | (1 << (6 - step))
-        if offset_mv + channel.trim_mv[trial] + channel.offset_in_mv > 0:
+        if channel.margin_mv(offset_mv, trial) > 0:
             code = trial
         following = code | (1 << (5 - step))
-        changes.append((step_times[step], channel.trim_mv[following] - channel.trim_mv[previous]))
+        changes.append((step_times[step],
+                        10.0 * (channel.trim_mv[following] - channel.trim_mv[previous])))
         previous = following
     return changes
 

@@ -18,14 +18,15 @@ STEP_MV = 0.63
 PERIOD = 1000.0
 
 
-def linear_channel(sigma_mv=0.5, tau_s=0.65e-6):
+def linear_channel(noise_mv=0.5, tau_s=0.65e-6):
     return logic_check.Channel(
         trim_mv=[-STEP_MV * (code - 63.5) for code in range(128)],
-        half_mv=-0.5 * STEP_MV,
-        comparator_offset_mv=0.0,
-        comparator_sigma_mv=sigma_mv,
-        noise_mv=0.0,
         gain=10.0,
+        comparator_offset_mv=1.0,
+        comparator_noise_mv=noise_mv,
+        noise_out_mv=0.0,
+        half_share=0.5,
+        dac_step_mv=STEP_MV,
         tau_s=tau_s,
     )
 
@@ -52,7 +53,7 @@ def search_trace(channel, offset_mv, done_edge=36, strobe_shift=0.0, swap_strobe
             rise, fall = rise - PERIOD / 2, fall + PERIOD / 2
         events.append((rise, f"strobe {rise:.3f} 1 0.0"))
         events.append((fall, f"strobe {fall:.3f} 0 0.0"))
-        keep = offset_mv + channel.trim_mv[code] + channel.offset_in_mv > 0
+        keep = channel.margin_mv(offset_mv, code) > 0
         if step == flip_bit:
             keep = not keep
         if not keep:
@@ -63,7 +64,7 @@ def search_trace(channel, offset_mv, done_edge=36, strobe_shift=0.0, swap_strobe
     done = after[done_edge - 1]
     events.append((done, f"done {done:.3f} 1"))
     events.append((done, f"half {done:.3f} 1"))
-    residual = channel.gain * (offset_mv + channel.trim_mv[code] + channel.half_mv) * 1e-3
+    residual = (channel.output_mv(offset_mv, code) + channel.half_mv) * 1e-3
     end = after[55]
     events.append((end, f"residual {end:.3f} {residual:.9e}"))
     events.append((end, f"end {end:.3f} 0"))
@@ -130,26 +131,39 @@ class Prediction(unittest.TestCase):
 
     def test_rc_alone_corner(self):
         # An ideal amplifier leaves the network's own R2 Cf corner and R2 / (R1 + Rs) gain.
-        gain, corner = logic_check.network_response(200.0, 39.8e3, 400e3, 1.35e-12, 0.0,
-                                                    1e12, 1e18, 1e18)
-        self.assertAlmostEqual(gain, 400e3 / 40e3, places=6)
+        network = logic_check.Network(200.0, 39.8e3, 400e3, 1.35e-12, 0.0, 1e12, 1e18, 1e18)
+        corner = network.corner()
+        self.assertAlmostEqual(abs(network.source(0.0)), 400e3 / 40e3, places=6)
         self.assertAlmostEqual(corner / (1 / (2 * math.pi * 400e3 * 1.35e-12)), 1.0, places=4)
 
     def test_code_without_noise(self):
-        channel = linear_channel(sigma_mv=0.0, tau_s=1e-12)
+        channel = linear_channel(noise_mv=0.0, tau_s=1e-12)
         times = [PERIOD * (4 * step + 12) for step in range(1, 7)]
         strobes = [PERIOD * (4 * step + 11.5) for step in range(7)]
-        # 83 leaves +0.315 mV and 84 leaves -0.315 mV
-        offset = -channel.trim_mv[83] + 0.315
+        # 83 leaves +3.15 mV at the comparator and 84 leaves -3.15 mV
+        offset = (1.0 + 3.15 - 10 * channel.trim_mv[83]) / channel.gain
         self.assertEqual(logic_check.expected_codes(channel, offset, [], times, strobes), {83})
         self.assertEqual(logic_check.nominal_code(channel, offset), 83)
 
     def test_code_near_a_threshold_allows_both(self):
-        channel = linear_channel(sigma_mv=0.5)
+        channel = linear_channel(noise_mv=1.0)
         times = [PERIOD * (4 * step + 12) for step in range(1, 7)]
         strobes = [PERIOD * (4 * step + 11.5) for step in range(7)]
-        offset = -channel.trim_mv[81] + 0.05 * STEP_MV
+        offset = (1.0 + 0.05 * channel.step_mv(81) - 10 * channel.trim_mv[81]) / channel.gain
         self.assertEqual(logic_check.expected_codes(channel, offset, [], times, strobes), {80, 81})
+
+    def test_thermal_noise_of_an_rc(self):
+        # With an ideal amplifier and no OTA noise, R1 and R2 alone: the output noise of the
+        # series resistor through the gain, plus R2's own, over a single pole, is kT/C-like
+        # with C = Cf and the gain's share.
+        network = logic_check.Network(0.0, 40e3, 400e3, 1e-12, 0.0, 1e12, 1e18, 1e18)
+        kelvin = 300.15
+        noise = network.output_noise_v(27.0, 0.0, 0.0, 1e10)
+        series = 4 * logic_check.BOLTZMANN * kelvin * 2 * 40e3 * 10 ** 2
+        current = 4 * logic_check.BOLTZMANN * kelvin * 2 / 400e3 * 400e3 ** 2
+        corner = 1 / (2 * math.pi * 400e3 * 1e-12)
+        expected = math.sqrt((series + current) * corner * math.pi / 2)
+        self.assertAlmostEqual(noise / expected, 1.0, places=2)
 
     def test_settling_left(self):
         channel = linear_channel(tau_s=1e-6)
