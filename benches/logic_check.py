@@ -1,14 +1,14 @@
 """Checks of the logic bench: the trace of sar_cal around the model against the model's own transfer."""
 
-import cmath
 import math
-import re
 from dataclasses import dataclass, field
 
 CODES = 128
 STEPS = 7
 DONE_EDGE = 36
-PERIOD_NS = 1000.0
+
+# Decision noise is counted to five sigmas, so that the 84 decisions of a run have about a
+# 1 in 20,000 chance of a false miss.
 SIGMAS = 5.0
 
 # A delayed netlist may move an edge by a little, and zero-delay RTL moves it by nothing.
