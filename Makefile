@@ -65,9 +65,12 @@ crossings: cosim extracted
 	python3 scripts/crossings.py
 
 # doc/plots from the ac bench at every corner and the channel bench at typical; needs matplotlib
+# The offset plot reads the calibration samples of the last make signoff and the model-calibration
+# record, and the noise plot the model-noise record.
 plots: cosim extracted
 	signoff sim signoff/giebra.toml ac
 	signoff sim signoff/giebra.toml channel --corner typical
+	signoff sim signoff/giebra.toml model
 	python3 scripts/plot_datasheet.py
 
 cosim: $(COSIM_LIB)

@@ -74,11 +74,27 @@ module model_response_tb;
     return 1.0e9 / (period * StepNs);
   endfunction
 
+
   real gain_10k, gain, droop_slow, droop_fast, droop, f3db_hz;
   int slow, fast, middle;
 
+  // Sweep for the datasheet's plot: +sweep prints the gain at 10 kHz to 5 MHz, four points an octave
+  task automatic sweep();
+    real period_steps;
+    period_steps = GainPeriod;
+    while (period_steps >= FastPeriod) begin
+      gain_at($rtoi(period_steps + 0.5), gain);
+      $display("sweep %.6g %.6f", hertz($rtoi(period_steps + 0.5)), 20.0 * $log10(gain));
+      period_steps = period_steps / (2.0 ** 0.25);
+    end
+  endtask
+
   initial begin
     #(StepNs / 2.0);
+    if ($test$plusargs("sweep")) begin
+      sweep();
+      $finish;
+    end
     gain_at(GainPeriod, gain_10k);
     if (!(gain_10k > 0.0) || gain_10k - gain_10k != 0.0) $fatal(1, "model_response_tb: no gain at 10 kHz");
 

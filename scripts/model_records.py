@@ -33,8 +33,6 @@ WIDE_MV = 50.0
 # row comparator_sigma: comparator_offset bench, 30 mismatch samples at typical
 COMPARATOR_SIGMA_MV = 1.30
 
-JOBS = 4
-
 NOISE_RECORDS = 6
 NOISE_SAMPLE_NS = 1000
 NOISE_SAMPLES = 100000
@@ -73,8 +71,8 @@ def run(command, log, cwd=ROOT, timeout=None):
     return text
 
 
-def signoff_sim(bench, corner, out, samples=None):
-    command = ["signoff", "sim", "signoff/giebra.toml", bench, "--corner", corner, "--out", str(out), "-j", str(JOBS)]
+def signoff_sim(bench, corner, out, jobs, samples=None):
+    command = ["signoff", "sim", "signoff/giebra.toml", bench, "--corner", corner, "--out", str(out), "-j", str(jobs)]
     if samples:
         command += ["--samples", str(samples)]
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -125,20 +123,20 @@ def write_parameters(path, parameters, trim, **changes):
     path.write_text(text)
 
 
-def corner_model(corner):
+def corner_model(corner, jobs):
     """Runs the model bench at a corner; its parameter file and the nominal DAC levels."""
     out = WORK / f"model_{corner}"
-    signoff_sim("model", corner, out)
+    signoff_sim("model", corner, out, jobs)
     folder = out / "spec" / "model" / corner
     parameters, trim = read_parameters(folder / "model" / "model_params.txt")
     levels = model_bench.dac_levels(folder / "dac" / "dac_current.txt")
     return parameters, trim, levels
 
 
-def corner_dac_samples(corner):
+def corner_dac_samples(corner, jobs):
     """The dac deck's levels on DAC_SAMPLES mismatch samples at a corner."""
     out = WORK / f"dac_{corner}"
-    signoff_sim("dac", corner, out, samples=DAC_SAMPLES)
+    signoff_sim("dac", corner, out, jobs, samples=DAC_SAMPLES)
     folders = sorted((out / "spec" / "dac").glob(f"{corner}_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
     if len(folders) != DAC_SAMPLES:
         raise RecordError(f"dac at {corner}: {len(folders)} sample runs, not {DAC_SAMPLES}")
@@ -240,8 +238,8 @@ def record_calibration(jobs):
     edges = [x / 4 for x in range(-8, 9)]
     for corner in CORNERS:
         sigma_before, count_before = spread_before(spread_folder, corner)
-        parameters, _, nominal_levels = corner_model(corner)
-        samples = corner_dac_samples(corner)
+        parameters, _, nominal_levels = corner_model(corner, jobs)
+        samples = corner_dac_samples(corner, jobs)
         generator = random.Random(f"model-calibration {corner}")
         tasks = []
         for index, (name, levels) in enumerate(samples):
@@ -321,8 +319,8 @@ def record_trim(jobs):
     ]
     tasks = []
     for corner in CORNERS:
-        parameters, trim, nominal_levels = corner_model(corner)
-        sets = [("nominal", trim)] + [(name, sample_trim(parameters, nominal_levels, levels)) for name, levels in corner_dac_samples(corner)]
+        parameters, trim, nominal_levels = corner_model(corner, jobs)
+        sets = [("nominal", trim)] + [(name, sample_trim(parameters, nominal_levels, levels)) for name, levels in corner_dac_samples(corner, jobs)]
         for name, table in sets:
             folder = WORK / "trim" / corner / name
             folder.mkdir(parents=True, exist_ok=True)
@@ -351,7 +349,7 @@ def record_noise(jobs):
     sources = [ROOT / "model" / "giebra_model.sv", ROOT / "model" / "records" / "noise_tb.sv"]
     binary = compile_bench("noise", sources, WORK / "noise")
     corner = "typical"
-    parameters, trim, _ = corner_model(corner)
+    parameters, trim, _ = corner_model(corner, jobs)
     gain = 10 ** (model_gain_db(corner) / 20)
     transistor = transistor_density(corner)
     tasks = []
@@ -449,9 +447,8 @@ def write(path, lines):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", choices=["calibration", "trim", "noise"])
-    parser.add_argument("-j", "--jobs", type=int, default=JOBS)
+    parser.add_argument("-j", "--jobs", type=int, default=4, help="cores to use (default 4)")
     arguments = parser.parse_args()
-    globals()["JOBS"] = arguments.jobs
     try:
         {"calibration": record_calibration, "trim": record_trim, "noise": record_noise}[arguments.record](arguments.jobs)
     except (RecordError, model_bench.BenchError) as error:
