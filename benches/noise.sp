@@ -22,13 +22,15 @@ let r_check_ohm = v(rcheck)/1u
 let kelvin = v(kelvin)
 
 * channel, differential output referred to the source
-noise v(outp, outn) vip dec 20 1 250k
+* The sweep starts at 250 kHz over 10^5.4, so that its last point is 250 kHz itself; from 1 Hz
+* the last point is 224 kHz and the integral misses the top of the band.
+noise v(outp, outn) vip dec 20 0.9952679264 250.01k
 let vn_in_uvrms = inoise_total*1e6
 let vn_out_uvrms = onoise_total*1e6
 print vn_in_uvrms vn_out_uvrms
 setplot previous
 wrdata noise_density.txt inoise_spectrum
-* 20 points a decade from 1 Hz puts 10 kHz at index 80
+* 20 points a decade put 9.95 kHz at index 80
 let vn_in_10k_nv = inoise_spectrum[80]*1e9
 let check_hz = frequency[80]
 print vn_in_10k_nv check_hz

@@ -20,7 +20,7 @@ print @n.xdut.xcore.xota.xm9.nsg13_lv_nmos[ids] @n.xdut.xcore.xota.xm9.nsg13_lv_
 print @n.xdut.xcore.xota.xm5.nsg13_lv_nmos[gds] @n.xdut.xcore.xota.xm7.nsg13_lv_pmos[gds] @n.xdut.xcore.xota.xm7.nsg13_lv_pmos[gm] @n.xdut.xcore.xota.xm9.nsg13_lv_nmos[gds] @n.xdut.xcore.xota.xm1a.nsg13_lv_pmos[vds]
 print v(xdut.xcore.xota.tail) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.sump) v(vdda) v(xdut.xcore.senc) v(xdut.xcore.vocm) v(outp) v(outn)
 print @n.xdut.xcore.xota.xme1.nsg13_lv_pmos[ids] @n.xdut.xcore.xota.xme2.nsg13_lv_pmos[ids] @n.xdut.xcore.xota.xmt.nsg13_lv_pmos[ids] @n.xdut.xcore.xota.xm7.nsg13_lv_pmos[ids]
-noise v(outp, outn) vip dec 20 1 250k 1
+noise v(outp, outn) vip dec 20 0.9952679264 250.01k 1
 print all
 * the white floor alone, from the top of the band where flicker is small
 noise v(outp, outn) vip lin 16 100k 250k 1

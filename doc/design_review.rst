@@ -4,7 +4,9 @@ Design review
 The architecture was reviewed once by reading, before any circuit existed, and a second
 reading of the plan and the specification added case R7. Runs of the first cut outside CI, at
 the crossings of the specification's ranges and with offsets injected at the input, then led to
-revision 2 and its review, DR8 to DR13. Each finding is kept here with the case that breaks the
+revision 2 and its review, DR8 to DR13. The review of the model, the logic's benches and its
+flow added DR14 to DR19, and runs of revision 2 outside CI (13 crossings, 150 calibration samples
+on a seed that CI does not use) added DR20 to DR22. Each finding is kept here with the case that breaks the
 plan, its severity, the fix and the run that covers it. Figures are from
 ``signoff run signoff/giebra.toml`` with the drawn OTA core extracted and every other block on
 its schematic, unless a row says otherwise. Crossing figures are from ``make crossings``
@@ -133,3 +135,84 @@ its schematic, unless a row says otherwise. Crossing figures are from ``make cro
      - minor
      - The bench runs an AC analysis at 20 kHz first and sets its input from that gain.
      - Row ``thd_swing``: 399.7 to 399.9 mVppd. Met.
+   * - DR14
+     - A one-pole model of the OTA in the network left out the summing node's capacitance
+       (2.5 pF of bulk per input half and 0.17 pF of well, about 5.3 pF a side, four times Cf)
+       and read the corner 6.5 to 10 % low.
+     - serious
+     - The model carries Cin and a second OTA pole. The ``model`` bench takes Cin from the AC
+       current into the inputs of the open-loop OTA with the channel's loads and the input
+       wells' diodes. The model's corner is read in Icarus by correlation over whole cycles,
+       with a known answer on an RC alone within 0.5 % (``make test-model``).
+     - Row ``model_corner``: 0.59 % at typical, 0.48 % at slow_cold and 1.03 % at fast_hot
+       (limit 5 %). Met. No element beyond Cin and the second pole was needed (note on the
+       model's open-loop bias).
+   * - DR15
+     - A model comparator that decides on the strobe's fall hands ``sar_cal`` the previous
+       step's decision, since the flop that reads it runs first on that edge.
+     - serious
+     - The model decides on the strobe's rising edge and holds through the fall, as the
+       StrongARM and its NOR latch do.
+     - Row ``logic_bench`` (169 checks, 0 failures). The planted fault
+       ``strobe_cycle_early.patch`` fails it with 85 failures.
+   * - DR16
+     - Beyond the trim range the residual check of half a step plus the comparator's share
+       fails on correct logic, and a decision near a threshold follows settling as well as
+       noise.
+     - moderate
+     - Beyond the range the bench expects code 0 or 127 and the offset less the end code's
+       trim. The window is 5 sigma of the decision noise (the comparator's 0.3 mV and the
+       channel's output noise over the model's whole band, 0.93 mV in all) plus the settling
+       left 3.5 us after a 32-code trial (0.09 mV at the source), 0.56 mV at the source.
+     - ``logic`` bench: 12 cases, from zero to ±90 mV, two within a twentieth of a step of a
+       threshold, and a reset in a strobe. Met.
+   * - DR17
+     - ngspice and vvp exit 0 after a failed measure or ``$error``, so a command bench could
+       pass on a lost figure or a default parameter.
+     - moderate
+     - Every command bench reads every figure it expects and exits 1 when one is missing,
+       unparsed or not finite, or when a log holds an error line. The model has no default
+       parameter and stops on a missing, repeated or unknown name.
+     - ``make test-model`` (garbled ngspice log, missing parameter, non-numeric value) and the
+       logic and flow readers' own tests.
+   * - DR18
+     - A model trim of (code - 64) steps restates its own formula and misses the DAC's real
+       steps, the smallest of which is 0.68 LSB on 30 samples.
+     - moderate
+     - The model reads the ``dac`` run's current at all 128 codes and the ``dac_step`` run's
+       step and half share at each corner. The records run the model on ten mismatch samples of
+       the ``dac`` deck a corner.
+     - ``make model-trim`` (doc/records/model-trim.md): worst DNL 0.29 step and worst INL 0.21
+       step over the thirty samples.
+   * - DR19
+     - OTA noise alone reads the channel's noise 7 % low at fast_hot, where R1, R2 and the
+       source give 19.7 of its 52.6 uVrms.
+     - moderate
+     - The model adds 4kTR of R1, R2 and the source at the corner's temperature, with the OTA's
+       white and flicker densities (fitted to its .noise) at its input node and Cin in the
+       network.
+     - Row ``model_noise``: the model's integrated noise within 4.0, 3.8 and 4.2 % of the
+       ``noise`` bench's (limit 10 %). Met.
+   * - DR20
+     - Calibration sample 130036 at slow_cold stopped with "timestep too small" at 1.18 us,
+       while the NOR latch, starting symmetric, resolved on mismatch as VDDD rose.
+     - serious
+     - RST_N now clears the latch (QB pulled high while RST_N is low), so it powers up in a
+       known state (note on the comparator latch at power-up).
+     - ``signoff sim signoff/giebra.toml calibration --corner slow_cold --samples 50 --seed 13``
+       ran all 50 samples: -0.41 to +0.45 mV. Row ``comparator_clear`` checks the clear. Met.
+   * - DR21
+     - The calibration bench referred offsets to the source by dividing by 10, up to 4 % off
+       over the gain's range.
+     - minor
+     - A 4 mV step of the injected source after the settle window gives the run's own gain;
+       the channel bench uses its tone's gain (note on the offsets' gain).
+     - ``calibration`` bench, ``step_gain_db``; rows ``offset`` and ``offset_injected``.
+   * - DR22
+     - The trim range is narrower at slow_cold, where ±37 mV was not fully trimmed, and the
+       datasheet gave one range.
+     - minor
+     - The datasheet gives the range and the mid-code step at each corner from the model's
+       128-code transfer, which is the ``dac`` run's.
+     - ``make model-trim``: -38.3 to +38.6 mV at typical, -35.3 to +35.6 mV at slow_cold and
+       -42.7 to +43.0 mV at fast_hot, mid-code steps 0.606, 0.558 and 0.675 mV.

@@ -236,8 +236,9 @@ def record_calibration(jobs):
     summary = ["| Corner | Spread before trim (sigma) | Spread cases | Within ±2 mV | Within ±1 mV | Residual sigma | Worst residual | Wide cases in range, within ±2 mV | Beyond range, code 0 or 127 |", "|---|---|---|---|---|---|---|---|---|"]
     details, failures = [], []
     edges = [x / 4 for x in range(-8, 9)]
+    spreads = {corner: spread_before(spread_folder, corner) for corner in CORNERS}
     for corner in CORNERS:
-        sigma_before, count_before = spread_before(spread_folder, corner)
+        sigma_before, count_before = spreads[corner]
         parameters, _, nominal_levels = corner_model(corner, jobs)
         samples = corner_dac_samples(corner, jobs)
         generator = random.Random(f"model-calibration {corner}")
