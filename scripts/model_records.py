@@ -123,9 +123,9 @@ def write_parameters(path, parameters, trim, **changes):
     path.write_text(text)
 
 
-def corner_model(corner, jobs):
+def corner_model(corner, jobs, work):
     """Runs the model bench at a corner; its parameter file and the nominal DAC levels."""
-    out = WORK / f"model_{corner}"
+    out = work / f"model_{corner}"
     signoff_sim("model", corner, out, jobs)
     folder = out / "spec" / "model" / corner
     parameters, trim = read_parameters(folder / "model" / "model_params.txt")
@@ -133,9 +133,9 @@ def corner_model(corner, jobs):
     return parameters, trim, levels
 
 
-def corner_dac_samples(corner, jobs):
+def corner_dac_samples(corner, jobs, work):
     """The dac deck's levels on DAC_SAMPLES mismatch samples at a corner."""
-    out = WORK / f"dac_{corner}"
+    out = work / f"dac_{corner}"
     signoff_sim("dac", corner, out, jobs, samples=DAC_SAMPLES)
     folders = sorted((out / "spec" / "dac").glob(f"{corner}_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
     if len(folders) != DAC_SAMPLES:
@@ -239,8 +239,8 @@ def record_calibration(jobs):
     spreads = {corner: spread_before(spread_folder, corner) for corner in CORNERS}
     for corner in CORNERS:
         sigma_before, count_before = spreads[corner]
-        parameters, _, nominal_levels = corner_model(corner, jobs)
-        samples = corner_dac_samples(corner, jobs)
+        parameters, _, nominal_levels = corner_model(corner, jobs, WORK / "calibration")
+        samples = corner_dac_samples(corner, jobs, WORK / "calibration")
         generator = random.Random(f"model-calibration {corner}")
         tasks = []
         for index, (name, levels) in enumerate(samples):
@@ -320,8 +320,8 @@ def record_trim(jobs):
     ]
     tasks = []
     for corner in CORNERS:
-        parameters, trim, nominal_levels = corner_model(corner, jobs)
-        sets = [("nominal", trim)] + [(name, sample_trim(parameters, nominal_levels, levels)) for name, levels in corner_dac_samples(corner, jobs)]
+        parameters, trim, nominal_levels = corner_model(corner, jobs, WORK / "trim")
+        sets = [("nominal", trim)] + [(name, sample_trim(parameters, nominal_levels, levels)) for name, levels in corner_dac_samples(corner, jobs, WORK / "trim")]
         for name, table in sets:
             folder = WORK / "trim" / corner / name
             folder.mkdir(parents=True, exist_ok=True)
@@ -350,7 +350,7 @@ def record_noise(jobs):
     sources = [ROOT / "model" / "giebra_model.sv", ROOT / "model" / "records" / "noise_tb.sv"]
     binary = compile_bench("noise", sources, WORK / "noise")
     corner = "typical"
-    parameters, trim, _ = corner_model(corner, jobs)
+    parameters, trim, _ = corner_model(corner, jobs, WORK / "noise")
     gain = 10 ** (model_gain_db(corner) / 20)
     transistor = transistor_density(corner)
     tasks = []
@@ -409,7 +409,7 @@ def record_noise(jobs):
 
 
 def model_gain_db(corner):
-    log = (WORK / f"model_{corner}.log").read_text()
+    log = (WORK / "noise" / f"model_{corner}.log").read_text()
     found = re.findall(r"\bgain_db=([-+0-9.eE]+)", log)
     if not found:
         raise RecordError(f"the model bench at {corner} printed no gain_db")
@@ -418,7 +418,7 @@ def model_gain_db(corner):
 
 def transistor_density(corner):
     """Input-referred density of the transistor channel's .noise, from the noise deck's wrdata."""
-    path = WORK / f"model_{corner}" / "spec" / "model" / corner / "noise" / "noise_density.txt"
+    path = WORK / "noise" / f"model_{corner}" / "spec" / "model" / corner / "noise" / "noise_density.txt"
     rows = model_bench.read_columns(path, 2, "noise density")
     return [(row[0], row[1]) for row in rows]
 

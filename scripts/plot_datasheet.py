@@ -93,7 +93,7 @@ def offsets(out):
 
 def noise(out):
     """Input noise density at typical: the transistors' .noise against the model's record."""
-    frequency, density = columns("build/records/model_typical/spec/model/typical/noise/noise_density.txt")[:2]
+    frequency, density = columns("build/records/noise/model_typical/spec/model/typical/noise/noise_density.txt")[:2]
     figure, axes = plt.subplots(figsize=(6, 3.6))
     axes.loglog(frequency, [d * 1e9 for d in density], label="transistors, .noise")
     frequency, density = columns("build/records/noise/model_density.txt")[:2]
