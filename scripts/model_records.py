@@ -33,7 +33,7 @@ WIDE_MV = 50.0
 # row comparator_sigma: comparator_offset bench, 30 mismatch samples at typical
 COMPARATOR_SIGMA_MV = 1.30
 
-NOISE_RECORDS = 6
+NOISE_RECORDS = 3
 NOISE_SAMPLE_NS = 1000
 NOISE_SAMPLES = 100000
 NOISE_SEGMENT = 16384

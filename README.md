@@ -23,64 +23,64 @@ comparator, so the signal path never switches.
 
 ## Results
 
-The figures are from `signoff run signoff/giebra.toml`, which leaves them in
-`build/signoff/giebra/spec/table.md`. They are **extracted**: the OTA core is drawn
-(`layout/ota.py`) and every row simulates Magic's extraction of it, while the other blocks are on
-their schematics (the kit's junction areas, estimated wire loads and n-well diodes sized from the
-drawn wells). signoff's table calls them "met on the schematic" because those other blocks are
-not drawn. There is no model yet. Offsets are input-referred to the source, the output's
-differential offset divided by 10.
+`signoff run signoff/giebra.toml` ends in SIGNOFF PASS: every row of the specification is met,
+with the model, the logic's bench, its reset test, its stock flow and all three planted faults.
+The figures below come from that run, which leaves them in `build/signoff/giebra/spec/table.md`.
+The channel's rows are **extracted**: the OTA core is drawn (`layout/ota.py`) and every row
+simulates Magic's extraction of it, while the other blocks are on their schematics (the kit's
+junction areas, estimated wire loads and n-well diodes sized from the drawn wells). signoff's
+table calls them "met on the schematic" because those other blocks are not drawn. Offsets are
+at the source, referred through each run's own gain. The noise rows come from
+`signoff sim signoff/giebra.toml noise model`, run after the noise deck's sweep was made to end
+at 250 kHz itself.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | Gain at 10 kHz | 19.4 to 20.6 dB | 20.34 | 20.43 | 19.70 | ac |
 | -3 dB corner | 180 to 340 kHz | 244.4 | 203.5 | 301.9 | ac |
-| Offset after calibration, 10 mismatch samples | within ±2.0 mV | -0.27 to 0.19 | -0.25 to 0.32 | -0.24 to 0.25 | calibration |
+| Offset after calibration, 10 mismatch samples | within ±2.0 mV | -0.26 to 0.19 | -0.24 to 0.30 | -0.25 to 0.26 | calibration |
 | THD at 400 mVppd out, 20 kHz | at most -40 dB | -82.8 | -84.9 | -73.6 | thd |
-| Input noise, 1 Hz to 250 kHz | at most 60 uVrms | 49.0 | 47.5 | 52.6 | noise |
+| Input noise, 1 Hz to 250 kHz | at most 60 uVrms | 51.5 | 50.0 | 55.3 | noise |
 | VDDA current after calibration | at most 150 uA | 140.1 | | | calibration |
 | Differential phase margin | at least 55 deg | 63.3 | 62.8 | 70.5 | loop |
 | Common-mode phase margin | at least 45 deg | 54.7 | 57.4 | 58.7 | loop |
 | PSRR at 100 kHz, 10 mismatch samples (stretch) | at least 40 dB | 69.7 worst | | | psrr |
 | Whole channel from power-up, 10 kHz tone gain | 19.4 to 20.6 dB | 20.34 | 20.43 | 19.69 | channel |
+| Model's corner against the transistors' (model) | at most 5 % | 0.59 | 0.48 | 1.03 | model |
+| Failed checks of the logic bench around the model | 0 | 0 of 169 | | | logic |
+| Unknown outputs during and after reset (Icarus) | 0 | 0 | | | reset |
+| Routing and antenna violations of the stock flow | 0 | 0 | | | flow |
+| Worst slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.465 and 0.195 (hold) | | | flow |
 
 Rows of our own, in the same run:
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| Noise at tt, 0.8 V, 85 C | at most 60 uVrms | 53.1 | noise |
-| Noise at ss, 0.75 V, 85 C, wcs passives | at most 60 uVrms | 53.9 | noise |
+| Noise at tt, 0.8 V, 85 C | at most 60 uVrms | 55.9 | noise |
+| Noise at ss, 0.75 V, 85 C, wcs passives | at most 60 uVrms | 56.8 | noise |
 | Gain on 10 mismatch samples at slow_cold | 19.4 to 20.6 dB | 20.42 to 20.45 | ac |
-| Offset after calibration, ±30 mV injected, every corner | within ±2.0 mV | -0.31 to 0.27 | calibration |
-| DAC step at the source, code 63 to 64, typical | 0.57 to 0.69 mV | 0.631 | dac_step |
+| Offset after calibration, ±30 mV injected, every corner | within ±2.0 mV | -0.32 to 0.26 | calibration |
+| DAC step, code 63 to 64, output offset over 10, typical | 0.57 to 0.69 mV | 0.631 | dac_step |
 | DAC smallest step, 30 mismatch samples | above 0 | 0.68 LSB | dac |
 | Comparator offset, sigma of 30 samples | at most 3 mV | 1.30 | comparator_offset |
+| Comparator decisions at ±5 and ±1 mV, and the latch clear by RST_N | no error | 0 and 0 | comparator |
 | THD bench output swing | 396 to 404 mVppd | 399.7 to 399.9 | thd |
-| Offset, VDDD 90 us before VDDA | within ±2.0 mV | 0.16 | supply_order |
+| Offset, VDDD 90 us before VDDA | within ±2.0 mV | 0.15 | supply_order |
+| Model's noise against the noise deck's (model) | at most 10 % | 1.0 to 1.4 | model |
+| Model's gain at 10 kHz (model) | 19.4 to 20.6 dB | 19.70 to 20.43 | model |
 
-`signoff run signoff/ota.toml` passes DRC, LVS and extraction of the drawn core, and its own row:
-the open-loop gain-bandwidth with the channel's loads, 11.8, 11.3 and 10.3 MHz at the three
-corners (at least 10). `make kit-rules` measures two kit rules on the same GDS (LU.b, worst 13 um
-against 20, and the wide-metal spacing rules, no violation). `doc/crossings.md` holds the same
-benches at the crossings of the specification's ranges (`make crossings`), and
-`doc/datasheet.md` the block figures and the plots. Rows not met or not built yet are listed in
-`signoff/pending`, which CI prints: the real-number model, the logic's bench around it and its
-reset test are among them.
+The three planted faults are caught: Cf drawn at the Miller capacitor's size fails the corner
+row, an R1 leg drawn 10 um short fails `model_gain`, and a strobe one cycle early fails the logic
+bench. `signoff run signoff/ota.toml` passes DRC, LVS and extraction of the drawn core, its
+layout fault, and its own row, the open-loop gain-bandwidth with the channel's loads (11.8, 11.3
+and 10.3 MHz, at least 10). `make kit-rules` measures two kit rules on the same GDS (LU.b, worst
+13 um against 20, and the wide-metal spacing rules, no violation).
 
-The stock OpenROAD flow places and routes `sar_cal` at 1 MHz (`make flow`, or the `flow` bench of
-`signoff sim signoff/giebra.toml flow --corner typical`). OpenSTA then reads the routed result
-once with each corner's Liberty, with the 5 % derate of `flow/constraint.sdc`.
-
-| Figure | Limit | Result |
-|---|---|---|
-| Routing and antenna violations | 0 | 0 |
-| Worst slack, slow Liberty (1.08 V, 125 C) | at least 0 ns | 0.465 ns (hold; setup 99.19) |
-| Worst slack, fast Liberty (1.32 V, -40 C) | at least 0 ns | 0.195 ns (hold; setup 99.66) |
-| Cells, flip-flops | | 98, 16 |
-| Cell area, core, die | | 1589 um2, 100.8 x 102.06 um, 145 x 145 um |
-
-The setup figures are set by the 100 ns bound on the asynchronous reset's release; every
-clocked path has about 450 ns or more.
+`signoff/pending`, which CI prints, keeps two rows of our own: the OTA's gain-bandwidth at the
+hot crossings, below the plan's 10 MHz though the channel's corner holds there, and a gap in the
+kit's DRC deck that `make kit-rules` covers. `doc/datasheet.md` gives every figure as min, typ
+and max with its source, and the model against the transistors; `doc/crossings.md` the benches
+at the crossings of the specification's ranges; `doc/records/` the long records on the model.
 
 ## Ports
 
@@ -115,8 +115,9 @@ The search therefore stops on the last code that leaves OUTP above OUTN, with a 
 zero and one step. To centre it, the DAC has a half-weight element (two units in series, half a
 unit's current) with its own switch pair. It draws its current all the time and sits on XN during
 the search. `sar_cal`'s HALF output rises with DONE and moves it to XP, which lowers OUTP - OUTN by
-half a step, so the final residual lies within half a step either way. One step is 0.63 mV at the
-source at typical (schematic, `signoff sim signoff/giebra.toml dac_step --corner typical`). DONE
+half a step, so the final residual lies within half a step either way. One step moves the output by
+6.3 mV at typical, 0.61 mV at the source through the channel's gain (`dac_step` bench and
+`make model-trim`). DONE
 rises even when the offset is out of range, so a final code of 0 or 127 may mean an offset only
 partly trimmed (the datasheet, section Calibration, gives the range). In ngspice the logic's d_cosim
 output vector is ten bits wide, {done, strobe, half, trim[6:0]}.
@@ -135,14 +136,15 @@ review findings and the runs that cover them, and `doc/notes/` one note per desi
 |---|---|
 | `cells/` | one subcircuit a file: `bias`, `ota`, `trim_dac` (generated by `cells/gen_trim_dac.py`), `comparator`, `rc_network`; `giebra_analog` and the channel top `giebra` |
 | `rtl/` | `sar_cal.sv` and its d_cosim wrapper |
+| `model/` | `giebra_model.sv`, the real-number model of the channel and comparator, its response bench, and the record benches under `records/` (doc/model.md) |
 | `layout/` | `ota.py`, which draws the OTA core from the sizes in `cells/ota.spice` |
 | `benches/` | one plain ngspice deck per row, `thd.py`, the hand-run `pair` and `noise_breakdown` decks, and the logic's command benches `reset.py` and `logic.py` with their Icarus testbenches |
 | `signoff/` | the sign-off configurations (`giebra.toml` for the channel, `ota.toml` for the drawn core), the locked limits and the pending list |
 | `crossings/` | the crossings' corners, for `make crossings` only |
 | `flow/` | the ORFS configuration and constraints of `sar_cal`, `run.sh`, its OpenSTA script and report reader |
-| `scripts/` | the DAC generator, the kit-rule check, the finger merge of the extraction, the crossing run and the plots |
+| `scripts/` | the model bench, the model's records, the kit-rule check, the finger merge of the extraction, the crossing run and the plots |
 | `tests/` | the logic's Icarus bench, the search test on a stand-in core, tests of the measurements, the comparator offset bench, the kit-rule check, the finger merge and the flow's report reader, planted faults |
-| `doc/` | datasheet and its plots (drawn by `scripts/plot_datasheet.py` and `scripts/plot_layout.py`), design review, crossings, one note per design failure |
+| `doc/` | datasheet and its plots (drawn by `scripts/plot_datasheet.py` and `scripts/plot_layout.py`), the model, design review, crossings, the model's records, one note per design failure |
 
 ## Running
 
@@ -170,5 +172,10 @@ response bench, command and record measures against known answers and bad inputs
 (`make layout`, `build/gds/ota.gds`) and extracts it (`make extracted`). `make signoff` runs the
 channel's sign-off; `.ci/run` runs `make test`, `make kit-rules` and `signoff run` on every
 configuration. `make flow` takes about a minute on two cores and leaves
-its reports in `build/flow`. `make crossings` (outside CI, about 20 minutes on 8 cores) rewrites
+its reports in `build/flow`. The long records on the model run outside CI and write
+`doc/records/`, failures too: `make model-calibration` (30,000 calibrations, about an hour on
+five cores, after a `make signoff` whose calibration samples give the spread before trim),
+`make model-trim` (the 128-code transfer on 33 DAC transfers, a few minutes) and
+`make model-noise` (three noise records of 0.1 s, about 40 minutes on three cores).
+`make crossings` (outside CI, about 20 minutes on 8 cores) rewrites
 `doc/crossings.md`.

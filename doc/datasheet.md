@@ -4,13 +4,21 @@ Giebra is a fully differential baseband channel on IHP SG13G2 with 20 dB of gain
 low-pass near 250 kHz and an input offset trimmed at start-up. It runs its analog part from
 0.75 to 0.9 V and its comparator and logic from 1.08 to 1.32 V.
 
-Every figure below is marked with where it comes from. **Extracted** means the channel with the
-OTA core drawn by `layout/ota.py` and extracted by Magic (its parallel fingers merged, see
-`make extracted`), and every other block on its schematic with the kit's junction areas, estimated
-wire loads and the n-well diodes sized from the drawn wells. These figures are from
-`signoff run signoff/giebra.toml` (table in `build/signoff/giebra/spec/table.md`) unless the row
-names another run. **Schematic** means the OTA on its schematic too. There is no model figure
-yet.
+Every figure is marked with where it comes from:
+
+- **Extracted**: the channel with the OTA core drawn by `layout/ota.py` and extracted by Magic
+  (its parallel fingers merged, see `make extracted`), and every other block on its schematic with
+  the kit's junction areas, estimated wire loads and the n-well diodes sized from the drawn wells.
+- **Schematic**: a block bench on schematics alone.
+- **Model**: `giebra_model`, the real-number model in Icarus, with its parameters taken from the
+  block runs at the same corner (doc/model.md).
+
+Unless a row names another run, the figures are from `signoff run signoff/giebra.toml`
+(SIGNOFF PASS), which leaves them in `build/signoff/giebra/spec/table.md` and each run's log
+under `build/signoff/giebra/spec/`. Min and Max span the typical (tt, 0.8 V, 27 C), slow_cold
+(ss, 0.75 V, 0 C, wcs passives) and fast_hot (ff, 0.9 V, 85 C, bcs passives) corners and, where a
+row has them, the mismatch samples. Typ is the typical corner. Offsets are at the source,
+referred through each run's own gain.
 
 ## Main figures
 
@@ -18,24 +26,109 @@ yet.
 |---|---|---|---|---|---|---|
 | Gain from the source | 10 kHz | 19.70 | 20.34 | 20.43 | dB | extracted, ac |
 | -3 dB corner | | 203.5 | 244.4 | 301.9 | kHz | extracted, ac |
-| Offset after calibration | 10 mismatch samples a corner | -0.27 | | 0.32 | mV | extracted, calibration |
-| Offset after calibration, ±30 mV injected at INP | no mismatch | -0.31 | | 0.27 | mV | extracted, calibration (row `offset_injected`) |
+| Offset before calibration | 10 mismatch samples a corner, reported only | -2.41 | | 1.95 | mV | extracted, calibration (`offset_before_mv`) |
+| Offset after calibration | 10 mismatch samples a corner | -0.26 | | 0.30 | mV | extracted, calibration |
+| Offset after calibration, ±30 mV injected at INP | no mismatch | -0.32 | | 0.26 | mV | extracted, calibration (row `offset_injected`) |
 | THD | 20 kHz, 400 mVppd out within 1 % | | -82.8 | -73.6 | dB | extracted, thd |
-| Input noise | 1 Hz to 250 kHz | | 49.0 | 52.6 | uVrms | extracted, noise (.noise) |
-| Input noise, hot | 1 Hz to 250 kHz, 85 C, tt 0.8 V and ss 0.75 V wcs | | 53.1 | 53.9 | uVrms | extracted, noise (rows `noise_hot_typical`, `noise_hot_slow`) |
-| Input noise density | 10 kHz | | 109 | | nV/rtHz | extracted, noise |
+| Input noise | 1 Hz to 250 kHz | 50.0 | 51.5 | 55.3 | uVrms | extracted, noise (.noise) |
+| Input noise, hot | 1 Hz to 250 kHz, 85 C, tt 0.8 V and ss 0.75 V wcs | | 55.9 | 56.8 | uVrms | extracted, noise (rows `noise_hot_typical`, `noise_hot_slow`) |
+| Input noise density | 9.95 kHz | 105.9 | 109.3 | 117.2 | nV/rtHz | extracted, noise |
 | VDDA current after calibration | typical, 0.8 V, 27 C | | 140.1 | | uA | extracted, calibration |
-| Differential phase margin | | 62.8 | 63.3 | | deg | extracted, loop |
-| Common-mode phase margin | | 54.7 | 54.7 | | deg | extracted, loop |
-| PSRR, differential | 100 kHz, 10 mismatch samples | 69.7 | | | dB | extracted, psrr |
+| VDDA current after calibration | slow_cold, fast_hot | 133.4 | | 147.9 | uA | extracted, calibration (injected runs) |
+| Differential phase margin | | 62.8 | 63.3 | 70.5 | deg | extracted, loop |
+| Common-mode phase margin | | 54.7 | 54.7 | 58.7 | deg | extracted, loop |
+| PSRR, differential | 100 kHz, 10 mismatch samples | 69.7 | | 89.0 | dB | extracted, psrr |
 | Gain of a 10 kHz tone after power-up and own calibration | | 19.69 | 20.34 | 20.43 | dB | extracted, channel |
 | Time from reset release to DONE | 1 MHz clock | | 35.5 | | us | extracted, calibration |
-| Offset after calibration, VDDD 90 us before VDDA | typical | | 0.16 | | mV | extracted, supply_order |
+| Offset after calibration, VDDD 90 us before VDDA | typical | | 0.15 | | mV | extracted, supply_order |
 
-Min and Max span the typical, slow_cold (ss, 0.75 V, 0 C, wcs passives) and fast_hot (ff, 0.9 V,
-85 C, bcs passives) corners, and Typ is the typical corner. The noise is a .noise figure, since
-ngspice's devices are silent in a transient. The clocked comparator and logic are idle in that
-analysis. `doc/crossings.md` has the same benches at the crossings of the specification's ranges.
+The noise is a .noise figure, since ngspice's devices are silent in a transient. The clocked
+comparator and logic are idle in that analysis. The noise rows come from
+`signoff sim signoff/giebra.toml noise model`, run after the noise deck's sweep was made to end at
+250 kHz itself (note on the noise band edge). `doc/crossings.md` has the same benches at the
+crossings of the specification's ranges.
+
+## Model against transistors
+
+The `model` bench runs the block decks at each corner, writes the model's parameters and runs
+the model in Icarus (figures of `signoff sim signoff/giebra.toml noise model`). The transistor
+figures in this table come from the ac and noise decks in the same command and serve only the
+comparison.
+
+| Figure | typical | slow_cold | fast_hot | Source |
+|---|---|---|---|---|
+| -3 dB corner, model | 245.8 | 204.5 | 305.0 | model |
+| -3 dB corner, transistors | 244.4 | 203.5 | 301.9 | extracted |
+| Difference (row `model_corner`, at most 5 %) | 0.59 % | 0.48 % | 1.03 % | model |
+| Gain at 10 kHz, model | 20.342 | 20.431 | 19.697 | model |
+| Input noise, 1 Hz to 250 kHz, model | 50.9 | 49.3 | 54.8 | model |
+| Difference from the noise deck (row `model_noise`, at most 10 %) | 1.1 % | 1.4 % | 1.0 % | model |
+| R1, R2 (kohm) | 39.8, 426.1 | 43.6, 466.7 | 36.2, 387.8 | schematic, rc_network |
+| Cf, Cin (pF) | 1.35, 5.71 | 1.49, 5.62 | 1.22, 5.92 | schematic, extracted OTA |
+| OTA A0, wu, second pole | 497, 12.6 MHz, 2.95 MHz | 889, 12.1 MHz, 3.18 MHz | 114, 11.4 MHz, 2.48 MHz | extracted, OTA open loop |
+| OTA input noise, white and at 1 Hz (nV/rtHz) | 74.6, 5640 | 71.0, 5565 | 82.0, 5807 | extracted, OTA .noise |
+
+![Gain from the source at the three corners, transistors and model](plots/response.png)
+
+## Calibration
+
+At start-up `sar_cal` searches the 7-bit trim code from midscale, one bit per 4 us, and raises
+DONE 35.5 us after the reset release. A step keeps its bit while OUTP is above OUTN, so the
+search stops on the last code that leaves the output positive. During the search the DAC's
+half-weight element sits on XN, and when DONE rises the logic moves it to XP. That lowers the
+output by half a step, so the residual is centred on zero and lies within half a step either
+way, plus the comparator's offset over 10.
+
+| Corner | Offset after calibration, 10 mismatch samples | Trim range at the source | Step, code 63 to 64 | Source |
+|---|---|---|---|---|
+| typical | -0.26 to 0.19 mV | -38.3 to +38.6 mV | 0.606 mV | extracted, calibration; model, `make model-trim` |
+| slow_cold | -0.24 to 0.30 mV | -35.3 to +35.6 mV | 0.558 mV | extracted, calibration; model, `make model-trim` |
+| fast_hot | -0.25 to 0.26 mV | -42.7 to +43.0 mV | 0.675 mV | extracted, calibration; model, `make model-trim` |
+
+The range and the step are the model's transfer over all 128 codes with the `dac` run's
+currents at each corner (doc/records/model-trim.md). The step follows the pair's gm_b, which
+falls with temperature, so the range is narrowest at slow_cold. An offset beyond the range ends
+at code 0 or 127 with the rest left, and DONE still rises. On ten mismatch samples of the DAC a
+corner the smallest step is 0.77 of the mean, the worst DNL 0.29 step and the worst INL 0.21
+step.
+
+RECORD_CALIBRATION
+
+![Offset before and after calibration, transistors and model](plots/offset.png)
+
+![Power-up, calibration and the 10 kHz tone at typical](plots/channel.png)
+
+## Noise
+
+![Input noise density at typical, transistors and model](plots/noise.png)
+
+RECORD_NOISE
+
+## Logic
+
+`sar_cal` runs from the 1 MHz clock and resets asynchronously on RST_N. Counting rising clock
+edges from the release:
+
+| Rising edge n after release | Action |
+|---|---|
+| 1 to 8 | settle at 1000000 |
+| 8 + 4k (k = 0 to 6) | step k starts, trial bit 6 - k is 1 |
+| 11.5 + 4k to 12 + 4k | strobe high (falling edge to the next rising edge) |
+| 12 + 4k | bit 6 - k := cmp, trial bit 5 - k set |
+| 36 | bit 0 := cmp, DONE and HALF rise (35 to 36 us after release) |
+
+| Figure | Result | Source |
+|---|---|---|
+| Logic bench around the model, typical parameters | 169 checks, 0 failures | model, `logic` bench |
+| Outputs unknown during or after reset, every input unknown at start | 0 of 882 samples | `reset` bench, Icarus |
+| Routing and antenna violations | 0 | stock ORFS flow, `flow` bench |
+| Worst slack, slow Liberty (1.08 V, 125 C), 5 % derate | 0.465 ns (hold; setup 99.19 ns) | OpenSTA on the routed result |
+| Worst slack, fast Liberty (1.32 V, -40 C), 5 % derate | 0.195 ns (hold; setup 99.66 ns) | OpenSTA on the routed result |
+| Cells, flip-flops | 98, 16 | stock ORFS flow |
+| Cell area, core, die | 1589 um2, 100.8 x 102.06 um, 145 x 145 um | stock ORFS flow |
+
+The setup figures are set by the 100 ns bound on the asynchronous reset's release. Every clocked
+path has about 450 ns or more.
 
 ## Output common mode
 
@@ -53,30 +146,6 @@ from 0.35 to 0.47 V (`signoff sim signoff/giebra.toml ac --corner slow_cold --sa
 its schematic), because the error amplifier's small gm_b refers its own offset and the loads'
 current mismatch to the output.
 
-## Calibration
-
-At start-up `sar_cal` searches the 7-bit trim code from midscale, one bit per 4 us, and raises
-DONE 35.5 us after the reset release. A step keeps its bit while OUTP is above OUTN, so the
-search stops on the last code that leaves the output positive. During the search the DAC's
-half-weight element sits on XN, and when DONE rises the logic moves it to XP. That lowers the
-output by half a step, so the residual is centred on zero and lies within half a step either
-way, plus the comparator's offset over 10.
-
-| Corner | Offset after calibration, 10 mismatch samples | Source |
-|---|---|---|
-| typical | -0.27 to 0.19 mV | extracted, calibration |
-| slow_cold | -0.25 to 0.32 mV | extracted, calibration |
-| fast_hot | -0.24 to 0.25 mV | extracted, calibration |
-
-DONE rises after the last step whether or not the offset was in range, so a final code of 0 or
-127 may mean that the offset was out of range and is only partly trimmed. With 48 mV injected
-at slow_cold the search ended at code 0 with -13.7 mV left (and at code 127 with 12.7 mV left
-for +48 mV), and with 70 mV injected at typical it ended at code 127 with 32.1 mV left (code 0
-and -33.4 mV for -70 mV). DONE rose 35.5 us after the release in all four runs. These are
-extracted runs of `signoff sim signoff/giebra.toml calibration --corner slow_cold
---at vinject=-0.048,0.048 --samples 0` and `... --corner typical --at vinject=-0.07,0.07
---samples 0`. The typical pair puts the DAC's range at -36.6 to +37.9 mV at the source.
-
 ## Blocks
 
 | Figure | Typical | Source |
@@ -84,13 +153,19 @@ extracted runs of `signoff sim signoff/giebra.toml calibration --corner slow_col
 | Input pair eta, gm_b/ID of one half device at 15 uA | 0.20, 2.38 per volt | schematic, `signoff sim signoff/giebra.toml pair` |
 | OTA open-loop wu, gain-bandwidth at 1 MHz, channel loads | 11.8 MHz (10.3 at fast_hot) | extracted, `signoff run signoff/ota.toml` |
 | OTA core area | 59,150 um2 | drawn, `signoff run signoff/ota.toml` |
-| DAC unit current (w=1u, l=9.2u) | 19.7 nA | schematic, dac (`i_unit_na`) |
+| DAC unit current (w=1u, l=9.2u) | 19.7 nA (18.4 slow_cold, 21.0 fast_hot) | schematic, dac (`i_unit_na`) |
 | DAC half element, two units in series | 9.9 nA, 0.50 of a unit | schematic, dac (`i_half_na`) |
-| DAC step at the source, code 63 to 64 | 0.631 mV | extracted, dac_step (row `dac_step`) |
+| DAC step, code 63 to 64, output offset over 10 | 0.631 mV | extracted, dac_step (row `dac_step`) |
 | DAC smallest step over 128 codes, 30 mismatch samples | 0.68 LSB | schematic, dac (row `dac_monotonic_samples`) |
-| Comparator decision delay | 4.7 ns (6.5 ns at slow_cold) | schematic, comparator |
+| Comparator decision delay | 4.7 ns (6.6 ns at slow_cold) | schematic, comparator |
 | Comparator offset sigma, 30 mismatch samples | 1.30 mV (0.13 mV at the channel input) | schematic, comparator_offset (row `comparator_sigma`) |
+| Comparator latch clear by RST_N | Q low 1 us after RST_N falls | schematic, comparator (row `comparator_clear`) |
 | Bias block VDDA current | 3.0 uA | schematic, `signoff sim signoff/giebra.toml bias` |
+
+The comparator's decision noise has no transistor figure, since ngspice's devices are silent in a
+transient and a .noise run of a regenerating latch means nothing. The model takes an assumed
+0.3 mV at the output, which no run gives (doc/model.md). In the logic bench the channel's own
+output noise, 0.88 mV over the model's band, outweighs it.
 
 ![Drawn OTA core](plots/ota_layout.png)
 
@@ -99,11 +174,5 @@ The OTA core is drawn by `layout/ota.py` (`make layout`), which reads every devi
 with dummies at the ends, and every N+ area lies within 13 um of a substrate tie
 (`make kit-rules`). `signoff run signoff/ota.toml` passes DRC and LVS.
 
-## Plots
-
-![Gain from the source at the three corners](plots/response.png)
-
-![Power-up, calibration and the 10 kHz tone at typical](plots/channel.png)
-
-Both plots are drawn by `scripts/plot_datasheet.py` from the data that the `ac` and `channel`
-benches write (`make plots`).
+The plots are drawn by `scripts/plot_datasheet.py` (`make plots`) from the data that the `ac`,
+`channel`, `model` and `noise` benches and the model records write.
