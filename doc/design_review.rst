@@ -6,7 +6,8 @@ reading of the plan and the specification added case R7. Runs of the first cut o
 the crossings of the specification's ranges and with offsets injected at the input, then led to
 revision 2 and its review, DR8 to DR13. The review of the model, the logic's benches and its
 flow added DR14 to DR19, and runs of revision 2 outside CI (13 crossings, 150 calibration samples
-on a seed that CI does not use) added DR20 to DR22. Each finding is kept here with the case that breaks the
+on a seed that CI does not use) added DR20 to DR22. R8 came up while the model's noise record
+was set against the transistors' .noise. Each finding is kept here with the case that breaks the
 plan, its severity, the fix and the run that covers it. Figures are from
 ``signoff run signoff/giebra.toml`` with the drawn OTA core extracted and every other block on
 its schematic, unless a row says otherwise. Crossing figures are from ``make crossings``
@@ -92,8 +93,10 @@ its schematic, unless a row says otherwise. Crossing figures are from ``make cro
      - serious
      - The redesign of DR10, and two rows of our own for the crossings that a locked corner
        reaches by temperature.
-     - Rows ``noise_hot_typical`` 53.1 and ``noise_hot_slow`` 53.9 uVrms; ``noise`` 49.0
-       typical, 47.5 slow_cold, 52.6 fast_hot. Met, and the aim of 54 is met.
+     - Rows ``noise_hot_typical`` 55.9 and ``noise_hot_slow`` 56.8 uVrms; ``noise`` 51.5
+       typical, 50.0 slow_cold, 55.3 fast_hot, with the sweep ending at 250 kHz itself (note on
+       the noise band edge). Met. The aim of 54 was met (53.1 and 53.9) only on the old sweep,
+       which stopped at 224 kHz; the first cut's figures above came from that sweep too.
    * - DR9
      - Moving current between the stages cuts the cross-coupled pair's cancellation, so the
        gain fails at fast_hot, or the first stage latches at slow_cold.
@@ -113,8 +116,9 @@ its schematic, unless a row says otherwise. Crossing figures are from ``make cro
        gm_b/ID, the second stage to L = 4 um, and the CMFB was rebalanced, which lifts the
        output common mode and with it the second stage's gain. Halving R1 and R2 was tried and
        dropped, since it cost 18 degrees of margin for 2.5 uVrms.
-     - Note on noise when hot, with its thirteen recorded steps. 53.9 uVrms at ss, 0.75 V,
-       85 C and 140.1 uA at typical (limit 150). Met.
+     - Note on noise when hot, with its thirteen recorded steps. 56.8 uVrms at ss, 0.75 V,
+       85 C over the whole band (53.9 on the sweep that stopped at 224 kHz) and 140.1 uA at
+       typical (limit 150). Met.
    * - DR11
      - The search's residual lay between zero and one step, all thirty CI samples +0.04 to
        +0.96 mV, and a step was 0.8 mV.
@@ -216,3 +220,12 @@ its schematic, unless a row says otherwise. Crossing figures are from ``make cro
        128-code transfer, which is the ``dac`` run's.
      - ``make model-trim``: -38.3 to +38.6 mV at typical, -35.3 to +35.6 mV at slow_cold and
        -42.7 to +43.0 mV at fast_hot, mid-code steps 0.606, 0.558 and 0.675 mV.
+   * - R8
+     - The ``noise`` deck swept ``dec 20 1 250k``, whose last point is 224 kHz, so row 5 and
+       the noise rows of our own integrated 1 Hz to 224 kHz and read about 5 % low. Found when
+       the model's noise record was set against the deck's density.
+     - moderate
+     - The sweep starts at 250 kHz over 10^5.4, so its last point is 250 kHz (note on the noise
+       band edge).
+     - Row ``noise``: 51.5, 50.0 and 55.3 uVrms; ``noise_hot_typical`` 55.9 and
+       ``noise_hot_slow`` 56.8 (limit 60). Met.

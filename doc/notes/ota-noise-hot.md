@@ -59,3 +59,7 @@ drain voltage. It now sits 7 to 52 mV above VOCM at the three corners (`ac` benc
 
 Revision 2 costs 2 uA more VDDA current (140 uA at typical) and holds its gain on ten mismatch
 samples at slow_cold (20.41 to 20.45 dB), where the loop gain at dc is 76.
+
+The figures in this note come from the `noise` deck's old sweep, which stopped at 224 kHz. With
+the sweep ending at 250 kHz itself, revision 2 reads 55.9 uVrms at tt, 0.8 V, 85 C and 56.8 at
+ss, 0.75 V, 85 C (note on the noise band edge).
