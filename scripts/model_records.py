@@ -39,18 +39,8 @@ NOISE_SAMPLES = 100000
 NOISE_SEGMENT = 16384
 
 
-class RecordError(Exception):
-    pass
-
-
-def finite(value, what):
-    try:
-        number = float(value)
-    except ValueError:
-        raise RecordError(f"{what}: {value!r} is not a number") from None
-    if not math.isfinite(number):
-        raise RecordError(f"{what}: {value} is not finite")
-    return number
+RecordError = model_bench.BenchError
+finite = model_bench.finite
 
 
 # Runs
@@ -452,7 +442,7 @@ def main():
     arguments = parser.parse_args()
     try:
         {"calibration": record_calibration, "trim": record_trim, "noise": record_noise}[arguments.record](arguments.jobs)
-    except (RecordError, model_bench.BenchError) as error:
+    except RecordError as error:
         print(f"model_records: {error}", file=sys.stderr)
         sys.exit(1)
 
