@@ -199,6 +199,8 @@ def density(samples, sample_s, segment):
 # Records
 
 def header(title, command):
+    if "--reuse" in sys.argv:
+        command = "python3 scripts/model_records.py " + " ".join(sys.argv[1:])
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     state = f"{commit or 'unknown'}{' with uncommitted changes' if dirty else ''}"
@@ -336,7 +338,7 @@ def record_trim(jobs):
     write(RECORDS / "model-trim.md", lines)
 
 
-def record_noise(jobs):
+def record_noise(jobs, reuse=False):
     sources = [ROOT / "model" / "giebra_model.sv", ROOT / "model" / "records" / "noise_tb.sv"]
     binary = compile_bench("noise", sources, WORK / "noise")
     corner = "typical"
@@ -347,12 +349,16 @@ def record_noise(jobs):
     for index in range(NOISE_RECORDS):
         folder = WORK / "noise" / f"record_{index}"
         folder.mkdir(parents=True, exist_ok=True)
+        previous = (folder / "params.txt").read_text() if (folder / "params.txt").is_file() else None
         write_parameters(folder / "params.txt", parameters, trim, noise_on=1, noise_seed=2000 + index, step_ns=RECORD_STEP_NS)
+        if reuse and previous != (folder / "params.txt").read_text():
+            raise RecordError(f"{folder}: the model bench's parameters changed since the record was made")
         tasks.append(folder)
 
     def one(folder):
-        run(["vvp", "-n", str(binary), "+model_params=params.txt", "+results=record.txt",
-             f"+samples={NOISE_SAMPLES}", f"+sample_ns={NOISE_SAMPLE_NS}"], folder / "vvp.log", cwd=folder)
+        if not (reuse and (folder / "vvp.log").is_file() and f"noise_tb: {NOISE_SAMPLES} samples" in (folder / "vvp.log").read_text()):
+            run(["vvp", "-n", str(binary), "+model_params=params.txt", "+results=record.txt",
+                 f"+samples={NOISE_SAMPLES}", f"+sample_ns={NOISE_SAMPLE_NS}"], folder / "vvp.log", cwd=folder)
         values = [finite(line, str(folder)) for line in (folder / "record.txt").read_text().split("\n") if line and not line.startswith("#")]
         if len(values) != NOISE_SAMPLES:
             raise RecordError(f"{folder}: {len(values)} samples, not {NOISE_SAMPLES}")
@@ -414,6 +420,9 @@ def transistor_density(corner):
 
 
 def interpolate(table, frequency):
+    # ngspice's last sweep point can fall a few parts per million short of the stop frequency
+    if table[-1][0] < frequency <= table[-1][0] * (1 + 1e-5):
+        frequency = table[-1][0]
     for (f1, v1), (f2, v2) in zip(table, table[1:]):
         if f1 <= frequency <= f2:
             weight = math.log(frequency / f1) / math.log(f2 / f1)
@@ -439,9 +448,16 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", choices=["calibration", "trim", "noise"])
     parser.add_argument("-j", "--jobs", type=int, default=4, help="cores to use (default 4)")
+    parser.add_argument("--reuse", action="store_true",
+                        help="noise: keep the finished records of the same parameters in build/records")
     arguments = parser.parse_args()
     try:
-        {"calibration": record_calibration, "trim": record_trim, "noise": record_noise}[arguments.record](arguments.jobs)
+        if arguments.record == "noise":
+            record_noise(arguments.jobs, arguments.reuse)
+        elif arguments.reuse:
+            raise RecordError("--reuse serves the noise record only")
+        else:
+            {"calibration": record_calibration, "trim": record_trim}[arguments.record](arguments.jobs)
     except RecordError as error:
         print(f"model_records: {error}", file=sys.stderr)
         sys.exit(1)
