@@ -34,9 +34,9 @@ WIDE_MV = 50.0
 COMPARATOR_SIGMA_MV = 1.30
 
 NOISE_RECORDS = 3
-NOISE_SAMPLE_NS = 1000
-NOISE_SAMPLES = 100000
-NOISE_SEGMENT = 16384
+NOISE_SAMPLE_NS = 250
+NOISE_SAMPLES = 400000
+NOISE_SEGMENT = 131072
 
 
 RecordError = model_bench.BenchError
@@ -377,16 +377,19 @@ def record_noise(jobs, reuse=False):
     transistor_band = integrate(transistor, lowest, 250e3)
     lines = header("Noise record on the model", "make model-noise")
     lines += [
-        f"{NOISE_RECORDS} records of {NOISE_SAMPLES} samples of the output difference, one every "
-        f"{NOISE_SAMPLE_NS / 1000:g} us ({NOISE_SAMPLES * NOISE_SAMPLE_NS * 1e-9:g} s each, "
+        f"{NOISE_RECORDS} records of {NOISE_SAMPLES} samples of the output difference, each the mean over "
+        f"{NOISE_SAMPLE_NS:g} ns ({NOISE_SAMPLES * NOISE_SAMPLE_NS * 1e-9:g} s a record, "
         f"{NOISE_RECORDS * NOISE_SAMPLES * NOISE_SAMPLE_NS * 1e-9:g} s in all), from `giebra_model` with the `model` "
         f"bench's parameters at {corner}, its noise on, the code at midscale and the inputs still. "
         f"The model steps at {RECORD_STEP_NS} ns, since its RK4 is unstable at a 1 us step, so each record "
-        "takes minutes of CPU. The density is Welch's estimate (Hann window, segments of "
-        f"{NOISE_SEGMENT} samples, half overlap, averaged over the records), referred to the source through "
-        "the model's gain, and is set against the transistor channel's .noise (`noise` deck at the same corner). "
-        f"The segments resolve {lowest:.0f} Hz, so the record does not reach the 1 Hz end of the specification's band; "
-        "the model's own frequency-domain figure (`model.vn_in_uvrms`) covers 1 Hz to 250 kHz.",
+        "takes about 20 minutes of CPU. The mean over each sample keeps the output's noise above 2 MHz, which Cin's "
+        "noise gain carries up to the OTA's bandwidth, from folding into the band: read every 1 us without it, "
+        "the record read about 30 % above the .noise density from 10 to 200 kHz. The density is Welch's "
+        f"estimate (Hann window, segments of {NOISE_SEGMENT} samples, half overlap, averaged over the records), "
+        "referred to the source through the model's gain, and is set against the transistor channel's .noise "
+        f"(`noise` deck at the same corner). The segments resolve {lowest:.0f} Hz, so the record does not reach "
+        "the 1 Hz end of the specification's band; the model's own frequency-domain figure "
+        "(`model.vn_in_uvrms`) covers 1 Hz to 250 kHz.",
         "",
         f"| Figure, {lowest:.0f} Hz to 250 kHz | Model record | Transistors, .noise |",
         "|---|---|---|",
@@ -395,7 +398,7 @@ def record_noise(jobs, reuse=False):
         "| Frequency | Model record (nV/rtHz) | Transistors (nV/rtHz) | Ratio |",
         "|---|---|---|---|",
     ]
-    for target in [30, 100, 300, 1e3, 3e3, 1e4, 3e4, 1e5, 2e5]:
+    for target in [100, 300, 1e3, 3e3, 1e4, 3e4, 1e5, 2e5]:
         near = [(abs(math.log(f / target)), v) for f, v in band if f > 0]
         window = [v for f, v in band if target / 1.25 <= f <= target * 1.25]
         model_value = math.sqrt(sum(v * v for v in window) / len(window)) if window else min(near)[1]

@@ -1,7 +1,8 @@
 `timescale 1ns / 1ps
 
 // A noise record of giebra_model with its inputs still and the code at midscale: the output
-// difference every +sample_ns for +samples samples, on +results.
+// difference averaged over each +sample_ns, for +samples samples, on +results. The average over
+// the model's own steps keeps the noise above half the sample rate from folding into the record.
 module noise_tb;
 
   localparam real CommonV = 0.4;
@@ -26,8 +27,8 @@ module noise_tb;
   );
 
   string results_file;
-  int results, samples;
-  real sample_ns, mean_v;
+  int results, samples, steps;
+  real sample_ns, mean_v, sum_v;
 
   initial begin
     if (!$value$plusargs("results=%s", results_file)) $fatal(1, "noise_tb: no +results");
@@ -38,13 +39,20 @@ module noise_tb;
     #1;
     if (!model.noise_on) $fatal(1, "noise_tb: the record needs noise_on 1");
 
+    steps = $rtoi(sample_ns / model.step_ns + 0.5);
+    if (steps < 1 || steps * model.step_ns != sample_ns) $fatal(1, "noise_tb: +sample_ns is not a whole number of model steps");
+
     // settle to the offset of the midscale code, then record
     #20000;
     mean_v = voutp - voutn;
     $fdisplay(results, "# sample_ns %.3f", sample_ns);
     for (int sample = 0; sample < samples; sample++) begin
-      #(sample_ns);
-      $fdisplay(results, "%.9e", voutp - voutn - mean_v);
+      sum_v = 0.0;
+      repeat (steps) begin
+        #(model.step_ns);
+        sum_v += voutp - voutn;
+      end
+      $fdisplay(results, "%.9e", sum_v / steps - mean_v);
     end
     $fclose(results);
     $display("noise_tb: %0d samples", samples);
