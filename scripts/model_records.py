@@ -343,7 +343,7 @@ def record_noise(jobs, reuse=False):
     binary = compile_bench("noise", sources, WORK / "noise")
     corner = "typical"
     parameters, trim, _ = corner_model(corner, jobs, WORK / "noise")
-    gain = 10 ** (model_gain_db(corner) / 20)
+    response = model_response(WORK / "noise" / f"model_{corner}" / "spec" / "model" / corner / "model" / "model_params.txt")
     transistor = transistor_density(corner)
     tasks = []
     for index in range(NOISE_RECORDS):
@@ -368,7 +368,7 @@ def record_noise(jobs, reuse=False):
         spectra = list(pool.map(one, tasks))
     frequencies = spectra[0][0]
     output = [sum(spectrum[1][k] for spectrum in spectra) / len(spectra) for k in range(len(frequencies))]
-    referred = [math.sqrt(value) / gain for value in output]
+    referred = [math.sqrt(value) / gain_at(response, f) for f, value in zip(frequencies, output)]
     (WORK / "noise" / "model_density.txt").write_text("".join(f"{f:.6g} {v:.6g}\n" for f, v in zip(frequencies, referred)))
 
     lowest = frequencies[1]
@@ -386,7 +386,7 @@ def record_noise(jobs, reuse=False):
         "noise gain carries up to the OTA's bandwidth, from folding into the band: read every 1 us without it, "
         "the record read about 30 % above the .noise density from 10 to 200 kHz. The density is Welch's "
         f"estimate (Hann window, segments of {NOISE_SEGMENT} samples, half overlap, averaged over the records), "
-        "referred to the source through the model's gain, and is set against the transistor channel's .noise "
+        "referred to the source through the model's gain at each frequency (its response bench's sweep), and is set against the transistor channel's .noise "
         f"(`noise` deck at the same corner). The segments resolve {lowest:.0f} Hz, so the record does not reach "
         "the 1 Hz end of the specification's band; the model's own frequency-domain figure "
         "(`model.vn_in_uvrms`) covers 1 Hz to 250 kHz.",
@@ -407,12 +407,27 @@ def record_noise(jobs, reuse=False):
     write(RECORDS / "model-noise.md", lines)
 
 
-def model_gain_db(corner):
-    log = (WORK / "noise" / f"model_{corner}.log").read_text()
-    found = re.findall(r"\bgain_db=([-+0-9.eE]+)", log)
-    if not found:
-        raise RecordError(f"the model bench at {corner} printed no gain_db")
-    return finite(found[0], "model gain_db")
+def model_response(params):
+    """The model's gain from 10 kHz to 5 MHz, from its response bench in sweep mode."""
+    folder = WORK / "noise"
+    binary = compile_bench("response", [ROOT / "model" / "giebra_model.sv", ROOT / "model" / "model_response_tb.sv"], folder)
+    text = run(["vvp", "-n", str(binary), f"+model_params={params}", "+sweep"], folder / "response.log", cwd=folder)
+    table = [(finite(words[1], "sweep"), 10 ** (finite(words[2], "sweep") / 20))
+             for words in (line.split() for line in text.split("\n")) if len(words) == 3 and words[0] == "sweep"]
+    if len(table) < 10:
+        raise RecordError(f"the model's sweep printed {len(table)} points")
+    return table
+
+
+def gain_at(response, frequency):
+    """The model's gain at a frequency; below the sweep, its gain at 10 kHz, where the band is flat."""
+    if frequency <= response[0][0]:
+        return response[0][1]
+    for (f1, g1), (f2, g2) in zip(response, response[1:]):
+        if f1 <= frequency <= f2:
+            weight = math.log(frequency / f1) / math.log(f2 / f1)
+            return g1 + weight * (g2 - g1)
+    raise RecordError(f"{frequency:g} Hz lies above the model's sweep")
 
 
 def transistor_density(corner):

@@ -65,6 +65,19 @@ class Density(unittest.TestCase):
             model_records.density([0.0] * 100, 1e-6, 4096)
 
 
+class GainAt(unittest.TestCase):
+    response = [(1e4, 10.0), (1e5, 8.0), (1e6, 1.0)]
+
+    def test_inside_and_below(self):
+        self.assertAlmostEqual(model_records.gain_at(self.response, 1e5), 8.0)
+        self.assertAlmostEqual(model_records.gain_at(self.response, 10 ** 4.5), 9.0)
+        self.assertAlmostEqual(model_records.gain_at(self.response, 100.0), 10.0)
+
+    def test_above_the_sweep_fails(self):
+        with self.assertRaises(model_records.RecordError):
+            model_records.gain_at(self.response, 2e6)
+
+
 class Histogram(unittest.TestCase):
     def test_edges_and_outliers(self):
         counts = model_records.histogram([-3.0, -1.0, -0.5, 0.0, 0.49, 0.5, 2.0, 5.0], [-1.0, 0.0, 0.5, 2.0])
