@@ -170,6 +170,12 @@ def transfer_figures(levels_mv):
     }
 
 
+def in_trim_range(offset_mv, trim_mv, gain):
+    """Whether a source offset lies within the reach of a trim table given as output offset over 10."""
+    balance = -offset_mv * gain / 10
+    return min(trim_mv[0], trim_mv[127]) < balance < max(trim_mv[0], trim_mv[127])
+
+
 def histogram(values, edges):
     """Counts in [edges[k], edges[k+1]), with the outliers below and above as two more bins."""
     counts = [0] * (len(edges) + 1)
@@ -207,7 +213,7 @@ def header(title, command):
     return [f"# {title}", "", f"Written by `{command}` (scripts/model_records.py) on commit {state}.", ""]
 
 
-def record_calibration(jobs):
+def record_calibration(jobs, reuse=False):
     spread_folder = ROOT / "build" / "signoff" / "giebra" / "spec" / "calibration"
     sources = [ROOT / "model" / "giebra_model.sv", ROOT / "rtl" / "sar_cal.sv", ROOT / "model" / "records" / "calibration_tb.sv"]
     binary = compile_bench("calibration", sources, WORK / "calibration")
@@ -239,6 +245,7 @@ def record_calibration(jobs):
             folder = WORK / "calibration" / corner / name
             folder.mkdir(parents=True, exist_ok=True)
             trim = sample_trim(parameters, nominal_levels, levels)
+            previous = [(folder / name).read_text() if (folder / name).is_file() else None for name in ("params.txt", "cases.txt")]
             write_parameters(folder / "params.txt", parameters, trim, noise_on=1, noise_seed=1000 + index, step_ns=RECORD_STEP_NS)
             cases = []
             for case in range(CASES_PER_SAMPLE):
@@ -248,27 +255,38 @@ def record_calibration(jobs):
                     offset = generator.uniform(-WIDE_MV, WIDE_MV)
                 cases.append((offset, generator.gauss(0.0, COMPARATOR_SIGMA_MV), case < SPREAD_SHARE * CASES_PER_SAMPLE, trim))
             (folder / "cases.txt").write_text("".join(f"{offset:.6f} {comparator:.6f}\n" for offset, comparator, _, _ in cases))
+            if reuse and previous != [(folder / name).read_text() for name in ("params.txt", "cases.txt")]:
+                raise RecordError(f"{folder}: the parameters or cases changed since the runs were made")
             tasks.append((folder, cases))
 
         def one(task):
             folder, cases = task
-            run(["vvp", "-n", str(binary), "+model_params=params.txt", "+cases=cases.txt", "+results=results.txt"], folder / "vvp.log", cwd=folder)
-            rows = [line.split() for line in (folder / "results.txt").read_text().split("\n") if line and not line.startswith("#")]
+            finished = (folder / "vvp.log").is_file() and f"calibration_tb: {len(cases)} cases" in (folder / "vvp.log").read_text()
+            if not (reuse and finished):
+                run(["vvp", "-n", str(binary), "+model_params=params.txt", "+cases=cases.txt", "+results=results.txt"], folder / "vvp.log", cwd=folder)
+            text = (folder / "results.txt").read_text()
+            found = re.findall(r"^# gain (\S+)$", text, re.MULTILINE)
+            if len(found) != 1:
+                raise RecordError(f"{folder}: results.txt gives no gain")
+            gain = finite(found[0], f"{folder}: gain")
+            rows = [line.split() for line in text.split("\n") if line and not line.startswith("#")]
             if len(rows) != len(cases):
                 raise RecordError(f"{folder}: {len(rows)} results for {len(cases)} cases")
-            return [(case, int(row[2]), finite(row[3], str(folder))) for case, row in zip(cases, rows)]
+            # The trim table is the output's offset over 10, so the range at the source scales by 10 over the gain.
+            return [(case, int(row[2]), finite(row[3], str(folder)), in_trim_range(case[0], case[3], gain))
+                    for case, row in zip(cases, rows)]
 
         with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
             outcomes = [item for result in pool.map(one, tasks) for item in result]
 
-        spread = [(case, code, residual) for case, code, residual in outcomes if case[2]]
-        wide = [(case, code, residual) for case, code, residual in outcomes if not case[2]]
+        spread = [(case, code, residual) for case, code, residual, _ in outcomes if case[2]]
+        wide = [(case, code, residual, inside) for case, code, residual, inside in outcomes if not case[2]]
         residuals = [residual for _, _, residual in spread]
         within2 = sum(abs(value) <= 2.0 for value in residuals)
         within1 = sum(abs(value) <= 1.0 for value in residuals)
         worst = max(residuals, key=abs)
-        in_range = [(case, code, residual) for case, code, residual in wide if case[3][127] < -case[0] < case[3][0]]
-        beyond = [(case, code, residual) for case, code, residual in wide if not case[3][127] < -case[0] < case[3][0]]
+        in_range = [(case, code, residual) for case, code, residual, inside in wide if inside]
+        beyond = [(case, code, residual) for case, code, residual, inside in wide if not inside]
         in_range_ok = sum(abs(residual) <= 2.0 for _, _, residual in in_range)
         beyond_ok = sum(code in (0, 127) for _, code, _ in beyond)
         summary.append(
@@ -284,7 +302,7 @@ def record_calibration(jobs):
             if abs(residual) > 2.0:
                 failures.append(f"| {corner} | {case[0]:+.3f} | {case[1]:+.3f} | {code} | {residual:+.3f} |")
         (WORK / "calibration" / f"{corner}_outcomes.txt").write_text("".join(
-            f"{case[0]:.6f} {case[1]:.6f} {int(case[2])} {code} {residual:.6f}\n" for case, code, residual in outcomes))
+            f"{case[0]:.6f} {case[1]:.6f} {int(case[2])} {code} {residual:.6f}\n" for case, code, residual, _ in outcomes))
 
     lines += summary + ["", "Offsets beyond the range are counted as trimmed when the search ends at code 0 or 127, "
                         "since the rest of the offset can't be removed.", "", "## Residual histograms", ""] + details
@@ -467,15 +485,17 @@ def main():
     parser.add_argument("record", choices=["calibration", "trim", "noise"])
     parser.add_argument("-j", "--jobs", type=int, default=4, help="cores to use (default 4)")
     parser.add_argument("--reuse", action="store_true",
-                        help="noise: keep the finished records of the same parameters in build/records")
+                        help="noise, calibration: keep the finished runs of the same parameters and cases in build/records")
     arguments = parser.parse_args()
     try:
         if arguments.record == "noise":
             record_noise(arguments.jobs, arguments.reuse)
+        elif arguments.record == "calibration":
+            record_calibration(arguments.jobs, arguments.reuse)
         elif arguments.reuse:
-            raise RecordError("--reuse serves the noise record only")
+            raise RecordError("--reuse serves the noise and calibration records only")
         else:
-            {"calibration": record_calibration, "trim": record_trim}[arguments.record](arguments.jobs)
+            record_trim(arguments.jobs)
     except RecordError as error:
         print(f"model_records: {error}", file=sys.stderr)
         sys.exit(1)

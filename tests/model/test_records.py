@@ -78,6 +78,21 @@ class GainAt(unittest.TestCase):
             model_records.gain_at(self.response, 2e6)
 
 
+class TrimRange(unittest.TestCase):
+    trim = [38.0 - 0.6 * code for code in range(128)]
+
+    def test_gain_scales_the_reach(self):
+        # the table reaches 38 mV of output offset over 10; at a gain of 10.5 that is 36.2 mV at the source
+        self.assertTrue(model_records.in_trim_range(-36.0, self.trim, 10.5))
+        self.assertFalse(model_records.in_trim_range(-36.5, self.trim, 10.5))
+        self.assertTrue(model_records.in_trim_range(-37.5, self.trim, 10.0))
+
+    def test_sign(self):
+        # a positive offset needs the negative end of the table
+        self.assertTrue(model_records.in_trim_range(35.0, self.trim, 10.0))
+        self.assertFalse(model_records.in_trim_range(40.0, self.trim, 10.0))
+
+
 class Histogram(unittest.TestCase):
     def test_edges_and_outliers(self):
         counts = model_records.histogram([-3.0, -1.0, -0.5, 0.0, 0.49, 0.5, 2.0, 5.0], [-1.0, 0.0, 0.5, 2.0])

@@ -1,6 +1,6 @@
 # Trim transfer on the model
 
-Written by `make model-trim` (scripts/model_records.py) on commit c5bb567 with uncommitted changes.
+Written by `make model-trim` (scripts/model_records.py) on commit a9e1017 with uncommitted changes.
 
 The model holds each of the 128 codes, half element on XN, and reads the output's offset at the source through its own gain. The trim tables are those of the nominal `dac` run and of 10 mismatch samples at each corner, scaled as the `model` bench scales its own. DNL and INL are in steps of each transfer's mean step, against the line through its end points. A positive code moves the offset down, so a step is the fall from one code to the next.
 
