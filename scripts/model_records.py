@@ -232,7 +232,7 @@ def record_calibration(jobs, reuse=False):
         "",
     ]
     summary = ["| Corner | Spread before trim (sigma) | Spread cases | Within ±2 mV | Within ±1 mV | Residual sigma | Worst residual | Wide cases in range, within ±2 mV | Beyond range, code 0 or 127 |", "|---|---|---|---|---|---|---|---|---|"]
-    details, failures = [], []
+    details, failures, edges_missed = [], [], []
     edges = [x / 4 for x in range(-8, 9)]
     spreads = {corner: spread_before(spread_folder, corner) for corner in CORNERS}
     for corner in CORNERS:
@@ -301,6 +301,9 @@ def record_calibration(jobs, reuse=False):
         for case, code, residual in spread + in_range:
             if abs(residual) > 2.0:
                 failures.append(f"| {corner} | {case[0]:+.3f} | {case[1]:+.3f} | {code} | {residual:+.3f} |")
+        for case, code, residual in beyond:
+            if code not in (0, 127):
+                edges_missed.append(f"| {corner} | {case[0]:+.3f} | {case[1]:+.3f} | {code} | {residual:+.3f} |")
         (WORK / "calibration" / f"{corner}_outcomes.txt").write_text("".join(
             f"{case[0]:.6f} {case[1]:.6f} {int(case[2])} {code} {residual:.6f}\n" for case, code, residual, _ in outcomes))
 
@@ -311,6 +314,13 @@ def record_calibration(jobs, reuse=False):
         lines += ["| Corner | Source offset (mV) | Comparator offset (mV) | Code | Residual (mV) |", "|---|---|---|---|---|"] + failures
     else:
         lines.append("None of the spread or in-range cases ended outside ±2 mV.")
+    lines += ["", "## Offsets beyond the range that did not end at code 0 or 127", ""]
+    if edges_missed:
+        lines += ["These lie within a step of the range's end, where the half element and the comparator's offset decide "
+                  "the last code.", "",
+                  "| Corner | Source offset (mV) | Comparator offset (mV) | Code | Residual (mV) |", "|---|---|---|---|---|"] + edges_missed
+    else:
+        lines.append("None.")
     write(RECORDS / "model-calibration.md", lines)
 
 

@@ -1,14 +1,14 @@
 # Calibration on the model
 
-Written by `make model-calibration` (scripts/model_records.py) on commit 02d6956.
+Written by `python3 scripts/model_records.py calibration -j 6 --reuse` (scripts/model_records.py) on commit f759467.
 
 Each corner runs 10000 calibrations of `sar_cal` around `giebra_model`, 1000 on each of 10 mismatch samples of the `dac` deck's 128-code transfer. The model's other parameters are those of the `model` bench at the corner, with its noise on (the channel's noise and the comparator's decision noise) and a step of 50 ns. 80% of the source offsets are drawn from a normal spread with the sigma of `offset_before_mv` over the transistor calibration samples of the last `signoff run` (build/signoff/giebra/spec/calibration), and the rest evenly over ±50 mV, across the trim range and beyond it. Each search also gets a comparator offset drawn with the 1.3 mV sigma of row comparator_sigma. The residual is read at the source with the noise off, through the gain that a 4 mV step gives in the same run.
 
 | Corner | Spread before trim (sigma) | Spread cases | Within ±2 mV | Within ±1 mV | Residual sigma | Worst residual | Wide cases in range, within ±2 mV | Beyond range, code 0 or 127 |
 |---|---|---|---|---|---|---|---|---|
-| typical | 1.45 mV (10 samples) | 8000 | 8000 (100.00%) | 8000 (100.00%) | 0.234 mV | -0.772 mV | 1585 of 1585 | 415 of 415 |
-| slow_cold | 1.46 mV (10 samples) | 8000 | 8000 (100.00%) | 8000 (100.00%) | 0.222 mV | +0.728 mV | 1484 of 1485 | 515 of 515 |
-| fast_hot | 1.36 mV (10 samples) | 8000 | 8000 (100.00%) | 8000 (100.00%) | 0.258 mV | -0.854 mV | 1676 of 1676 | 274 of 324 |
+| typical | 1.45 mV (10 samples) | 8000 | 8000 (100.00%) | 8000 (100.00%) | 0.234 mV | -0.772 mV | 1522 of 1522 | 477 of 478 |
+| slow_cold | 1.46 mV (10 samples) | 8000 | 8000 (100.00%) | 8000 (100.00%) | 0.222 mV | +0.728 mV | 1415 of 1415 | 584 of 585 |
+| fast_hot | 1.36 mV (10 samples) | 8000 | 8000 (100.00%) | 8000 (100.00%) | 0.258 mV | -0.854 mV | 1734 of 1734 | 266 of 266 |
 
 Offsets beyond the range are counted as trimmed when the search ends at code 0 or 127, since the rest of the offset can't be removed.
 
@@ -85,6 +85,4 @@ Offsets beyond the range are counted as trimmed when the search ends at code 0 o
 
 ## Cases outside ±2 mV
 
-| Corner | Source offset (mV) | Comparator offset (mV) | Code | Residual (mV) |
-|---|---|---|---|---|
-| slow_cold | -36.857 | +0.504 | 0 | -2.096 |
+None of the spread or in-range cases ended outside ±2 mV.
