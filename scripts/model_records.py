@@ -316,8 +316,7 @@ def record_calibration(jobs, reuse=False):
         lines.append("None of the spread or in-range cases ended outside ±2 mV.")
     lines += ["", "## Offsets beyond the range that did not end at code 0 or 127", ""]
     if edges_missed:
-        lines += ["These lie within a step of the range's end, where the half element and the comparator's offset decide "
-                  "the last code.", "",
+        lines += ["Each is listed with the code and the residual that it ended at.", "",
                   "| Corner | Source offset (mV) | Comparator offset (mV) | Code | Residual (mV) |", "|---|---|---|---|---|"] + edges_missed
     else:
         lines.append("None.")

@@ -1,6 +1,6 @@
 # Calibration on the model
 
-Written by `python3 scripts/model_records.py calibration -j 6 --reuse` (scripts/model_records.py) on commit f759467.
+Written by `python3 scripts/model_records.py calibration -j 6 --reuse` (scripts/model_records.py) on commit 986a8af.
 
 Each corner runs 10000 calibrations of `sar_cal` around `giebra_model`, 1000 on each of 10 mismatch samples of the `dac` deck's 128-code transfer. The model's other parameters are those of the `model` bench at the corner, with its noise on (the channel's noise and the comparator's decision noise) and a step of 50 ns. 80% of the source offsets are drawn from a normal spread with the sigma of `offset_before_mv` over the transistor calibration samples of the last `signoff run` (build/signoff/giebra/spec/calibration), and the rest evenly over ±50 mV, across the trim range and beyond it. Each search also gets a comparator offset drawn with the 1.3 mV sigma of row comparator_sigma. The residual is read at the source with the noise off, through the gain that a 4 mV step gives in the same run.
 
@@ -86,3 +86,12 @@ Offsets beyond the range are counted as trimmed when the search ends at code 0 o
 ## Cases outside ±2 mV
 
 None of the spread or in-range cases ended outside ±2 mV.
+
+## Offsets beyond the range that did not end at code 0 or 127
+
+These lie within a step of the range's end, where the half element and the comparator's offset decide the last code.
+
+| Corner | Source offset (mV) | Comparator offset (mV) | Code | Residual (mV) |
+|---|---|---|---|---|
+| typical | +37.966 | +1.327 | 126 | +0.333 |
+| slow_cold | +35.855 | +1.143 | 126 | +0.373 |
