@@ -210,7 +210,11 @@ def header(title, command):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     state = f"{commit or 'unknown'}{' with uncommitted changes' if dirty else ''}"
-    return [f"# {title}", "", f"Written by `{command}` (scripts/model_records.py) on commit {state}.", ""]
+    lines = [f"# {title}", "", f"Written by `{command}` (scripts/model_records.py) on commit {state}."]
+    if "--reuse" in sys.argv:
+        lines[-1] += (" The simulations were kept from an earlier run of the same record, whose parameter and case "
+                      "files were checked to be the same, and only the figures were worked out again.")
+    return lines + [""]
 
 
 def record_calibration(jobs, reuse=False):
