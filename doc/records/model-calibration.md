@@ -1,6 +1,6 @@
 # Calibration on the model
 
-Written by `python3 scripts/model_records.py calibration -j 3 --reuse` (scripts/model_records.py) on commit d4b57bc.
+Written by `python3 scripts/model_records.py calibration -j 8 --reuse` (scripts/model_records.py) on commit 4344038. The simulations were kept from an earlier run of the same record, whose parameter and case files were checked to be the same, and only the figures were worked out again.
 
 Each corner runs 10000 calibrations of `sar_cal` around `giebra_model`, 1000 on each of 10 mismatch samples of the `dac` deck's 128-code transfer. The model's other parameters are those of the `model` bench at the corner, with its noise on (the channel's noise and the comparator's decision noise) and a step of 50 ns. 80% of the source offsets are drawn from a normal spread with the sigma of `offset_before_mv` over the transistor calibration samples of the last `signoff run` (build/signoff/giebra/spec/calibration), and the rest evenly over ±50 mV, across the trim range and beyond it. Each search also gets a comparator offset drawn with the 1.3 mV sigma of row comparator_sigma. The residual is read at the source with the noise off, through the gain that a 4 mV step gives in the same run.
 
