@@ -1,6 +1,6 @@
 # Noise record on the model
 
-Written by `python3 scripts/model_records.py noise -j 2 --reuse` (scripts/model_records.py) on commit f77e595.
+Written by `python3 scripts/model_records.py noise -j 8 --reuse` (scripts/model_records.py) on commit af191ee. The simulations were kept from an earlier run of the same record, whose parameter and case files were checked to be the same, and only the figures were worked out again.
 
 3 records of 400000 samples of the output difference, each the mean over 250 ns (0.1 s a record, 0.3 s in all), from `giebra_model` with the `model` bench's parameters at typical, its noise on, the code at midscale and the inputs still. The model steps at 50 ns, since its RK4 is unstable at a 1 us step, so each record takes about 20 minutes of CPU. The mean over each sample keeps the output's noise above 2 MHz, which Cin's noise gain carries up to the OTA's bandwidth, from folding into the band: read every 1 us without it, the record read about 30 % above the .noise density from 10 to 200 kHz. The density is Welch's estimate (Hann window, segments of 131072 samples, half overlap, averaged over the records), referred to the source through the model's gain at each frequency (its response bench's sweep), and is set against the transistor channel's .noise (`noise` deck at the same corner). The segments resolve 31 Hz, so the record does not reach the 1 Hz end of the specification's band; the model's own frequency-domain figure (`model.vn_in_uvrms`) covers 1 Hz to 250 kHz.
 
