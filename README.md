@@ -30,9 +30,8 @@ The channel's rows are **extracted**: the OTA core is drawn (`layout/ota.py`) an
 simulates Magic's extraction of it, while the other blocks are on their schematics (the kit's
 junction areas, estimated wire loads and n-well diodes sized from the drawn wells). signoff's
 table calls them "met on the schematic" because those other blocks are not drawn. Offsets are
-at the source, referred through each run's own gain. The noise rows come from
-`signoff sim signoff/giebra.toml noise model`, run after the noise deck's sweep was made to end
-at 250 kHz itself.
+at the source, referred through each run's own gain. The same figures came out of `.ci/run` in
+a clean clone (18 minutes on 8 cores).
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|

@@ -43,15 +43,14 @@ referred through each run's own gain.
 | Offset after calibration, VDDD 90 us before VDDA | typical | | 0.15 | | mV | extracted, supply_order |
 
 The noise is a .noise figure, since ngspice's devices are silent in a transient. The clocked
-comparator and logic are idle in that analysis. The noise rows come from
-`signoff sim signoff/giebra.toml noise model`, run after the noise deck's sweep was made to end at
-250 kHz itself (note on the noise band edge). `doc/crossings.md` has the same benches at the
-crossings of the specification's ranges.
+comparator and logic are idle in that analysis. The noise deck's sweep ends at 250 kHz itself
+(note on the noise band edge). `doc/crossings.md` has the same benches at the crossings of the
+specification's ranges.
 
 ## Model against transistors
 
 The `model` bench runs the block decks at each corner, writes the model's parameters and runs
-the model in Icarus (figures of `signoff sim signoff/giebra.toml noise model`). The transistor
+the model in Icarus (figures of the same `signoff run`). The transistor
 figures in this table come from the ac and noise decks in the same command and serve only the
 comparison.
 

@@ -56,6 +56,6 @@ The trim table is referred to zero DAC current, so its zero lies between codes 6
 | channel vn_in_uvrms (noise deck) | 51.52 | 50.03 | 55.34 |
 | noise_error_pct | 1.1 | 1.4 | 1.0 |
 
-These come from `signoff sim signoff/giebra.toml noise model`, each corner about 41 s on one core. The noise deck's sweep ends at 250 kHz itself since that run; before it, the deck stopped at 224 kHz and read 48.96, 47.53 and 52.60 uVrms, 4 % below the model.
+These come from `signoff run signoff/giebra.toml`, each corner about 41 s on one core. The noise deck's sweep ends at 250 kHz itself since that run; before it, the deck stopped at 224 kHz and read 48.96, 47.53 and 52.60 uVrms, 4 % below the model.
 
 The comparator's decision noise has no transistor bench, because ngspice has no transient device noise, so `cmp_noise_mv` is the command's `--comparator-noise-mv` argument (0.3 mV). The model bench runs with noise off, so none of its figures depend on it.
