@@ -35,12 +35,9 @@ if settle_stop gt 58u
 else
 
   * gain from the source, from the step
-  meas tran after avg out_diff from=$&settle_start to=$&settle_stop
-  meas tran in_after avg in_diff from=$&settle_start to=$&settle_stop
-  meas tran stepped avg out_diff from=61u to=64u
-  meas tran in_stepped avg in_diff from=61u to=64u
-  let gain = (stepped - after)/(in_stepped - in_after)
-  let step_gain_db = 20*log10(gain)
+  let stepped_from = 61u
+  let stepped_to = 64u
+  .include measure/step_gain.inc
 
   * offsets at the source: the settle phase at code 1000000, the last 3 us before the first
   * trial, and after DONE

@@ -28,11 +28,9 @@ let settle_stop = done_s + 10u
 if settle_stop gt 158u
   echo "Error: DONE at $&done_s s leaves no settle window before the gain step"
 else
-  meas tran after avg out_diff from=$&settle_start to=$&settle_stop
-  meas tran in_after avg in_diff from=$&settle_start to=$&settle_stop
-  meas tran stepped avg out_diff from=161u to=166u
-  meas tran in_stepped avg in_diff from=161u to=166u
-  let gain = (stepped - after)/(in_stepped - in_after)
+  let stepped_from = 161u
+  let stepped_to = 166u
+  .include measure/step_gain.inc
   let offset_mv = after/gain*1000
   let done_us = done_s*1e6
   print offset_mv done_us

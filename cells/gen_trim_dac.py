@@ -7,8 +7,8 @@ import pathlib
 BITS = 7
 
 # The step at the source goes as I_u / gm_b, so the unit length is re-tuned whenever the OTA's
-# tail or input pair changes. On the OTA as it stands, 10.9 um gives 0.63 mV a step at typical,
-# and the step goes close to 1/L (-0.057 mV per um here), so scale L by the measured step / 0.63.
+# tail or input pair changes. On revision 2 of the OTA, 9.2 um gives 0.631 mV a step at typical
+# (dac_step bench), and the step goes close to 1/L, so scale L by the measured step / 0.63.
 UNIT_LENGTH_UM = 9.2
 
 SWITCH_REASON = "1 um per unit, so every bit drops the same"
