@@ -4,6 +4,9 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 KLAYOUT ?= klayout
 PYTHON_EXE ?= /opt/eda/bin/python
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 RTL_SOURCES := rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 COSIM_DIR := $(BUILD)/rtl
@@ -51,7 +54,8 @@ signoff: cosim extracted
 
 # build/gds/ota.gds, drawn from the sizes in cells/ota.spice
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/ota.py
+	@test -d $(KIT_KLAYOUT) || { echo "make layout: no IHP SG13G2 kit under PDK_ROOT=$(PDK_ROOT); set PDK_ROOT to the folder that holds ihp-sg13g2"; exit 1; }
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/ota.py
 
 # Magic's extraction of the drawn core with its parallel fingers merged, which the channel's rows
 # simulate (extracted key of the ota cell in signoff/giebra.toml); 478 fingers make transients 3 times slower.
