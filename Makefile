@@ -8,6 +8,9 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
+# one script a drawn leaf under layout/, beside the shared drawing helpers
+LEAVES := $(sort $(basename $(notdir $(filter-out layout/draw.py,$(wildcard layout/*.py)))))
+
 RTL_SOURCES := rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 COSIM_DIR := $(BUILD)/rtl
 COSIM_LIB := $(COSIM_DIR)/sar_cal.so
@@ -45,17 +48,22 @@ flow:
 test-layout:
 	$(PYTHON_EXE) -m unittest discover -s tests/layout -p 'test_*.py' -v
 
-# LU.b and the wide-metal spacing rules on the drawn OTA core
+# LU.b and the wide-metal spacing rules on every drawn leaf
 kit-rules:
-	$(PYTHON_EXE) scripts/kit_rules.py build/gds/ota.gds ota
+	@status=0; for leaf in $(LEAVES); do \
+		echo "== $$leaf"; $(PYTHON_EXE) scripts/kit_rules.py build/gds/$$leaf.gds $$leaf || status=1; \
+	done; exit $$status
 
 signoff: cosim extracted
 	signoff run signoff/giebra.toml
 
-# build/gds/ota.gds, drawn from the sizes in cells/ota.spice
+# build/gds/LEAF.gds for every leaf, drawn from the sizes in cells/LEAF.spice
 layout:
 	@test -d $(KIT_KLAYOUT) || { echo "make layout: no IHP SG13G2 kit under PDK_ROOT=$(PDK_ROOT); set PDK_ROOT to the folder that holds ihp-sg13g2"; exit 1; }
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/ota.py
+	@for leaf in $(LEAVES); do \
+		echo "KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/$$leaf.py"; \
+		KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/$$leaf.py || exit 1; \
+	done
 
 # Magic's extraction of the drawn core with its parallel fingers merged, which the channel's rows
 # simulate (extracted key of the ota cell in signoff/giebra.toml); 478 fingers make transients 3 times slower.
