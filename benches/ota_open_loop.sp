@@ -15,26 +15,36 @@ XDUT vdda 0 inp inn outp outn outp outn senc vbn vbp vocm xp xn ota
 VHIGH high 0 {vddd}
 XDAC vdda 0 vbp xp xn high 0 0 0 0 0 0 0 high high high high high high 0 high trim_dac
 
-* R1 and R2 scaled up 10,000 times set the channel's operating point without loading it.
-* The 1 F capacitors hold the inputs at the ac drive, so the loop is open at every frequency swept.
+* Each input's dc level comes from a copy of the channel's own divider: the 0.4 V source
+* through 200 ohm and R1, and the opposite output through R2. Its summing nodes are held still by
+* 1 F and reach the inputs through 1 GH, so the loop is open at every frequency swept and each
+* output carries R2 and all of Cf, as in the stability budget. We do not bias through
+* scaled-up resistors, because the wells' leakage then pulls the inputs about 40 mV low at fast_hot.
+.include ../cells/rc_network.spice
 VCM cm 0 0.4
-RIP inp cm 398meg
-RIN inn cm 398meg
-RFP outn inp 4.2g
-RFN outp inn 4.2g
+RSP cm srcp 200
+RSN cm srcn 200
+XRC srcp srcn dcp dcn outp outn 0 rc_network
+CHP dcp 0 1
+CHN dcn 0 1
+LDP dcp inp 1g
+LDN dcn inn 1g
 CBP inp sp 1
 CBN inn sn 1
 VIP sp 0 dc 0 ac 0.5
 VIN sn 0 dc 0 ac 0.5 180
 
-* each output: the 2 pF load, R2, and all of Cf as if the summing node stood still, as in the stability budget
+* n-wells of the bulk-driven devices, as in giebra_core
+XDW1A inp 0 ddnwpsub w=44.7u l=40.52u
+XDW1B inp 0 ddnwpsub w=44.7u l=40.52u
+XDW2A inn 0 ddnwpsub w=44.7u l=40.52u
+XDW2B inn 0 ddnwpsub w=44.7u l=40.52u
+XDW3 senc 0 ddnwpsub w=7.56u l=8.64u
+XDW4 vocm 0 ddnwpsub w=7.56u l=8.64u
+
+* each output also carries the bench's 2 pF load
 CLP outp 0 2p
 CLN outn 0 2p
-CFP outp 0 1.35p
-CFN outn 0 1.35p
-VSUM sum 0 0.4
-R2P outp sum 427k
-R2N outn sum 427k
 
 .control
 op

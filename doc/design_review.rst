@@ -6,7 +6,7 @@ reading of the plan and the specification added case R7. Runs of the first cut o
 the crossings of the specification's ranges and with offsets injected at the input, then led to
 revision 2 and its review, DR8 to DR13. The review of the model, the logic's benches and its
 flow added DR14 to DR19, and runs of revision 2 outside CI (13 crossings, 150 calibration samples
-on a seed that CI does not use) added DR20 to DR22. R8 came up while the model's noise record
+on a seed that CI does not use) added DR20 to DR22, and a reading of the benches added DR28. R8 came up while the model's noise record
 was set against the transistors' .noise. Each finding is kept here with the case that breaks the
 plan, its severity, the fix and the run that covers it. Figures are from
 ``signoff run signoff/giebra.toml`` with the drawn OTA core extracted and every other block on
@@ -229,3 +229,17 @@ its schematic, unless a row says otherwise. Crossing figures are from ``make cro
        band edge).
      - Row ``noise``: 51.5, 50.0 and 55.3 uVrms; ``noise_hot_typical`` 55.9 and
        ``noise_hot_slow`` 56.8 (limit 60). Met.
+   * - DR28
+     - The OTA's open-loop deck set its inputs' common mode through 398 Mohm and 4.2 Gohm. At
+       85 C the bulk-source junctions and wells leak enough to pull it to 0.358 V at fast_hot,
+       against about 0.40 V in the channel, so ``ota_unity_gain`` and the hot crossings were
+       read off the channel's operating point.
+     - moderate
+     - The deck biases each input from a copy of the channel's own divider (200 ohm, R1 and R2
+       of the ``rc_network`` cell), whose summing nodes reach the inputs through 1 GH, with the
+       input wells' diodes present. The inputs now sit at 0.399 to 0.405 V.
+     - ``signoff sim signoff/ota.toml ota_open_loop`` at the three corners: 11.73, 11.30 and
+       10.35 MHz (limit 10, met). At the hot crossings (``crossings/ota.toml``): 9.45, 9.35,
+       8.99 and 8.74 MHz at ss 0.75 V wcs, ff 0.75 V, ff 0.9 V wcs and ff 0.75 V wcs, and
+       10.17 MHz at tt 85 C. The operating point was not the cause of the shortfall, so the
+       project row ``ota_wu_crossings`` stays open.
