@@ -21,10 +21,11 @@ op
 let vbn_v = v(vbn)
 let vbp_v = v(vbp)
 let vocm_v = v(vocm)
+let vocm_error_mv = (v(vocm) - v(vdda)/2)*1e3
 let idd_bias_ua = -i(vdda)*1e6
 let iunit_n_ua = -i(vtn)*1e6
 let iunit_p_ua = i(vtp)*1e6
-print vbn_v vbp_v vocm_v idd_bias_ua iunit_n_ua iunit_p_ua
+print vbn_v vbp_v vocm_v vocm_error_mv idd_bias_ua iunit_n_ua iunit_p_ua
 .endc
 
 .end

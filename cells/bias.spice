@@ -21,8 +21,11 @@ XCN VBN VSS cap_cmim w=7u l=7u                        $ 75 fF, minimum recommend
 XCP VBP VDDA cap_cmim w=7u l=7u                       $ 75 fF, minimum recommended side
 
 * common-mode reference
-XR1 VDDA VOCM VSS rppd w=0.5u l=78u b=9               $ 400 kohm in ten 78 um legs, 1 uA at 0.8 V
-XR2 VOCM VSS VSS rppd w=0.5u l=78u b=9                $ equal to XR1 for VDDA/2
+* Each string is two halves of five legs, drawn A B B A so that the ratio is common-centroid.
+XR1A VDDA UPPER VSS rppd w=0.5u l=39u b=9             $ 200 kohm in ten 39 um legs, half of the 400 kohm string, 1 uA at 0.8 V
+XR1B UPPER VOCM VSS rppd w=0.5u l=39u b=9             $ as XR1A
+XR2A VOCM LOWER VSS rppd w=0.5u l=39u b=9             $ as XR1A, so VOCM is VDDA/2
+XR2B LOWER VSS VSS rppd w=0.5u l=39u b=9              $ as XR1A
 XCO VOCM VSS cap_cmim w=20u l=20u                     $ 0.6 pF, pole near 1.3 MHz with the 200 kohm source
 
 .ends bias

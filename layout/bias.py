@@ -1,0 +1,52 @@
+# Draws the bias block from the sizes in cells/bias.spice into build/gds/bias.gds.
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from draw import ROOT, Group, LayoutError, MosSlot, ResistorSlot, Row, run  # noqa: E402
+
+
+def dummy_mos(plan, like, net):
+    """A shorted copy of one finger of like, at the end of a mirror row."""
+    element = plan.elements[like]
+    fingers = int(element.params.get("ng", "1"))
+    kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}[element.model]
+    width, length = element.size("w"), element.size("l")
+    return MosSlot(plan.layout, f"{like} dummy", kind, [net] * 3, width // fingers, length, 1, 1)
+
+
+def dummy_resistor(plan, like):
+    element = plan.elements[like]
+    return ResistorSlot(plan.layout, f"{like} dummy", ["VSS", "VSS"], element.size("w"), element.size("l"),
+                        int(element.params.get("b", "0")), 0)
+
+
+def mirror_row(plan, names, tie, net):
+    for name in names:
+        element = plan.elements[name]
+        if element.nets[3] != net:
+            raise LayoutError(f"{name} has its bulk on {element.nets[3]}, not on {net}")
+    slots = [dummy_mos(plan, names[0], net)] + [plan.mos(name) for name in names] + [dummy_mos(plan, names[-1], net)]
+    return Row([Group(slots, tie, "VDDA" if tie == "ntap" else None)])
+
+
+def floorplan(plan):
+    rows = []
+
+    # NMOS units, diodes and copies A B B A
+    rows.append(mirror_row(plan, ["XMN1", "XMN3", "XMN4", "XMN2"], "ptap", "VSS"))
+
+    # VOCM divider, the two strings A B B A between dummy strings, and the strap
+    strings = [dummy_resistor(plan, "XR1A")]
+    strings += [plan.resistor(name) for name in ("XR1A", "XR2A", "XR2B", "XR1B")]
+    strings += [dummy_resistor(plan, "XR1B"), plan.resistor("XRS")]
+    rows.append(Row([Group(strings, None)]))
+
+    # PMOS diode units in the VDDA well, beside the line and reference decoupling
+    pmos = mirror_row(plan, ["XMP1", "XMP2"], "ntap", "VDDA").groups
+    rows.append(Row(pmos + [Group([plan.capacitor(name) for name in ("XCN", "XCP", "XCO")], None)]))
+    return rows
+
+
+run("layout/bias.py", ROOT / "cells" / "bias.spice", "bias", floorplan)
