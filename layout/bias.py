@@ -4,16 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from draw import ROOT, Group, LayoutError, MosSlot, ResistorSlot, Row, run  # noqa: E402
-
-
-def dummy_mos(plan, like, net):
-    """A shorted copy of one finger of like, at the end of a mirror row."""
-    element = plan.elements[like]
-    fingers = int(element.params.get("ng", "1"))
-    kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}[element.model]
-    width, length = element.size("w"), element.size("l")
-    return MosSlot(plan.layout, f"{like} dummy", kind, [net] * 3, width // fingers, length, 1, 1)
+from draw import ROOT, Group, LayoutError, ResistorSlot, Row, dummy, run  # noqa: E402
 
 
 def dummy_resistor(plan, like):
@@ -27,7 +18,7 @@ def mirror_row(plan, names, tie, net):
         element = plan.elements[name]
         if element.nets[3] != net:
             raise LayoutError(f"{name} has its bulk on {element.nets[3]}, not on {net}")
-    slots = [dummy_mos(plan, names[0], net)] + [plan.mos(name) for name in names] + [dummy_mos(plan, names[-1], net)]
+    slots = [dummy(plan, names[0], net)] + [plan.mos(name) for name in names] + [dummy(plan, names[-1], net)]
     return Row([Group(slots, tie, "VDDA" if tie == "ntap" else None)])
 
 

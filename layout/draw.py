@@ -501,6 +501,14 @@ def wire(canvas, rows, ports, sides=((), ())):
         canvas.text(PORT_TEXT, port, *spines[port])
 
 
+
+def dummy(plan, like, net):
+    """A shorted copy of one finger of like, for the end of a row."""
+    element = plan.elements[like]
+    fingers = int(element.params.get("ng", "1"))
+    kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}[element.model]
+    return MosSlot(plan.layout, f"{like} dummy", kind, [net] * 3, element.size("w") // fingers, element.size("l"), 1, 1)
+
 def run(script, netlist, top, floorplan, sides=((), ()), report=None):
     """Reads top from netlist, draws floorplan's rows and writes build/gds/TOP.gds; exits 1 on a LayoutError."""
     output = ROOT / "build" / "gds" / f"{top}.gds"

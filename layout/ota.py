@@ -4,18 +4,22 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from draw import ROOT, Group, LayoutError, Row, run  # noqa: E402
+from draw import ROOT, Group, LayoutError, Row, dummy, run  # noqa: E402
 
 # the two sides of the differential path, kept apart on the tracks and spines
 SIDES = (["XP", "ZP", "OUTP", "SENP", "INP"], ["XN", "ZN", "OUTN", "SENN", "INN"])
 
 
+def ended(plan, names, net):
+    """The named devices in a row with a shorted dummy at each end."""
+    return [dummy(plan, names[0], net)] + [plan.mos(name) for name in names] + [dummy(plan, names[-1], net)]
+
+
 def vdda_group(plan, names):
-    slots = [plan.mos(name) for name in names]
     for name in names:
         if plan.elements[name].nets[3] != "VDDA":
             raise LayoutError(f"{name} has its bulk on {plan.elements[name].nets[3]}, not in the shared VDDA well")
-    return Group(slots, "ntap", "VDDA")
+    return Group(ended(plan, names, "VDDA"), "ntap", "VDDA")
 
 
 def floorplan(plan):
@@ -26,21 +30,19 @@ def floorplan(plan):
     rows += plan.interdigitated("XM3C", "XM4C")
 
     # second stage, cross-coupled pair and error amplifier diodes, then the bias lines
-    rows.append(Row([Group([plan.mos(name) for name in ("XM5", "XM9", "XM10", "XM6", "XMD1", "XMD2")], "ptap")]))
-    rows.append(Row([Group([plan.mos(name) for name in ("XML3", "XML4", "XMB1", "XMB2")], "ptap")]))
+    rows.append(Row([Group(ended(plan, ["XM5", "XM9", "XM10", "XM6", "XMD1", "XMD2"], "VSS"), "ptap")]))
+    rows.append(Row([Group(ended(plan, ["XML3", "XML4", "XMB1", "XMB2"], "VSS"), "ptap"),
+                     Group([plan.resistor(name) for name in ("XRZ1", "XRZ2")], None)]))
 
-    # PMOS on VDDA
+    # PMOS on VDDA, the tail beside the Miller capacitors
     rows.append(Row([vdda_group(plan, ["XM7", "XM8", "XMB3", "XMB4", "XML1", "XML2"])]))
-    rows.append(Row([vdda_group(plan, ["XMT", "XME"])]))
+    rows.append(Row([vdda_group(plan, ["XMT", "XME"]), Group([plan.capacitor(name) for name in ("XCC1", "XCC2")], None)]))
 
-    # input quad, INN INP below INP INN, and the error amplifier's pair beside it
+    # input quad, INN INP below INP INN, the error amplifier's pair and the sense capacitors beside it
     rows.append(Row([plan.well("XM2B"), plan.well("XM1B"), plan.well("XME1"), plan.well("XME2")]))
-    rows.append(Row([plan.well("XM1A"), plan.well("XM2A")]))
+    rows.append(Row([plan.well("XM1A"), plan.well("XM2A"), Group([plan.capacitor(name) for name in ("XCS1", "XCS2")], None)]))
 
-    # compensation and sense passives
-    passives = [plan.capacitor(name) for name in ("XCC1", "XCS1", "XCS2", "XCC2")]
-    passives += [plan.resistor(name) for name in ("XRZ1", "XRZ2")]
-    rows.append(Row([Group(passives, None)]))
+    # sense resistors
     rows.append(Row([Group([plan.resistor("XRS1", rotation=3)], None)]))
     rows.append(Row([Group([plan.resistor("XRS2", rotation=3)], None)]))
     return rows
