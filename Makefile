@@ -15,7 +15,7 @@ RTL_SOURCES := rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 COSIM_DIR := $(BUILD)/rtl
 COSIM_LIB := $(COSIM_DIR)/sar_cal.so
 
-.PHONY: all cosim channel test test-model test-logic test-measure test-benches test-layout test-flow logic-bench logic-checks sar-search signoff plots layout extracted crossings kit-rules flow model-calibration model-trim model-noise
+.PHONY: all cosim channel test test-model test-logic test-measure test-benches test-layout test-flow logic-bench logic-checks sar-search signoff plots layout layout-plots extracted crossings kit-rules flow model-calibration model-trim model-noise
 
 all: cosim
 
@@ -64,6 +64,10 @@ layout:
 		echo "KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/$$leaf.py"; \
 		KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/$$leaf.py || exit 1; \
 	done
+
+# doc/plots/LEAF_layout.png for every drawn leaf
+layout-plots: layout
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r scripts/plot_layout.py
 
 # Magic's extraction of the drawn core with its parallel fingers merged, which the channel's rows
 # simulate (extracted key of the ota cell in signoff/giebra.toml); 478 fingers make transients 3 times slower.
