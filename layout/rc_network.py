@@ -36,7 +36,6 @@ class ResistorArray:
         sizes = {(element.size("w"), element.size("l")) for element in units}
         if len(sizes) != 1:
             raise LayoutError("R1 and R2 must be built from one rppd segment")
-        self.name = first[0].name
         self.width_nm, self.length = sizes.pop()
         self.cell = pcell(layout, "rppd", {"w": micro(self.width_nm), "l": micro(self.length), "b": 0})
         self.heads = self.heads_of(layout, self.cell)
@@ -95,23 +94,22 @@ class ResistorArray:
                     if side == "bottom":
                         if net not in self.risers:
                             self.risers.append(net)
-                        spans.append((net, -1 - self.risers.index(net), indices))
+                        riser = -1 - self.risers.index(net)
+                        spans.append((riser, max(indices), net, riser, indices))
                 elif len(indices) == 2 and indices[1] - indices[0] == 1:
                     self.straps.append((side, indices))
                 else:
-                    spans.append((net, None, indices))
+                    spans.append((min(indices), max(indices), net, None, indices))
 
-            # greedy lanes: each span takes the nearest lane whose last span ends well before it
+            # greedy lanes: each span takes the first lane whose last span ends before it starts
             lanes = self.lanes[side]
-            for net, riser, indices in sorted(spans, key=lambda span: min(span[2] + ([span[1]] if span[1] is not None else []))):
-                low = min(indices + ([riser] if riser is not None else []))
-                high = max(indices)
+            for low, high, net, riser, indices in sorted(spans, key=lambda span: span[:2]):
                 for lane in lanes:
-                    if lane[-1][2] < low - 0.5:
-                        lane.append((net, riser, high, indices))
+                    if lane[-1][0] < low:
+                        lane.append((high, net, riser, indices))
                         break
                 else:
-                    lanes.append([(net, riser, high, indices)])
+                    lanes.append([(high, net, riser, indices)])
         self.riser_room = PITCH * (len(self.risers) + 1)
 
     def head_x(self, x0, index):
@@ -146,7 +144,7 @@ class ResistorArray:
         for side, sign in (("bottom", -1), ("top", 1)):
             for number, lane in enumerate(self.lanes[side]):
                 y = level[side] + sign * (LANE_CLEARANCE + PITCH * number + PITCH // 2)
-                for net, riser, _, indices in lane:
+                for _, net, riser, indices in lane:
                     points = [self.head_x(x0, index) for index in indices]
                     for x in points:
                         canvas.stack(x, level[side], "metal1", "metal3")
