@@ -25,20 +25,28 @@ def numbered(plan, prefix):
 
 
 class ResistorArray:
-    """R1 and R2 of one side as one row of equal rppd segments, R1's segments spread symmetrically
-    among R2's, with a dummy segment tied to VSS at each end."""
+    """R1 and R2 of one side as one row of rppd segments, R1's segments spread symmetrically among
+    R2's, with a dummy segment tied to VSS at each end."""
 
     def __init__(self, layout, first, second):
         units = first + second
         for element in units:
             if element.model != "rppd" or element.nets[2] != "VSS" or element.params.get("b", "0") != "0":
                 raise LayoutError(f"{element.name} must be a straight rppd segment over the VSS substrate")
-        sizes = {(element.size("w"), element.size("l")) for element in units}
-        if len(sizes) != 1:
-            raise LayoutError("R1 and R2 must be built from one rppd segment")
-        self.width_nm, self.length = sizes.pop()
-        self.cell = pcell(layout, "rppd", {"w": micro(self.width_nm), "l": micro(self.length), "b": 0})
-        self.heads = self.heads_of(layout, self.cell)
+        widths = {element.size("w") for element in units}
+        if len(widths) != 1:
+            raise LayoutError("R1 and R2 must have one segment width")
+        self.width_nm = widths.pop()
+
+        # Each segment is drawn at its netlist length, so that a netlist whose R1 and R2 segments
+        # differ is drawn as it stands and the ratio row judges it.
+        cells = {}
+        for element in units:
+            length = element.size("l")
+            if length not in cells:
+                cells[length] = pcell(layout, "rppd", {"w": micro(self.width_nm), "l": micro(length), "b": 0})
+        cell_of = {element.name: cells[element.size("l")] for element in units}
+        self.heads = {cell.cell_index(): self.heads_of(layout, cell) for cell in cell_of.values()}
 
         # R1 segments where each takes an equal share of the row, symmetric about its centre
         count = len(units)
@@ -52,7 +60,7 @@ class ResistorArray:
 
         # series chains: each segment enters on the side where the one before left
         self.segments = [None] + order + [None]
-        self.cells = [self.cell] * len(self.segments)
+        self.cells = [cell_of[order[0].name]] + [cell_of[element.name] for element in order] + [cell_of[order[-1].name]]
         self.ends = {}
         for chain_units, start in ((first, "bottom"), (second, "top")):
             side = start
@@ -68,7 +76,7 @@ class ResistorArray:
             ends = self.ends[element.name] if element else {"bottom": "VSS", "top": "VSS"}
             self.head_nets.append(ends)
         self.plan_lanes()
-        body = self.cell.bbox()
+        body = max((cell.bbox() for cell in self.cells), key=lambda box: box.height())
         self.bottom_room = RISER_MARGIN + PITCH * len(self.lanes["bottom"]) + LANE_CLEARANCE - body.bottom
         self.width = self.riser_room + UNIT_PITCH * len(self.segments)
         self.height = self.bottom_room + body.height() + LANE_CLEARANCE + PITCH * len(self.lanes["top"]) + RISER_MARGIN
@@ -96,7 +104,7 @@ class ResistorArray:
                             self.risers.append(net)
                         riser = -1 - self.risers.index(net)
                         spans.append((riser, max(indices), net, riser, indices))
-                elif len(indices) == 2 and indices[1] - indices[0] == 1:
+                elif len(indices) == 2 and indices[1] - indices[0] == 1 and self.head(indices[0], side) == self.head(indices[1], side):
                     self.straps.append((side, indices))
                 else:
                     spans.append((min(indices), max(indices), net, None, indices))
@@ -112,8 +120,11 @@ class ResistorArray:
                     lanes.append([(high, net, riser, indices)])
         self.riser_room = PITCH * (len(self.risers) + 1)
 
+    def head(self, index, side):
+        return self.heads[self.cells[index].cell_index()][0 if side == "bottom" else 1]
+
     def head_x(self, x0, index):
-        return x0 + self.riser_room + UNIT_PITCH * index + snap(self.heads[0].center().x)
+        return x0 + self.riser_room + UNIT_PITCH * index + snap(self.head(index, "bottom").center().x)
 
     def riser_x(self, x0, riser):
         return x0 + self.riser_room + riser * PITCH
@@ -122,12 +133,12 @@ class ResistorArray:
         base = y0 + self.bottom_room
         for index, cell in enumerate(self.cells):
             canvas.place(cell, x0 + self.riser_room + UNIT_PITCH * index, base)
-        level = {"bottom": base + snap(self.heads[0].center().y), "top": base + snap(self.heads[1].center().y)}
-        reach = {"bottom": self.heads[0], "top": self.heads[1]}
+        def level(index, side):
+            return base + snap(self.head(index, side).center().y)
 
         # neighbours joined on Metal1 at their heads
         for side, (left, right) in self.straps:
-            head = reach[side]
+            head = self.head(left, side)
             canvas.rect("metal1", x0 + self.riser_room + UNIT_PITCH * left + head.left, base + head.bottom,
                         x0 + self.riser_room + UNIT_PITCH * right + head.right, base + head.top)
 
@@ -135,20 +146,21 @@ class ResistorArray:
         for index, ends in enumerate(self.head_nets):
             net = ends["top"]
             if net in PORTS:
-                x = self.head_x(x0, index)
-                y = base + snap(self.heads_of(canvas.layout, self.cells[index])[1].center().y)
+                x, y = self.head_x(x0, index), level(index, "top")
                 canvas.stack(x, y, "metal1", "metal3")
                 drops.append(Drop(net, x, y))
 
         # lanes: a Metal3 leg from each head, a Metal2 run along the lane
-        for side, sign in (("bottom", -1), ("top", 1)):
+        for side, sign, edge in (("bottom", -1, min), ("top", 1, max)):
+            start = edge(level(index, side) for index in range(len(self.cells)))
             for number, lane in enumerate(self.lanes[side]):
-                y = level[side] + sign * (LANE_CLEARANCE + PITCH * number + PITCH // 2)
+                y = start + sign * (LANE_CLEARANCE + PITCH * number + PITCH // 2)
                 for _, net, riser, indices in lane:
                     points = [self.head_x(x0, index) for index in indices]
-                    for x in points:
-                        canvas.stack(x, level[side], "metal1", "metal3")
-                        canvas.rect("metal3", x - WIRE // 2, min(y, level[side]) - PAD // 2, x + WIRE // 2, max(y, level[side]) + PAD // 2)
+                    for index, x in zip(indices, points):
+                        head = level(index, side)
+                        canvas.stack(x, head, "metal1", "metal3")
+                        canvas.rect("metal3", x - WIRE // 2, min(y, head) - PAD // 2, x + WIRE // 2, max(y, head) + PAD // 2)
                         canvas.stack(x, y, "metal2", "metal3")
                     if riser is not None:
                         x = self.riser_x(x0, riser)
