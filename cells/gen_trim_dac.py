@@ -57,12 +57,9 @@ def netlist(length_um):
         f"XUH_1 CH VBP MH VDDA {unit(length_um)}    $ a whole unit, matched to the array",
     ]
 
+    # No estimated wire loads: the cell is drawn (layout/trim_dac.py), and its extraction carries
+    # the wiring. VSS reaches only the substrate ties.
     lines += [
-        "",
-        "* wire loads",
-        "CWBP VBP VDDA 10f  $ wire, gate line along 129 units",
-        "CWXP XP VSS 5f     $ wire",
-        "CWXN XN VSS 5f     $ wire",
         "",
         ".ends trim_dac",
         "",
