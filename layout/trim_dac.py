@@ -108,4 +108,5 @@ def report(rows):
     print(f"unit array {ARRAY_ROWS} x {ARRAY_COLUMNS} in a ring of dummies")
 
 
-run("layout/trim_dac.py", ROOT / "cells" / "trim_dac.spice", "trim_dac", floorplan, SIDES, report)
+if __name__ == "__main__":
+    run("layout/trim_dac.py", ROOT / "cells" / "trim_dac.spice", "trim_dac", floorplan, SIDES, report)
