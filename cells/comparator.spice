@@ -5,7 +5,6 @@
 * strobe inverter
 XMsip strobe_n STROBE VDDD VDDD sg13_lv_pmos w=4u l=0.13u ng=2   $ drives the tail gate and four reset gates within 1 ns
 XMsin strobe_n STROBE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1    $ half the PMOS width for a balanced edge
-Cwstrobe strobe_n VSS 3f                                          $ wire
 
 * tail and input pair
 * The tail is weak on purpose. Its drop lowers the pair's overdrive and raises its gain
@@ -19,8 +18,6 @@ XMlpp decide_n decide_p mid_p VDDD sg13_lv_pmos w=4u l=0.26u ng=2  $ 1 um2, 2.2 
 XMlpn decide_p decide_n mid_n VDDD sg13_lv_pmos w=4u l=0.26u ng=2  $ 1 um2, 2.2 mV sigma before the pair's gain
 XMlnp decide_n decide_p VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1      $ 1 um2, 3.9 mV sigma before the pair's gain
 XMlnn decide_p decide_n VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1      $ 1 um2, 3.9 mV sigma before the pair's gain
-Cwdecp decide_p VSS 2f                                              $ wire
-Cwdecn decide_n VSS 2f                                              $ wire
 
 * reset to VSS while STROBE is low
 XMrop decide_p strobe_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1     $ clears the output in well under 0.5 us

@@ -529,3 +529,217 @@ def run(script, netlist, top, floorplan, sides=((), ()), report=None):
     except LayoutError as problem:
         print(f"{script}: {problem}", file=sys.stderr)
         sys.exit(1)
+
+
+class GridSlot(MosSlot):
+    """A MosSlot whose narrow gate bars grow by the 5 nm that the contact's snap can take from them.
+    A single finger whose poly is centred on an odd 5 nm kept only 65 nm of poly beside its gate
+    contact (Cnt.d asks 70 nm)."""
+
+    def draw(self, canvas, x0, y0):
+        drops = super().draw(canvas, x0, y0)
+        y = y0
+        for part in self.parts:
+            base = y - GATE_BAR[0]
+            left, right = x0 + part.polys[0].left, x0 + part.polys[-1].right
+            if right - left < CONTACT + 140:
+                contact = snap((left + right) // 2)
+                half = CONTACT // 2 + 70
+                canvas.rect("poly", contact - half, base + GATE_BAR[0], contact + half, base + GATE_BAR[1])
+                canvas.rect("metal1", contact - half, base + GATE_M1[0], contact + half, base + GATE_M1[1])
+            y += part.height + 400
+        return drops
+
+
+def route(canvas, rows, sides=((), ())):
+    """As wire, without port labels: returns each net's spine as (x, bottom, top)."""
+    y, tracks = 0, {}
+    right = max(row.width for row in rows)
+    for row in rows:
+        drops = row.draw(canvas, canvas.layout, y)
+        top = y + row.height
+        nets = mirrored({drop.net for drop in drops}, sides)
+        levels = {net: top + CHANNEL_MARGIN + WIRE // 2 + PITCH * index for index, net in enumerate(nets)}
+        for drop in drops:
+            level = levels[drop.net]
+            canvas.rect("metal3", drop.x - WIRE // 2, drop.y - PAD // 2, drop.x + WIRE // 2, level + WIRE // 2)
+            canvas.square("via3", drop.x, level, VIA)
+        for net in nets:
+            start = min(drop.x for drop in drops if drop.net == net)
+            tracks.setdefault(net, []).append((start, levels[net]))
+        channel = 2 * CHANNEL_MARGIN + PITCH * len(nets)
+        y = top + max(channel, ROW_GAP)
+
+    spines = {}
+    for index, net in enumerate(mirrored(set(tracks), sides)):
+        x = right + SPINE_GAP + PITCH * index
+        levels = [level for _, level in tracks[net]]
+        for start, level in tracks[net]:
+            canvas.rect("metal4", start - WIRE // 2, level - WIRE // 2, x + WIRE // 2, level + WIRE // 2)
+            canvas.square("via3", x, level, VIA)
+        canvas.rect("metal3", x - WIRE // 2, min(levels) - PAD, x + WIRE // 2, max(levels) + PAD)
+        spines[net] = (x, min(levels) - PAD, max(levels) + PAD)
+    return spines
+
+
+class MirrorPlan(Floorplan):
+    """A floorplan of one half whose mirror image holds each device's twin, the same device with
+    every net of one side swapped for its partner on the other."""
+
+    def __init__(self, layout, elements, netlist, sides):
+        super().__init__(layout, elements, netlist)
+        self.partner = dict(zip(sides[0], sides[1]))
+        self.partner.update(zip(sides[1], sides[0]))
+        self.units = {}
+
+    def swapped(self, nets):
+        return [self.partner.get(net, net) for net in nets]
+
+    def twin(self, name):
+        element = self.elements[name]
+        matches = [other for other in self.elements.values()
+                   if other.nets == self.swapped(element.nets) and other.model == element.model
+                   and other.params == element.params]
+        if len(matches) != 1:
+            raise LayoutError(f"{name} has {len(matches)} mirror twins in {self.netlist.name}, not one")
+        return matches[0].name
+
+    def mos(self, name):
+        element = self.take(name)
+        kinds = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+        if element.model not in kinds:
+            raise LayoutError(f"{name} is a {element.model}, not a low-voltage MOS")
+        width, length, fingers = element.size("w"), element.size("l"), int(element.params.get("ng", "1"))
+        if width % fingers:
+            raise LayoutError(f"{name}: w={micro(width)} does not split into {fingers} equal fingers")
+        return GridSlot(self.layout, name, kinds[element.model], element.nets[:3], width // fingers, length, fingers)
+
+    def pair(self, name):
+        """name in this half, and its twin, placed by the mirror image."""
+        slot = self.mos(name)
+        twin = self.twin(name)
+        if twin != name:
+            self.take(twin)
+        return slot
+
+    def finger(self, name, count=1):
+        """One finger of name as a device of its own; its twin's finger lands in the mirror image."""
+        element = self.elements[name]
+        if element.model not in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            raise LayoutError(f"{name} is a {element.model}, not a low-voltage MOS")
+        width, length, fingers = element.size("w"), element.size("l"), int(element.params.get("ng", "1"))
+        if width % fingers:
+            raise LayoutError(f"{name}: w={micro(width)} does not split into {fingers} equal fingers")
+        for each in (name, self.twin(name)):
+            self.units[each] = self.units.get(each, 0) + count
+            self.placed.add(each)
+        kind = "nmos" if element.model == "sg13_lv_nmos" else "pmos"
+        return GridSlot(self.layout, name, kind, element.nets[:3], width // fingers, length, 1, 1)
+
+    def dummy(self, name, net):
+        """A shorted finger of name's size, every terminal on net."""
+        element = self.elements[name]
+        width, length, fingers = element.size("w"), element.size("l"), int(element.params.get("ng", "1"))
+        kind = "nmos" if element.model == "sg13_lv_nmos" else "pmos"
+        return GridSlot(self.layout, name, kind, [net] * 3, width // fingers, length, 1, 1)
+
+    def check_fingers(self):
+        for name, count in self.units.items():
+            fingers = int(self.elements[name].params.get("ng", "1"))
+            if count != fingers:
+                raise LayoutError(f"{name} has {count} fingers drawn, but ng={fingers}")
+
+
+def run_mirrored(script, netlist, top, half, centre, sides, straps):
+    """Draws half's rows on the left, their mirror image on the right with each side's nets swapped,
+    the spines of both between them, and centre's groups (left, right) in a row below, joined to the
+    spines by Metal4 straps in a channel of their own, in the order straps gives from the bottom up. Writes build/gds/TOP.gds; exits 1 on a LayoutError."""
+    output = ROOT / "build" / "gds" / f"{top}.gds"
+    try:
+        output.unlink(missing_ok=True)
+        ports, elements = read_subcircuit(netlist, top)
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = layout.create_cell(top)
+        canvas = Canvas(layout, cell)
+        plan = MirrorPlan(layout, elements, netlist, sides)
+
+        # half and its image
+        half_cell = layout.create_cell(f"{top}_half")
+        rows = half(plan)
+        left_groups, right_groups = centre(plan)
+        plan.check_complete()
+        plan.check_bulks()
+        plan.check_fingers()
+        spines = route(Canvas(layout, half_cell), rows, sides)
+        axis = max(x for x, _, _ in spines.values()) + PITCH // 2
+
+        # centre row
+        groups = left_groups + right_groups
+        row_height = max(group.height + 2 * group.margin for group in groups)
+        drops, x = [], 0
+        for group in left_groups:
+            drops += group.draw(canvas, layout, x + group.margin, group.margin)
+            x += group.width + 2 * group.margin + WELL_GAP
+        x = 2 * axis
+        for group in reversed(right_groups):
+            x -= group.width + 2 * group.margin
+            drops += group.draw(canvas, layout, x + group.margin, group.margin)
+            x -= WELL_GAP
+
+        # straps: every net's points on the spines of both halves and the centre row's drops
+        points = {}
+        for net, (x, low, high) in spines.items():
+            points.setdefault(net, []).append((x, low))
+            points.setdefault(plan.partner.get(net, net), []).append((2 * axis - x, low))
+        for drop in drops:
+            points.setdefault(drop.net, []).append((drop.x, None))
+        needed = {net for net, marks in points.items() if len(marks) > 1 or net in ports}
+        if needed != set(straps):
+            raise LayoutError(f"the straps are {', '.join(sorted(needed))}, but the order given lists {', '.join(sorted(straps))}")
+        strapped = list(straps)
+        base = row_height + CHANNEL_MARGIN + WIRE // 2
+        levels = {net: base + PITCH * index for index, net in enumerate(strapped)}
+        shift = base + PITCH * max(len(strapped) - 1, 0) + WIRE // 2 + CHANNEL_MARGIN
+        shift = max(shift, row_height + ROW_GAP)
+
+        cell.insert(db.CellInstArray(half_cell.cell_index(), db.Trans(0, False, 0, shift)))
+        cell.insert(db.CellInstArray(half_cell.cell_index(), db.Trans(2, True, 2 * axis, shift)))
+        for drop in drops:
+            if drop.net in levels:
+                level = levels[drop.net]
+                canvas.rect("metal3", drop.x - WIRE // 2, drop.y - PAD // 2, drop.x + WIRE // 2, level + WIRE // 2)
+                canvas.square("via3", drop.x, level, VIA)
+        for net in strapped:
+            level = levels[net]
+            marks = points[net]
+            for x, low in marks:
+                if low is not None:
+                    canvas.rect("metal3", x - WIRE // 2, level - PAD // 2, x + WIRE // 2, shift + low + PAD)
+                    canvas.square("via3", x, level, VIA)
+            xs = [x for x, _ in marks]
+            reach = WIRE // 2 if len(xs) > 1 else PAD
+            canvas.rect("metal4", min(xs) - reach, level - WIRE // 2, max(xs) + reach, level + WIRE // 2)
+
+        # port labels on a spine of the left half, or on a centre drop
+        for port in ports:
+            if port in spines:
+                x, low, high = spines[port]
+                canvas.text(PORT_TEXT, port, x, shift + (low + high) // 2)
+            elif port in levels:
+                drop = next(drop for drop in drops if drop.net == port)
+                canvas.text(PORT_TEXT, port, drop.x, levels[port])
+            elif plan.partner.get(port) in spines:
+                x, low, high = spines[plan.partner[port]]
+                canvas.text(PORT_TEXT, port, 2 * axis - x, shift + (low + high) // 2)
+            else:
+                raise LayoutError(f"the port {port} reaches no device")
+
+        output.parent.mkdir(parents=True, exist_ok=True)
+        layout.write(str(output))
+        box = cell.dbbox()
+        print(f"wrote {output.relative_to(ROOT)}: {box.width():.1f} x {box.height():.1f} um, "
+              f"{box.width() * box.height():.0f} um2, {len(plan.placed)} devices")
+    except LayoutError as problem:
+        print(f"{script}: {problem}", file=sys.stderr)
+        sys.exit(1)
