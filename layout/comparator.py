@@ -11,10 +11,10 @@ SIDES = (["INP", "mid_p", "decide_p", "set_n", "set", "QB", "qb_a"],
          ["INN", "mid_n", "decide_n", "reset_n", "reset", "Q", "q_a"])
 
 # Straps from the bottom up. Each pair runs side by side, so that both reach the same height. The
-# pairs inside the latch lie between supplies and RST_N, which hold still while it decides: the
-# strobe lines and the tail move as it starts, and Q and QB as it ends.
-STRAPS = ["STROBE", "strobe_n", "tail", "INP", "INN", "VSS", "mid_p", "mid_n", "VDDD",
-          "decide_p", "decide_n", "RST_N", "QB", "Q"]
+# strobe lines and the tail move as the latch starts to decide, and Q and QB only once it has, so
+# the inputs and the pairs inside the latch lie beyond them, between nets that hold still.
+STRAPS = ["STROBE", "strobe_n", "tail", "QB", "Q", "INP", "INN", "VSS", "mid_p", "mid_n", "VDDD",
+          "decide_p", "decide_n", "RST_N"]
 
 
 def vddd_group(plan, slots):

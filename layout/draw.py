@@ -710,16 +710,21 @@ def run_mirrored(script, netlist, top, half, centre, sides, straps):
                 level = levels[drop.net]
                 canvas.rect("metal3", drop.x - WIRE // 2, drop.y - PAD // 2, drop.x + WIRE // 2, level + WIRE // 2)
                 canvas.square("via3", drop.x, level, VIA)
+        # Each strap reaches as far as its partner's mirror image, and each spine down to the lower
+        # strap of the pair, so that both of a pair carry the same metal.
+        spans = {net: (min(x for x, _ in points[net]), max(x for x, _ in points[net])) for net in strapped}
         for net in strapped:
             level = levels[net]
-            marks = points[net]
-            for x, low in marks:
+            bottom = min(level, levels.get(plan.partner.get(net, net), level))
+            for x, low in points[net]:
                 if low is not None:
-                    canvas.rect("metal3", x - WIRE // 2, level - PAD // 2, x + WIRE // 2, shift + low + PAD)
+                    canvas.rect("metal3", x - WIRE // 2, bottom - PAD // 2, x + WIRE // 2, shift + low + PAD)
                     canvas.square("via3", x, level, VIA)
-            xs = [x for x, _ in marks]
-            reach = WIRE // 2 if len(xs) > 1 else PAD
-            canvas.rect("metal4", min(xs) - reach, level - WIRE // 2, max(xs) + reach, level + WIRE // 2)
+            low, high = spans[net]
+            partner_low, partner_high = spans.get(plan.partner.get(net, net), spans[net])
+            low, high = min(low, 2 * axis - partner_high), max(high, 2 * axis - partner_low)
+            reach = WIRE // 2 if high > low else PAD
+            canvas.rect("metal4", low - reach, level - WIRE // 2, high + reach, level + WIRE // 2)
 
         # port labels on a spine of the left half, or on a centre drop
         for port in ports:
