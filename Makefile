@@ -69,11 +69,15 @@ layout:
 layout-plots: layout
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r scripts/plot_layout.py
 
-# Magic's extraction of the drawn core with its parallel fingers merged, which the channel's rows
-# simulate (extracted key of the ota cell in signoff/giebra.toml); 478 fingers make transients 3 times slower.
+# Magic's extraction of the drawn OTA core and trim DAC with their parallel fingers merged, which
+# the channel's rows simulate (extracted keys in signoff/giebra.toml). Unmerged, the OTA's 486
+# fingers make transients 3 times slower and the DAC's 257 devices the calibration 1.6 times.
+# Each merged device keeps the whole area in w and ng, so it keeps the mismatch of all its units.
 extracted: layout
 	signoff extract signoff/ota.toml ota
 	python3 scripts/merge_fingers.py build/extracted/ota.spice build/extracted/ota_merged.spice
+	signoff extract signoff/trim_dac.toml trim_dac
+	python3 scripts/merge_fingers.py build/extracted/trim_dac.spice build/extracted/trim_dac_merged.spice
 
 # Each block's shortest benches at the crossings that the locked corners miss; writes doc/crossings.md.
 # Outside CI, about 10 minutes on 8 cores.
