@@ -9,11 +9,14 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 
 
 def offsets(*values):
-    """Runs the bench once per series offset (volts) and returns {offset: figure in mV or None}."""
+    """Runs the bench once per series offset (volts) and returns {offset: figure in mV or None}.
+
+    The schematic is simulated, because the drawn comparator adds its own small offset to the known one.
+    """
     with tempfile.TemporaryDirectory() as folder:
         done = subprocess.run(
             ["signoff", "sim", "signoff/giebra.toml", "comparator_offset", "--corner", "typical",
-             "--samples", "0", "-j", "1", "--out", folder, "--at", "vos=" + ",".join(f"{v:g}" for v in values)],
+             "--samples", "0", "--schematic", "-j", "1", "--out", folder, "--at", "vos=" + ",".join(f"{v:g}" for v in values)],
             cwd=ROOT, capture_output=True, text=True)
     found = {value: None for value in values}
     for line in done.stdout.split("\n"):
