@@ -4,6 +4,11 @@ Giebra dac_step: output offset change from code 63 to 64 and for the half elemen
 .param vdd=0.8 vddd=1.2
 .param code=63 half_on_xp=0
 
+* A 1 Tohm shunt at every node lets the later operating points converge. Without it gmin and
+* source stepping failed at slow_cold with R1 a fifth short, on the rppd segments' inner nodes.
+* It draws under 1 pA, against the DAC's 20 nA unit.
+.options rshunt=1e12
+
 .include common/supplies.inc
 VIP sp 0 0.4
 VIN sn 0 0.4
