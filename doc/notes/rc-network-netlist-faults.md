@@ -12,6 +12,13 @@ Fix: `layout/rc_network.py` now draws every segment at its own netlist length, a
 row judges the result. With the patched netlist redrawn, the typical corner gives 22.12 dB in
 `model_gain` for the R1 slip and 555 kHz in `corner` for the small Cf, so both rows fail
 (`signoff sim signoff/giebra.toml model` and `ac`, `--corner typical`).
-`signoff/rc_network.toml` also runs the R1 slip, redrawn, as a fault of the ratio row. The two
-`[[fault]]` entries in `signoff/giebra.toml` still need `build = "make layout"` before the
-channel's run catches them again.
+`signoff/rc_network.toml` also runs the R1 slip, redrawn, as a fault of the ratio row. Both
+`[[fault]]` entries in `signoff/giebra.toml` carry `build = "make layout"`, so their copies redraw
+every leaf from the patched netlist.
+
+With the redraw in place, the R1 slip's copy first gave no `model_gain` figure at slow_cold. The
+`dac_step` deck that the model bench runs lost its third operating point (gmin and source
+stepping failed, with singular-matrix warnings on the rppd segments' inner nodes), and the model
+bench rightly refuses a log with such warnings. A 1 Tohm shunt at every node of that deck
+(`.options rshunt=1e12`) lets the operating point converge, and moves the clean design's step by
+0.01 % (0.62852 to 0.62858 mV at typical). The copy then reads 22.23 dB at slow_cold.
