@@ -238,8 +238,9 @@ its schematic, unless a row says otherwise. Crossing figures are from ``make cro
      - The deck biases each input from a copy of the channel's own divider (200 ohm, R1 and R2
        of the ``rc_network`` cell), whose summing nodes reach the inputs through 1 GH, with the
        input wells' diodes present. The inputs now sit at 0.399 to 0.405 V.
-     - ``signoff sim signoff/ota.toml ota_open_loop`` at the three corners: 11.73, 11.30 and
-       10.35 MHz (limit 10, met). At the hot crossings (``crossings/ota.toml``): 9.45, 9.35,
-       8.99 and 8.74 MHz at ss 0.75 V wcs, ff 0.75 V, ff 0.9 V wcs and ff 0.75 V wcs, and
-       10.17 MHz at tt 85 C. The operating point was not the cause of the shortfall, so the
-       project row ``ota_wu_crossings`` stays open.
+     - ``signoff run signoff/ota.toml`` on the final drawn core: 11.76, 11.33 and 10.39 MHz at
+       the three corners (limit 10, met). At the hot crossings
+       (``signoff sim crossings/ota.toml ota_open_loop``): 9.48, 9.38, 9.02 and 8.76 MHz at ss
+       0.75 V wcs, ff 0.75 V, ff 0.9 V wcs and ff 0.75 V wcs, and 10.20 MHz at tt 85 C, against
+       9.49, 9.31, 9.00 and 8.73 MHz before. The operating point was not the cause of the
+       shortfall, so the project row ``ota_wu_crossings`` stays open.
