@@ -25,27 +25,28 @@ comparator, so the signal path never switches.
 
 `signoff run signoff/giebra.toml` ends in SIGNOFF PASS: every row of the specification is met,
 with the model, the logic's bench, its reset test, its stock flow and all three planted faults.
-The figures below come from that run, which leaves them in `build/signoff/giebra/spec/table.md`.
-The channel's rows are **extracted**: the OTA core is drawn (`layout/ota.py`) and every row
-simulates Magic's extraction of it, while the other blocks are on their schematics (the kit's
-junction areas, estimated wire loads and n-well diodes sized from the drawn wells). signoff's
-table calls them "met on the schematic" because those other blocks are not drawn. Offsets are
-at the source, referred through each run's own gain. The same figures came out of `.ci/run` in
-a clean clone (18 minutes on 8 cores).
+The figures below come from that run in `.ci/run` in a clean clone (19 minutes on 8 cores), which
+leaves them in `build/signoff/giebra/spec/table.md`. The channel's rows are **extracted**: every
+analog leaf is drawn (`layout/`) and every row simulates Magic's extraction of all five (the OTA's
+and the DAC's with their parallel fingers merged). What stays estimated is the wiring between
+the leaves, the kit's standard cells that buffer the logic, and the diodes of the n-wells on
+signal nodes, which Magic's IHP extraction does not give (note on the well diodes). signoff's
+table still calls these rows "met on the schematic", because the decks hold those parts. Offsets
+are at the source, referred through each run's own gain.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Gain at 10 kHz | 19.4 to 20.6 dB | 20.34 | 20.43 | 19.70 | ac |
-| -3 dB corner | 180 to 340 kHz | 244.4 | 203.5 | 301.9 | ac |
-| Offset after calibration, 10 mismatch samples | within ±2.0 mV | -0.26 to 0.19 | -0.24 to 0.30 | -0.25 to 0.26 | calibration |
+| Gain at 10 kHz | 19.4 to 20.6 dB | 20.31 | 20.40 | 19.66 | ac |
+| -3 dB corner | 180 to 340 kHz | 247.7 | 206.2 | 306.0 | ac |
+| Offset after calibration, 10 mismatch samples | within ±2.0 mV | -0.37 to 0.30 | -0.18 to 0.33 | -0.14 to 0.39 | calibration |
 | THD at 400 mVppd out, 20 kHz | at most -40 dB | -82.8 | -84.9 | -73.6 | thd |
-| Input noise, 1 Hz to 250 kHz | at most 60 uVrms | 51.5 | 50.0 | 55.3 | noise |
+| Input noise, 1 Hz to 250 kHz | at most 60 uVrms | 51.5 | 50.1 | 55.4 | noise |
 | VDDA current after calibration | at most 150 uA | 140.1 | | | calibration |
-| Differential phase margin | at least 55 deg | 63.3 | 62.8 | 70.5 | loop |
-| Common-mode phase margin | at least 45 deg | 54.7 | 57.4 | 58.7 | loop |
-| PSRR at 100 kHz, 10 mismatch samples (stretch) | at least 40 dB | 69.7 worst | | | psrr |
-| Whole channel from power-up, 10 kHz tone gain | 19.4 to 20.6 dB | 20.34 | 20.43 | 19.69 | channel |
-| Model's corner against the transistors' (model) | at most 5 % | 0.59 | 0.48 | 1.03 | model |
+| Differential phase margin | at least 55 deg | 63.7 | 63.2 | 70.9 | loop |
+| Common-mode phase margin | at least 45 deg | 54.2 | 56.8 | 58.3 | loop |
+| PSRR at 100 kHz, 10 mismatch samples (stretch) | at least 40 dB | 60.8 worst | | | psrr |
+| Whole channel from power-up, 10 kHz tone gain | 19.4 to 20.6 dB | 20.31 | 20.40 | 19.66 | channel |
+| Model's corner against the transistors' (model) | at most 5 % | 0.08 | 0.11 | 0.24 | model |
 | Failed checks of the logic bench around the model | 0 | 0 of 169 | | | logic |
 | Unknown outputs during and after reset (Icarus) | 0 | 0 | | | reset |
 | Routing and antenna violations of the stock flow | 0 | 0 | | | flow |
@@ -55,25 +56,38 @@ Rows of our own, in the same run:
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| Noise at tt, 0.8 V, 85 C | at most 60 uVrms | 55.9 | noise |
-| Noise at ss, 0.75 V, 85 C, wcs passives | at most 60 uVrms | 56.8 | noise |
-| Gain on 10 mismatch samples at slow_cold | 19.4 to 20.6 dB | 20.42 to 20.45 | ac |
-| Offset after calibration, ±30 mV injected, every corner | within ±2.0 mV | -0.32 to 0.26 | calibration |
-| DAC step, code 63 to 64, output offset over 10, typical | 0.57 to 0.69 mV | 0.631 | dac_step |
-| DAC smallest step, 30 mismatch samples | above 0 | 0.68 LSB | dac |
-| Comparator offset, sigma of 30 samples | at most 3 mV | 1.30 | comparator_offset |
+| Noise at tt, 0.8 V, 85 C | at most 60 uVrms | 56.0 | noise |
+| Noise at ss, 0.75 V, 85 C, wcs passives | at most 60 uVrms | 56.9 | noise |
+| Gain on 10 mismatch samples at slow_cold | 19.4 to 20.6 dB | 20.36 to 20.41 | ac |
+| Offset after calibration, ±30 mV injected, every corner | within ±2.0 mV | -0.31 to 0.26 | calibration |
+| DAC step, code 63 to 64, output offset over 10, typical | 0.57 to 0.69 mV | 0.629 | dac_step |
+| DAC smallest step, 30 mismatch samples | above 0 | 0.59 LSB | dac |
+| Comparator offset, sigma of 30 samples | at most 3 mV | 1.01 | comparator_offset |
 | Comparator decisions at ±5 and ±1 mV, and the latch clear by RST_N | no error | 0 and 0 | comparator |
 | THD bench output swing | 396 to 404 mVppd | 399.7 to 399.9 | thd |
 | Offset, VDDD 90 us before VDDA | within ±2.0 mV | 0.15 | supply_order |
 | Model's noise against the noise deck's (model) | at most 10 % | 1.0 to 1.4 | model |
-| Model's gain at 10 kHz (model) | 19.4 to 20.6 dB | 19.70 to 20.43 | model |
+| Model's gain at 10 kHz (model) | 19.4 to 20.6 dB | 19.67 to 20.40 | model |
 
 The three planted faults are caught: Cf drawn at the Miller capacitor's size fails the corner
-row, an R1 leg drawn 10 um short fails `model_gain`, and a strobe one cycle early fails the logic
-bench. `signoff run signoff/ota.toml` passes DRC, LVS and extraction of the drawn core, its
-layout fault, and its own row, the open-loop gain-bandwidth with the channel's loads (11.8, 11.3
-and 10.3 MHz, at least 10). `make kit-rules` measures two kit rules on the same GDS (LU.b, worst
-13 um against 20, and the wide-metal spacing rules, no violation).
+row, R1's segments drawn 10 um short fail `model_gain` (both redraw the layout from the patched
+netlist), and a strobe one cycle early fails the logic bench.
+
+Each leaf has a configuration of its own, which runs DRC, LVS and extraction of the drawn leaf and
+one row on it alone, and each ends in SIGNOFF PASS in the same `.ci/run`:
+
+| Configuration | Row | Limit | Figure | Area |
+|---|---|---|---|---|
+| `signoff/ota.toml` | open-loop gain-bandwidth, channel loads | at least 10 MHz | 11.76, 11.33, 10.39 | 57,488 um2 |
+| `signoff/rc_network.toml` | R2/(R1 + 200 ohm) at dc | 10.565 to 10.661, 0.5 % of the schematic's | 10.608 to 10.618 | 24,638 um2 |
+| `signoff/trim_dac.toml` | smallest step over 128 codes | above 0 | 0.9997 LSB | 34,326 um2 |
+| `signoff/comparator.toml` | wrong decisions at ±5 and ±1 mV | 0 | 0 | 4,714 um2 |
+| `signoff/bias.toml` | VOCM against VDDA/2 | within ±5 mV | 0.0003 mV | 9,745 um2 |
+
+The OTA's and rc_network's configurations carry the layout faults: the input array wired to one
+side (caught by LVS), and one R2 segment a side drawn 15.35 um long instead of 51.35 um (caught by
+LVS and by the ratio row). `make kit-rules` measures two kit rules on all five GDS files (LU.b,
+worst 10.6 um against 20 in the OTA, and the wide-metal spacing rules, no violation).
 
 `signoff/pending`, which CI prints, keeps two rows of our own: the OTA's gain-bandwidth at the
 hot crossings, below the plan's 10 MHz though the channel's corner holds there, and a gap in the
@@ -102,8 +116,9 @@ release until DONE, about 36 us later.
 
 ## Operation
 
-R1 (39.8 kohm) and R2 (427 kohm, 7 % above ten times R1 plus the source, for the OTA's finite
-loop gain) set the gain, and Cf (1.35 pF) the corner. After RST_N rises, `sar_cal` holds the
+R1 (39.8 kohm, three segments of one rppd unit) and R2 (424.4 kohm, 32 of the same segment, 6 %
+above ten times R1 plus the source, for the OTA's finite loop gain) set the gain, and Cf
+(1.35 pF, four cap_cmim units a side) the corner. After RST_N rises, `sar_cal` holds the
 code at 1000000 for 8 clock cycles, then decides bits 6 to 0 in steps of four cycles. The
 comparator is strobed in the second half of each step's last cycle and read on the rising edge
 that ends the step, while its NOR latch holds the decision. A code above midscale steers net DAC
@@ -133,12 +148,12 @@ review findings and the runs that cover them, and `doc/notes/` one note per desi
 
 | Path | Contents |
 |---|---|
-| `cells/` | one subcircuit a file: `bias`, `ota`, `trim_dac` (generated by `cells/gen_trim_dac.py`), `comparator`, `rc_network`; `giebra_analog` and the channel top `giebra` |
+| `cells/` | one subcircuit a file: `bias`, `ota`, `trim_dac` (generated by `cells/gen_trim_dac.py`), `comparator`, `rc_network` (generated by `cells/gen_rc_network.py`); `giebra_analog` and the channel top `giebra` |
 | `rtl/` | `sar_cal.sv` and its d_cosim wrapper |
 | `model/` | `giebra_model.sv`, the real-number model of the channel and comparator, its response bench, and the record benches under `records/` (doc/model.md) |
-| `layout/` | `ota.py`, which draws the OTA core from the sizes in `cells/ota.spice` |
+| `layout/` | one script a leaf (`ota.py`, `rc_network.py`, `trim_dac.py`, `comparator.py`, `bias.py`), each drawing from the sizes in its netlist, and `draw.py`, the drawing helpers that they share |
 | `benches/` | one plain ngspice deck per row, `thd.py`, the hand-run `pair` and `noise_breakdown` decks, and the logic's command benches `reset.py` and `logic.py` with their Icarus testbenches |
-| `signoff/` | the sign-off configurations (`giebra.toml` for the channel, `ota.toml` for the drawn core), the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`giebra.toml` for the channel, one for each drawn leaf), the locked limits and the pending list |
 | `crossings/` | the crossings' corners, for `make crossings` only |
 | `flow/` | the ORFS configuration and constraints of `sar_cal`, `run.sh`, its OpenSTA script and report reader |
 | `scripts/` | the model bench, the model's records, the kit-rule check, the finger merge of the extraction, the crossing run and the plots |
@@ -160,15 +175,16 @@ The main job, the whole channel at typical from power-up through its own calibra
     make channel
 
 The tests (the logic's Icarus bench, the known answers of the logic command benches' checks, the
-search on a stand-in analog core in ngspice, the tests of the loop, THD, step-gain and crossing-table
-measurements, the comparator offset bench against known offsets, the kit-rule check and finger
-merge on small drawn or typed cases, the flow's report reader on short reports, and the model's
+search on a stand-in analog core in ngspice, the tests of the loop, THD, step-gain, rc ratio and
+crossing-table measurements, the comparator offset bench against known offsets, the kit-rule check, finger
+merge, the DAC's unit placement and the comparator's mirror plan on small drawn or typed cases, the flow's report reader on short reports, and the model's
 response bench, command and record measures against known answers and bad inputs):
 
     make test
 
-`make channel` first builds the Verilator library for d_cosim, draws the OTA core
-(`make layout`, `build/gds/ota.gds`) and extracts it (`make extracted`). `make signoff` runs the
+`make channel` first builds the Verilator library for d_cosim, draws every leaf (`make layout`,
+`build/gds/`) and extracts the OTA and the DAC with their fingers merged (`make extracted`);
+signoff extracts the other leaves itself. `make layout-plots` draws their pictures. `make signoff` runs the
 channel's sign-off; `.ci/run` runs `make test`, `make kit-rules` and `signoff run` on every
 configuration. `make flow` takes about a minute on two cores and leaves
 its reports in `build/flow`. The long records on the model run outside CI and write

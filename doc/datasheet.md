@@ -6,15 +6,16 @@ low-pass near 250 kHz and an input offset trimmed at start-up. It runs its analo
 
 Every figure is marked with where it comes from:
 
-- **Extracted**: the channel with the OTA core drawn by `layout/ota.py` and extracted by Magic
-  (its parallel fingers merged, see `make extracted`), and every other block on its schematic with
-  the kit's junction areas, estimated wire loads and the n-well diodes sized from the drawn wells.
+- **Extracted**: the channel with all five analog leaves drawn by the scripts under `layout/` and
+  extracted by Magic (the OTA's and the DAC's parallel fingers merged, see `make extracted`). The
+  wiring between the leaves, the kit's standard cells that buffer the logic and the diodes of the
+  n-wells on signal nodes (sized from the drawn wells) are still estimated.
 - **Schematic**: a block bench on schematics alone.
 - **Model**: `giebra_model`, the real-number model in Icarus, with its parameters taken from the
   block runs at the same corner (doc/model.md).
 
 Unless a row names another run, the figures are from `signoff run signoff/giebra.toml`
-(SIGNOFF PASS), which leaves them in `build/signoff/giebra/spec/table.md` and each run's log
+(SIGNOFF PASS) in `.ci/run` in a clean clone, which leaves them in `build/signoff/giebra/spec/table.md` and each run's log
 under `build/signoff/giebra/spec/`. Min and Max span the typical (tt, 0.8 V, 27 C), slow_cold
 (ss, 0.75 V, 0 C, wcs passives) and fast_hot (ff, 0.9 V, 85 C, bcs passives) corners and, where a
 row has them, the mismatch samples. Typ is the typical corner. Offsets are at the source,
@@ -24,21 +25,21 @@ referred through each run's own gain.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Gain from the source | 10 kHz | 19.70 | 20.34 | 20.43 | dB | extracted, ac |
-| -3 dB corner | | 203.5 | 244.4 | 301.9 | kHz | extracted, ac |
-| Offset before calibration | 10 mismatch samples a corner, reported only | -2.41 | | 1.95 | mV | extracted, calibration (`offset_before_mv`) |
-| Offset after calibration | 10 mismatch samples a corner | -0.26 | | 0.30 | mV | extracted, calibration |
-| Offset after calibration, ±30 mV injected at INP | no mismatch | -0.32 | | 0.26 | mV | extracted, calibration (row `offset_injected`) |
+| Gain from the source | 10 kHz | 19.66 | 20.31 | 20.40 | dB | extracted, ac |
+| -3 dB corner | | 206.2 | 247.7 | 306.0 | kHz | extracted, ac |
+| Offset before calibration | 10 mismatch samples a corner, reported only | -2.54 | | 0.79 | mV | extracted, calibration (`offset_before_mv`) |
+| Offset after calibration | 10 mismatch samples a corner | -0.37 | | 0.39 | mV | extracted, calibration |
+| Offset after calibration, ±30 mV injected at INP | no mismatch | -0.31 | | 0.26 | mV | extracted, calibration (row `offset_injected`) |
 | THD | 20 kHz, 400 mVppd out within 1 % | | -82.8 | -73.6 | dB | extracted, thd |
-| Input noise | 1 Hz to 250 kHz | 50.0 | 51.5 | 55.3 | uVrms | extracted, noise (.noise) |
-| Input noise, hot | 1 Hz to 250 kHz, 85 C, tt 0.8 V and ss 0.75 V wcs | | 55.9 | 56.8 | uVrms | extracted, noise (rows `noise_hot_typical`, `noise_hot_slow`) |
+| Input noise | 1 Hz to 250 kHz | 50.1 | 51.5 | 55.4 | uVrms | extracted, noise (.noise) |
+| Input noise, hot | 1 Hz to 250 kHz, 85 C, tt 0.8 V and ss 0.75 V wcs | | 56.0 | 56.9 | uVrms | extracted, noise (rows `noise_hot_typical`, `noise_hot_slow`) |
 | Input noise density | 9.95 kHz | 105.9 | 109.3 | 117.2 | nV/rtHz | extracted, noise |
 | VDDA current after calibration | typical, 0.8 V, 27 C | | 140.1 | | uA | extracted, calibration |
 | VDDA current after calibration | slow_cold, fast_hot | 133.4 | | 147.9 | uA | extracted, calibration (injected runs) |
-| Differential phase margin | | 62.8 | 63.3 | 70.5 | deg | extracted, loop |
-| Common-mode phase margin | | 54.7 | 54.7 | 58.7 | deg | extracted, loop |
-| PSRR, differential | 100 kHz, 10 mismatch samples | 69.7 | | 89.0 | dB | extracted, psrr |
-| Gain of a 10 kHz tone after power-up and own calibration | | 19.69 | 20.34 | 20.43 | dB | extracted, channel |
+| Differential phase margin | | 63.2 | 63.7 | 70.9 | deg | extracted, loop |
+| Common-mode phase margin | | 54.2 | 54.2 | 58.3 | deg | extracted, loop |
+| PSRR, differential | 100 kHz, 10 mismatch samples | 60.8 | | 71.9 | dB | extracted, psrr |
+| Gain of a 10 kHz tone after power-up and own calibration | | 19.66 | 20.31 | 20.40 | dB | extracted, channel |
 | Time from reset release to DONE | 1 MHz clock | | 35.5 | | us | extracted, calibration |
 | Offset after calibration, VDDD 90 us before VDDA | typical | | 0.15 | | mV | extracted, supply_order |
 
@@ -56,15 +57,15 @@ comparison.
 
 | Figure | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
-| -3 dB corner, model | 245.8 | 204.5 | 305.0 | model |
-| -3 dB corner, transistors | 244.4 | 203.5 | 301.9 | extracted |
-| Difference (row `model_corner`, at most 5 %) | 0.59 % | 0.48 % | 1.03 % | model |
-| Gain at 10 kHz, model | 20.342 | 20.431 | 19.697 | model |
+| -3 dB corner, model | 247.5 | 206.0 | 306.7 | model |
+| -3 dB corner, transistors | 247.7 | 206.2 | 306.0 | extracted |
+| Difference (row `model_corner`, at most 5 %) | 0.08 % | 0.11 % | 0.24 % | model |
+| Gain at 10 kHz, model | 20.309 | 20.398 | 19.666 | model |
 | Input noise, 1 Hz to 250 kHz, model | 50.9 | 49.3 | 54.8 | model |
-| Difference from the noise deck (row `model_noise`, at most 10 %) | 1.1 % | 1.4 % | 1.0 % | model |
-| R1, R2 (kohm) | 39.8, 426.1 | 43.6, 466.7 | 36.2, 387.8 | schematic, rc_network |
-| Cf, Cin (pF) | 1.35, 5.71 | 1.49, 5.62 | 1.22, 5.92 | schematic, extracted OTA |
-| OTA A0, wu, second pole | 497, 12.6 MHz, 2.95 MHz | 889, 12.1 MHz, 3.18 MHz | 114, 11.4 MHz, 2.48 MHz | extracted, OTA open loop |
+| Difference from the noise deck (row `model_noise`, at most 10 %) | 1.2 % | 1.4 % | 1.0 % | model |
+| R1, R2 (kohm) | 39.8, 424.4 | 43.6, 464.7 | 36.2, 386.3 | extracted, rc_network |
+| Cf, Cin (pF) | 1.35, 5.69 | 1.49, 5.61 | 1.22, 5.85 | extracted rc_network and OTA |
+| OTA A0, wu, second pole | 497, 12.6 MHz, 2.88 MHz | 888, 12.1 MHz, 3.11 MHz | 114, 11.4 MHz, 2.42 MHz | extracted, OTA open loop |
 | OTA input noise, white and at 1 Hz (nV/rtHz) | 74.6, 5640 | 71.0, 5565 | 82.0, 5807 | extracted, OTA .noise |
 
 ![Gain from the source at the three corners, transistors and model](plots/response.png)
@@ -80,9 +81,9 @@ way, plus the comparator's offset over 10.
 
 | Corner | Offset after calibration, 10 mismatch samples | Trim range at the source | Step, code 63 to 64 | Source |
 |---|---|---|---|---|
-| typical | -0.26 to 0.19 mV | -38.3 to +38.6 mV | 0.606 mV | extracted, calibration; model, `make model-trim` |
-| slow_cold | -0.24 to 0.30 mV | -35.3 to +35.6 mV | 0.558 mV | extracted, calibration; model, `make model-trim` |
-| fast_hot | -0.25 to 0.26 mV | -42.7 to +43.0 mV | 0.675 mV | extracted, calibration; model, `make model-trim` |
+| typical | -0.37 to 0.30 mV | -38.3 to +38.6 mV | 0.606 mV | extracted, calibration; model, `make model-trim` |
+| slow_cold | -0.18 to 0.33 mV | -35.3 to +35.6 mV | 0.558 mV | extracted, calibration; model, `make model-trim` |
+| fast_hot | -0.14 to 0.39 mV | -42.7 to +43.0 mV | 0.675 mV | extracted, calibration; model, `make model-trim` |
 
 The range and the step are the model's transfer over all 128 codes with the `dac` run's
 currents at each corner (doc/records/model-trim.md). The step follows the pair's gm_b, which
@@ -169,28 +170,75 @@ current mismatch to the output.
 | Figure | Typical | Source |
 |---|---|---|
 | Input pair eta, gm_b/ID of one half device at 15 uA | 0.20, 2.38 per volt | schematic, `signoff sim signoff/giebra.toml pair` |
-| OTA open-loop wu, gain-bandwidth at 1 MHz, channel loads | 11.8 MHz (10.3 at fast_hot) | extracted, `signoff run signoff/ota.toml` |
-| OTA core area | 59,150 um2 | drawn, `signoff run signoff/ota.toml` |
-| DAC unit current (w=1u, l=9.2u) | 19.7 nA (18.4 slow_cold, 21.0 fast_hot) | schematic, dac (`i_unit_na`) |
-| DAC half element, two units in series | 9.9 nA, 0.50 of a unit | schematic, dac (`i_half_na`) |
-| DAC step, code 63 to 64, output offset over 10 | 0.631 mV | extracted, dac_step (row `dac_step`) |
-| DAC smallest step over 128 codes, 30 mismatch samples | 0.68 LSB | schematic, dac (row `dac_monotonic_samples`) |
-| Comparator decision delay | 4.7 ns (6.6 ns at slow_cold) | schematic, comparator |
-| Comparator offset sigma, 30 mismatch samples | 1.30 mV (0.13 mV at the channel input) | schematic, comparator_offset (row `comparator_sigma`) |
-| Comparator latch clear by RST_N | Q low 1 us after RST_N falls | schematic, comparator (row `comparator_clear`) |
-| Bias block VDDA current | 3.0 uA | schematic, `signoff sim signoff/giebra.toml bias` |
+| OTA open-loop wu, gain-bandwidth at 1 MHz, channel loads | 11.76 MHz (10.39 at fast_hot) | extracted, `signoff run signoff/ota.toml` |
+| DAC unit current (w=1u, l=9.2u) | 19.7 nA (18.4 slow_cold, 21.0 fast_hot) | extracted, dac (`i_unit_na`) |
+| DAC half element, two units in series | 9.9 nA, 0.50 of a unit | extracted, dac (`i_half_na`) |
+| DAC step, code 63 to 64, output offset over 10 | 0.629 mV (0.585 slow_cold, 0.650 fast_hot) | extracted, dac_step (row `dac_step`, and the `model` bench at the other corners) |
+| DAC smallest step over 128 codes, 30 mismatch samples | 0.59 LSB | extracted, dac (row `dac_monotonic_samples`) |
+| Comparator decision delay | 11.0 ns (16.6 ns at slow_cold) | extracted, comparator |
+| Comparator offset sigma, 30 mismatch samples | 1.01 mV (0.10 mV at the channel input) | extracted, comparator_offset (row `comparator_sigma`) |
+| Comparator latch clear by RST_N | Q low 1 us after RST_N falls | extracted, comparator (row `comparator_clear`) |
+| Bias block VDDA current | 3.0 uA | extracted, `signoff sim signoff/giebra.toml bias --corner typical` |
+| VOCM against VDDA/2 | -0.0003 mV | extracted, `signoff run signoff/bias.toml` (row `bias_vocm`) |
+| R2/(R1 + 200 ohm) | 10.613 (10.618 slow_cold, 10.608 fast_hot) | extracted, `signoff run signoff/rc_network.toml` (row `ratio`) |
 
 The comparator's decision noise has no transistor figure, since ngspice's devices are silent in a
 transient and a .noise run of a regenerating latch means nothing. The model takes an assumed
 0.3 mV at the output, which no run gives (doc/model.md). In the logic bench the channel's own
 output noise, 0.88 mV over the model's band, outweighs it.
 
+## Layout
+
+Every analog leaf is drawn by a short klayout.db script of its own under `layout/` (`make layout`),
+which reads each device's size from the leaf's netlist and places the kit's PCells one at a time,
+with the wiring on fixed tracks and one spine a net. Each leaf's configuration runs DRC, LVS and
+extraction with one row on the leaf alone, and every row of the channel simulates the five
+extractions. `make kit-rules` measures LU.b and the wide-metal spacing rules on all five.
+
+| Leaf | Matching | Size | Area | Wiring capacitance |
+|---|---|---|---|---|
+| `ota` | input wells as a common-centroid quad, loads interdigitated, dummies at the ends of every load, mirror and tail row | 176.8 x 325.2 um | 57,488 um2 | 3,135 fF |
+| `rc_network` | R1 and R2 from one 51.35 um rppd segment, R1's three among R2's 32 about a shared centroid, dummy segments at the ends; Cf as four units a side, A B B A over B A A B, in a ring of 16 dummies | 161.9 x 152.2 um | 24,638 um2 | 951 fF |
+| `trim_dac` | each bit's units point-symmetric about the array's centre, bit 0 and the half element at the centre, a ring of dummy units | 251.4 x 136.6 um | 34,326 um2 | 2,088 fF |
+| `comparator` | mirror-symmetric halves, input pair A B B A / B A A B with dummies | 77.3 x 61.0 um | 4,714 um2 | 333 fF |
+| `bias` | mirror units A B B A with dummies, the VOCM strings as halves A B B A between dummy strings | 113.2 x 86.1 um | 9,745 um2 | 393 fF |
+
+The five leaves take 130,911 um2, and the logic's core (100.8 x 102.06 um) another 10,288 um2, so
+the channel comes to about 0.141 mm2 before its top-level wiring, which is not drawn. Filling the
+OTA's short rows with its capacitors and Rz, and adding the row-end dummies, took its area from
+59,150 to 57,488 um2. The sizes are printed by `make layout`, the areas and wiring capacitances are the
+`area_um2` and `wiring_fF` figures of each leaf's configuration in the same `.ci/run`. Every N+ area lies within 10.6 um of a substrate tie.
+
+Mismatch survives the extraction. Magic extracts each finger as a device of its own, and the
+merge of the OTA's and the DAC's fingers keeps the whole area of the merged fingers in w and ng,
+never in m, so the kit's Pelgrom terms still see each device's own area. The samples cannot be
+matched one by one, because the extracted netlists draw their mismatch in another device order.
+
+| Figure, 30 mismatch samples at typical | Leaves on schematic | Every leaf extracted |
+|---|---|---|
+| Comparator offset sigma (row `comparator_sigma`) | 1.30 mV | 1.01 mV |
+| DAC smallest step, worst sample (row `dac_monotonic_samples`) | 0.56 LSB | 0.59 LSB |
+| Offset after calibration, 10 samples at each of three corners (row `offset`) | -0.31 to 0.40 mV, sigma 0.20 | -0.37 to 0.39 mV, sigma 0.18 |
+| Offset before calibration, the same samples | sigma 1.41 mV | sigma 1.18 mV |
+
+The left column is a `signoff run signoff/giebra.toml` with only the OTA and the bias block drawn
+and the other three leaves on their schematics, the right one the run of the main figures. The
+drawn comparator's lower sigma is not explained by a run. Its decision nodes carry 32 to 38 fF of
+wiring each, so it decides more slowly (11.0 ns at typical, against 4.6 ns for its schematic without wire
+loads in `signoff sim signoff/giebra.toml comparator --schematic`) with more gain ahead of the
+latch, which may be the cause.
+
 ![Drawn OTA core](plots/ota_layout.png)
 
-The OTA core is drawn by `layout/ota.py` (`make layout`), which reads every device's size from
-`cells/ota.spice`. The four input wells form a common-centroid quad, the loads are interdigitated
-with dummies at the ends, and every N+ area lies within 13 um of a substrate tie
-(`make kit-rules`). `signoff run signoff/ota.toml` passes DRC and LVS.
+![Drawn rc_network](plots/rc_network_layout.png)
+
+![Drawn trim DAC](plots/trim_dac_layout.png)
+
+![Drawn comparator](plots/comparator_layout.png)
+
+![Drawn bias block](plots/bias_layout.png)
+
+The layout pictures are drawn by `scripts/plot_layout.py` (`make layout-plots`).
 
 The plots are drawn by `scripts/plot_datasheet.py` (`make plots`) from the data that the `ac`,
 `channel`, `model` and `noise` benches and the model records write.

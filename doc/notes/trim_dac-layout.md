@@ -56,8 +56,8 @@ of the `dac` bench over the 128 codes without mismatch.
 
 ## In the channel
 
-`signoff/giebra.toml` gives the cell its layout key, so every channel row simulates Magic's flat
-extraction, one device for each unit. The mismatch of the units survives it. The runs below are at
+The first runs below gave the cell only its layout key, so the channel's rows simulated Magic's
+flat extraction, one device for each unit. The mismatch of the units survives it. The runs below are at
 typical, and sample N of each uses seed N. The same seed does not give the same draw for each
 unit on the schematic and on the extraction, because the extraction numbers its devices in
 another order, so the samples compare as sets.
@@ -79,5 +79,6 @@ units of each bit into one device (257 devices become 26) whose width, and so wh
 is the whole bit's, and joins the 60 dummies into one. The same 13 runs then took 9.7 minutes, and
 30 `dac` samples read a midscale sigma of 3.75 nA, a full-scale sigma of 30.5 nA and a worst step
 of 0.506 LSB (sample 27). The units of a bit always switch together, so only their sum matters,
-and its spread is kept. The channel's rows do not use the merged netlist yet, because the
-Makefile's `extracted` target builds only the OTA's.
+and its spread is kept. `make extracted` now builds the merged netlist, and the cell's
+`extracted` key in `signoff/giebra.toml` gives it to every channel row. In the sign-off run the
+worst of the 30 samples reads 0.59 LSB.
