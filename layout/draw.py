@@ -466,8 +466,9 @@ def mirrored(nets, sides):
     return first + middle + second[::-1]
 
 
-def wire(canvas, rows, ports, sides=((), ())):
-    """Rows from the bottom up, each with the channel of tracks above it, and one spine for each net at the right."""
+def route(canvas, rows, sides=((), ())):
+    """Rows from the bottom up, each with the channel of tracks above it, and one spine for each net at
+    the right; returns each net's spine as (x, bottom, top)."""
     y, tracks = 0, {}
     right = max(row.width for row in rows)
     for row in rows:
@@ -493,13 +494,18 @@ def wire(canvas, rows, ports, sides=((), ())):
             canvas.rect("metal4", start - WIRE // 2, level - WIRE // 2, x + WIRE // 2, level + WIRE // 2)
             canvas.square("via3", x, level, VIA)
         canvas.rect("metal3", x - WIRE // 2, min(levels) - PAD, x + WIRE // 2, max(levels) + PAD)
-        spines[net] = (x, (min(levels) + max(levels)) // 2)
+        spines[net] = (x, min(levels) - PAD, max(levels) + PAD)
+    return spines
 
+
+def wire(canvas, rows, ports, sides=((), ())):
+    """route, with each port's label at the middle of its spine."""
+    spines = route(canvas, rows, sides)
     for port in ports:
         if port not in spines:
             raise LayoutError(f"the port {port} reaches no device")
-        canvas.text(PORT_TEXT, port, *spines[port])
-
+        x, bottom, top = spines[port]
+        canvas.text(PORT_TEXT, port, x, (bottom + top) // 2)
 
 
 def dummy(plan, like, net):
@@ -508,6 +514,7 @@ def dummy(plan, like, net):
     fingers = int(element.params.get("ng", "1"))
     kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}[element.model]
     return MosSlot(plan.layout, f"{like} dummy", kind, [net] * 3, element.size("w") // fingers, element.size("l"), 1, 1)
+
 
 def run(script, netlist, top, floorplan, sides=((), ()), report=None):
     """Reads top from netlist, draws floorplan's rows and writes build/gds/TOP.gds; exits 1 on a LayoutError."""
@@ -557,37 +564,6 @@ class GridSlot(MosSlot):
                 canvas.rect("metal1", contact - half, base + GATE_M1[0], contact + half, base + GATE_M1[1])
             y += part.height + 400
         return drops
-
-
-def route(canvas, rows, sides=((), ())):
-    """As wire, without port labels: returns each net's spine as (x, bottom, top)."""
-    y, tracks = 0, {}
-    right = max(row.width for row in rows)
-    for row in rows:
-        drops = row.draw(canvas, canvas.layout, y)
-        top = y + row.height
-        nets = mirrored({drop.net for drop in drops}, sides)
-        levels = {net: top + CHANNEL_MARGIN + WIRE // 2 + PITCH * index for index, net in enumerate(nets)}
-        for drop in drops:
-            level = levels[drop.net]
-            canvas.rect("metal3", drop.x - WIRE // 2, drop.y - PAD // 2, drop.x + WIRE // 2, level + WIRE // 2)
-            canvas.square("via3", drop.x, level, VIA)
-        for net in nets:
-            start = min(drop.x for drop in drops if drop.net == net)
-            tracks.setdefault(net, []).append((start, levels[net]))
-        channel = 2 * CHANNEL_MARGIN + PITCH * len(nets)
-        y = top + max(channel, ROW_GAP)
-
-    spines = {}
-    for index, net in enumerate(mirrored(set(tracks), sides)):
-        x = right + SPINE_GAP + PITCH * index
-        levels = [level for _, level in tracks[net]]
-        for start, level in tracks[net]:
-            canvas.rect("metal4", start - WIRE // 2, level - WIRE // 2, x + WIRE // 2, level + WIRE // 2)
-            canvas.square("via3", x, level, VIA)
-        canvas.rect("metal3", x - WIRE // 2, min(levels) - PAD, x + WIRE // 2, max(levels) + PAD)
-        spines[net] = (x, min(levels) - PAD, max(levels) + PAD)
-    return spines
 
 
 class MirrorPlan(Floorplan):

@@ -81,7 +81,7 @@ def write(corners, rows, results, target, command):
         "# Crossings",
         "",
         "Each block's shortest benches at the crossings of the specification's ranges that the locked",
-        "corners do not reach, on the schematic with the drawn OTA core extracted. Written by",
+        "corners do not reach, with every analog leaf drawn and extracted. Written by",
         f"`{command}` (scripts/crossings.py); every figure below comes from that run. A row marked",
         "**not met** failed at that crossing, and an empty cell means the bench gave no value there.",
         "",

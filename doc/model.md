@@ -43,19 +43,19 @@ The trim table is referred to zero DAC current, so its zero lies between codes 6
 
 ## Model bench
 
-`scripts/model_bench.py` is the command bench `model` in signoff/giebra.toml. At each corner it runs the block decks above on `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the OTA is its extraction, writes the parameter file, and runs the model in model/model_response_tb.sv. That bench drives sines whose periods are whole numbers of 10 ns steps, reads the amplitude by correlation over whole cycles, and takes the corner 3 dB below the 10 kHz gain, as the ac deck does, by bisection on the period with interpolation in log frequency. Its known answer is an RC alone (tests/model), within 0.5 % of 1/(2 pi R C). The command then runs the transistor channel's ac and noise decks for the comparison figures only. A failed or stopped simulation, an error line in a log, or a missing or non-finite figure makes it exit 1.
+`scripts/model_bench.py` is the command bench `model` in signoff/giebra.toml. At each corner it runs the block decks above on `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so every leaf is its extraction, writes the parameter file, and runs the model in model/model_response_tb.sv. That bench drives sines whose periods are whole numbers of 10 ns steps, reads the amplitude by correlation over whole cycles, and takes the corner 3 dB below the 10 kHz gain, as the ac deck does, by bisection on the period with interpolation in log frequency. Its known answer is an RC alone (tests/model), within 0.5 % of 1/(2 pi R C). The command then runs the transistor channel's ac and noise decks for the comparison figures only. A failed or stopped simulation, an error line in a log, or a missing or non-finite figure makes it exit 1.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| model f3db_khz | 245.83 | 204.50 | 305.00 |
-| channel f3db_khz (ac deck) | 244.39 | 203.52 | 301.90 |
-| f3db_error_pct | 0.59 | 0.48 | 1.03 |
-| model gain_db | 20.342 | 20.431 | 19.697 |
-| channel gain_db | 20.342 | 20.431 | 19.695 |
-| model vn_in_uvrms | 50.93 | 49.33 | 54.81 |
-| channel vn_in_uvrms (noise deck) | 51.52 | 50.03 | 55.34 |
-| noise_error_pct | 1.1 | 1.4 | 1.0 |
+| model f3db_khz | 247.50 | 205.96 | 306.74 |
+| channel f3db_khz (ac deck) | 247.70 | 206.19 | 306.01 |
+| f3db_error_pct | 0.08 | 0.11 | 0.24 |
+| model gain_db | 20.309 | 20.398 | 19.666 |
+| channel gain_db | 20.309 | 20.398 | 19.665 |
+| model vn_in_uvrms | 50.94 | 49.34 | 54.81 |
+| channel vn_in_uvrms (noise deck) | 51.54 | 50.06 | 55.36 |
+| noise_error_pct | 1.2 | 1.4 | 1.0 |
 
-These come from `signoff run signoff/giebra.toml`, each corner about 41 s on one core. The noise deck's sweep ends at 250 kHz itself since that run; before it, the deck stopped at 224 kHz and read 48.96, 47.53 and 52.60 uVrms, 4 % below the model.
+These come from `signoff run signoff/giebra.toml` in `.ci/run`, with every leaf drawn and extracted. With only the OTA drawn the corner error was 0.59, 0.48 and 1.03 %. The noise deck's sweep ends at 250 kHz itself since that run; before it, the deck stopped at 224 kHz and read 48.96, 47.53 and 52.60 uVrms, 4 % below the model.
 
 The comparator's decision noise has no transistor bench, because ngspice has no transient device noise, so `cmp_noise_mv` is the command's `--comparator-noise-mv` argument (0.3 mV). The model bench runs with noise off, so none of its figures depend on it.
