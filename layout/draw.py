@@ -366,6 +366,8 @@ class Row:
 
 
 class Floorplan:
+    slot = MosSlot
+
     def __init__(self, layout, elements, netlist):
         self.layout, self.elements, self.netlist, self.placed = layout, elements, netlist, set()
 
@@ -385,7 +387,7 @@ class Floorplan:
         width, length, fingers = element.size("w"), element.size("l"), int(element.params.get("ng", "1"))
         if width % fingers:
             raise LayoutError(f"{name}: w={micro(width)} does not split into {fingers} equal fingers")
-        return MosSlot(self.layout, name, kinds[element.model], element.nets[:3], width // fingers, length, fingers)
+        return self.slot(self.layout, name, kinds[element.model], element.nets[:3], width // fingers, length, fingers)
 
     def unit(self, name, nets):
         """One finger of name, as a device of its own, for interdigitation."""
@@ -570,6 +572,8 @@ class MirrorPlan(Floorplan):
     """A floorplan of one half whose mirror image holds each device's twin, the same device with
     every net of one side swapped for its partner on the other."""
 
+    slot = GridSlot
+
     def __init__(self, layout, elements, netlist, sides):
         super().__init__(layout, elements, netlist)
         self.partner = dict(zip(sides[0], sides[1]))
@@ -587,16 +591,6 @@ class MirrorPlan(Floorplan):
         if len(matches) != 1:
             raise LayoutError(f"{name} has {len(matches)} mirror twins in {self.netlist.name}, not one")
         return matches[0].name
-
-    def mos(self, name):
-        element = self.take(name)
-        kinds = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
-        if element.model not in kinds:
-            raise LayoutError(f"{name} is a {element.model}, not a low-voltage MOS")
-        width, length, fingers = element.size("w"), element.size("l"), int(element.params.get("ng", "1"))
-        if width % fingers:
-            raise LayoutError(f"{name}: w={micro(width)} does not split into {fingers} equal fingers")
-        return GridSlot(self.layout, name, kinds[element.model], element.nets[:3], width // fingers, length, fingers)
 
     def pair(self, name):
         """name in this half, and its twin, placed by the mirror image."""
