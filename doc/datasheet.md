@@ -88,11 +88,13 @@ way, plus the comparator's offset over 10.
 The range and the step are the model's transfer over all 128 codes with the `dac` run's
 currents at each corner (doc/records/model-trim.md). The step follows the pair's gm_b, which
 falls with temperature, so the range is narrowest at slow_cold. An offset beyond the range ends
-at code 0 or 127 with the rest left, and DONE still rises. On ten mismatch samples of the DAC a
-corner the smallest step is 0.77 of the mean, the worst DNL 0.29 step and the worst INL 0.21
-step.
+at code 0 or 127 with the rest left, and DONE still rises. On ten mismatch samples of the drawn
+DAC a corner the smallest step is 0.63 of the mean, the worst DNL 0.37 step and the worst INL 0.21
+step (`make model-trim` with every leaf extracted).
 
-On the model, `make model-calibration` (doc/records/model-calibration.md) ran 10,000
+The calibration and noise records below were made with only the OTA drawn, and were not run
+again once the other leaves were drawn. On the model, `make model-calibration`
+(doc/records/model-calibration.md) ran 10,000
 calibrations a corner on ten mismatch samples of the DAC, with the model's noise on and a
 comparator offset drawn with the 1.30 mV sigma of row `comparator_sigma`. Of the 8,000 offsets a
 corner drawn from the transistors' spread before trim (1.36 to 1.46 mV sigma, the calibration
