@@ -123,12 +123,14 @@ sar-search: $(COSIM_LIB)
 	BUILD=$(BUILD) tests/logic/run_sar_search.sh
 
 # Long records on the model, outside CI; each writes doc/records/, failures too.
-# The calibration record needs the transistor calibration samples of a signoff run (make signoff).
-model-calibration: extracted
-	python3 scripts/model_records.py calibration
+# The calibration record first runs the calibration bench's transistor samples at each corner.
+RECORD_JOBS ?= 8
+
+model-calibration: cosim extracted
+	python3 scripts/model_records.py calibration -j $(RECORD_JOBS)
 
 model-trim: extracted
-	python3 scripts/model_records.py trim
+	python3 scripts/model_records.py trim -j $(RECORD_JOBS)
 
 model-noise: extracted
-	python3 scripts/model_records.py noise
+	python3 scripts/model_records.py noise -j $(RECORD_JOBS)

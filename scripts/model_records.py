@@ -30,8 +30,8 @@ CASES_PER_SAMPLE = 1000
 SPREAD_SHARE = 0.8
 WIDE_MV = 50.0
 
-# row comparator_sigma: comparator_offset bench, 30 mismatch samples at typical
-COMPARATOR_SIGMA_MV = 1.30
+# row comparator_sigma: comparator_offset bench, 30 mismatch samples at typical, drawn comparator
+COMPARATOR_SIGMA_MV = 1.01
 
 NOISE_RECORDS = 3
 NOISE_SAMPLE_NS = 250
@@ -213,12 +213,21 @@ def header(title, command):
     lines = [f"# {title}", "", f"Written by `{command}` (scripts/model_records.py) on commit {state}."]
     if "--reuse" in sys.argv:
         lines[-1] += (" The simulations were kept from an earlier run of the same record, whose parameter and case "
-                      "files were checked to be the same, and only the figures were worked out again.")
+                      "files were checked to be the same, and only the figures were worked out again; the calibration "
+                      "record's transistor samples were kept unchecked.")
     return lines + [""]
 
 
+def transistor_spread(corner, jobs, work, reuse):
+    """Runs the calibration bench's mismatch samples at a corner; the sigma of their offset before trim."""
+    out = work / f"transistors_{corner}"
+    folder = out / "spec" / "calibration"
+    if not (reuse and folder.is_dir()):
+        signoff_sim("calibration", corner, out, jobs)
+    return spread_before(folder, corner)
+
+
 def record_calibration(jobs, reuse=False):
-    spread_folder = ROOT / "build" / "signoff" / "giebra" / "spec" / "calibration"
     sources = [ROOT / "model" / "giebra_model.sv", ROOT / "rtl" / "sar_cal.sv", ROOT / "model" / "records" / "calibration_tb.sv"]
     binary = compile_bench("calibration", sources, WORK / "calibration")
     lines = header("Calibration on the model", "make model-calibration")
@@ -228,17 +237,17 @@ def record_calibration(jobs, reuse=False):
         f"The model's other parameters are those of the `model` bench at the corner, with its noise on "
         f"(the channel's noise and the comparator's decision noise) and a step of {RECORD_STEP_NS} ns. "
         f"{SPREAD_SHARE:.0%} of the source offsets are drawn from a normal spread with the sigma of "
-        f"`offset_before_mv` over the transistor calibration samples of the last `signoff run` "
-        f"(build/signoff/giebra/spec/calibration), and the rest evenly over ±{WIDE_MV:g} mV, across the "
+        f"`offset_before_mv` over the calibration bench's transistor mismatch samples at the corner, "
+        f"run first by this record with `signoff sim signoff/giebra.toml calibration --corner CORNER`, and the rest evenly over ±{WIDE_MV:g} mV, across the "
         f"trim range and beyond it. Each search also gets a comparator offset drawn with the "
-        f"{COMPARATOR_SIGMA_MV} mV sigma of row comparator_sigma. The residual is read at the source "
+        f"{COMPARATOR_SIGMA_MV} mV sigma of row comparator_sigma on the drawn comparator. The residual is read at the source "
         f"with the noise off, through the gain that a 4 mV step gives in the same run.",
         "",
     ]
     summary = ["| Corner | Spread before trim (sigma) | Spread cases | Within ±2 mV | Within ±1 mV | Residual sigma | Worst residual | Wide cases in range, within ±2 mV | Beyond range, code 0 or 127 |", "|---|---|---|---|---|---|---|---|---|"]
     details, failures, edges_missed = [], [], []
     edges = [x / 4 for x in range(-8, 9)]
-    spreads = {corner: spread_before(spread_folder, corner) for corner in CORNERS}
+    spreads = {corner: transistor_spread(corner, jobs, WORK / "calibration", reuse) for corner in CORNERS}
     for corner in CORNERS:
         sigma_before, count_before = spreads[corner]
         parameters, _, nominal_levels = corner_model(corner, jobs, WORK / "calibration")

@@ -53,7 +53,7 @@ def response(out):
     axes.set_ylim(-20, 25)
     axes.set_xlabel("frequency (kHz)")
     axes.set_ylabel("gain from the source (dB)")
-    axes.set_title("Giebra response, extracted OTA (lines) and model (dots)")
+    axes.set_title("Giebra response, every leaf extracted (lines) and model (dots)")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
@@ -61,25 +61,26 @@ def response(out):
 
 
 def offsets(out):
-    """Offset before and after calibration: transistor samples of the signoff run, model record."""
+    """Offset before and after calibration: the calibration record's transistor samples and its model cases."""
     figure, (left, right) = plt.subplots(1, 2, figsize=(7, 3.4))
     for index, corner in enumerate(CORNERS):
         before, after = [], []
-        for name in sorted(os.listdir(f"{RUNS}/giebra/spec/calibration")):
+        samples = f"build/records/calibration/transistors_{corner}/spec/calibration"
+        for name in sorted(os.listdir(samples)):
             if not re.fullmatch(f"{corner}_sample_\\d+", name):
                 continue
-            text = open(f"{RUNS}/giebra/spec/calibration/{name}/run.log").read()
+            text = open(f"{samples}/{name}/run.log").read()
             before.append(float(re.search(r"^offset_before_mv\s*=\s*(\S+)", text, re.M).group(1)))
             after.append(float(re.search(r"^offset_mv\s*=\s*(\S+)", text, re.M).group(1)))
         if not before:
-            raise ValueError(f"no calibration samples at {corner} in {RUNS}/giebra")
+            raise ValueError(f"no calibration samples at {corner} in {samples}")
         left.plot(before, after, "o", markersize=3, color=f"C{index}", label=corner)
         rows = columns(f"build/records/calibration/{corner}_outcomes.txt")
         spread = [residual for residual, kind in zip(rows[4], rows[2]) if kind == 1]
         right.hist(spread, bins=[x / 8 for x in range(-12, 13)], histtype="step", color=f"C{index}", label=corner)
     left.set_xlabel("before calibration (mV)")
     left.set_ylabel("after calibration (mV)")
-    left.set_title("transistors, extracted OTA", fontsize=9)
+    left.set_title("transistors, every leaf extracted", fontsize=9)
     left.grid(True, linewidth=0.3)
     left.legend(fontsize=7)
     right.set_xlabel("after calibration (mV)")
