@@ -518,16 +518,31 @@ def dummy(plan, like, net):
     return MosSlot(plan.layout, f"{like} dummy", kind, [net] * 3, element.size("w") // fingers, element.size("l"), 1, 1)
 
 
+def begin(netlist, top):
+    """Removes build/gds/TOP.gds, so that a failed run leaves no older drawing for the checks to
+    find, and reads top from netlist: the output's path, the ports, the elements, and an empty
+    layout with its top cell."""
+    output = ROOT / "build" / "gds" / f"{top}.gds"
+    output.unlink(missing_ok=True)
+    ports, elements = read_subcircuit(netlist, top)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return output, ports, elements, layout, layout.create_cell(top)
+
+
+def finish(output, layout, cell, plan):
+    """Writes the drawing and says its size and how many devices it holds."""
+    output.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(output))
+    box = cell.dbbox()
+    print(f"wrote {output.relative_to(ROOT)}: {box.width():.1f} x {box.height():.1f} um, "
+          f"{box.width() * box.height():.0f} um2, {len(plan.placed)} devices")
+
+
 def run(script, netlist, top, floorplan, sides=((), ()), report=None):
     """Reads top from netlist, draws floorplan's rows and writes build/gds/TOP.gds; exits 1 on a LayoutError."""
-    output = ROOT / "build" / "gds" / f"{top}.gds"
     try:
-        # A failed run must leave no older drawing behind for the checks to find.
-        output.unlink(missing_ok=True)
-        ports, elements = read_subcircuit(netlist, top)
-        layout = db.Layout()
-        layout.dbu = 0.001
-        cell = layout.create_cell(top)
+        output, ports, elements, layout, cell = begin(netlist, top)
         canvas = Canvas(layout, cell)
 
         plan = Floorplan(layout, elements, netlist)
@@ -536,11 +551,7 @@ def run(script, netlist, top, floorplan, sides=((), ()), report=None):
         plan.check_bulks()
         wire(canvas, rows, ports, sides)
 
-        output.parent.mkdir(parents=True, exist_ok=True)
-        layout.write(str(output))
-        box = cell.dbbox()
-        print(f"wrote {output.relative_to(ROOT)}: {box.width():.1f} x {box.height():.1f} um, "
-              f"{box.width() * box.height():.0f} um2, {len(plan.placed)} devices")
+        finish(output, layout, cell, plan)
         if report:
             report(rows)
     except LayoutError as problem:
@@ -632,13 +643,8 @@ def run_mirrored(script, netlist, top, half, centre, sides, straps):
     """Draws half's rows on the left, their mirror image on the right with each side's nets swapped,
     the spines of both between them, and centre's groups (left, right) in a row below, joined to the
     spines by Metal4 straps in a channel of their own, in the order straps gives from the bottom up. Writes build/gds/TOP.gds; exits 1 on a LayoutError."""
-    output = ROOT / "build" / "gds" / f"{top}.gds"
     try:
-        output.unlink(missing_ok=True)
-        ports, elements = read_subcircuit(netlist, top)
-        layout = db.Layout()
-        layout.dbu = 0.001
-        cell = layout.create_cell(top)
+        output, ports, elements, layout, cell = begin(netlist, top)
         canvas = Canvas(layout, cell)
         plan = MirrorPlan(layout, elements, netlist, sides)
 
@@ -718,11 +724,7 @@ def run_mirrored(script, netlist, top, half, centre, sides, straps):
             else:
                 raise LayoutError(f"the port {port} reaches no device")
 
-        output.parent.mkdir(parents=True, exist_ok=True)
-        layout.write(str(output))
-        box = cell.dbbox()
-        print(f"wrote {output.relative_to(ROOT)}: {box.width():.1f} x {box.height():.1f} um, "
-              f"{box.width() * box.height():.0f} um2, {len(plan.placed)} devices")
+        finish(output, layout, cell, plan)
     except LayoutError as problem:
         print(f"{script}: {problem}", file=sys.stderr)
         sys.exit(1)
