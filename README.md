@@ -188,9 +188,9 @@ signoff extracts the other leaves itself. `make layout-plots` draws their pictur
 channel's sign-off; `.ci/run` runs `make test`, `make kit-rules` and `signoff run` on every
 configuration. `make flow` takes about a minute on two cores and leaves
 its reports in `build/flow`. The long records on the model run outside CI and write
-`doc/records/`, failures too: `make model-calibration` (30,000 calibrations, about an hour on
-five cores, after a `make signoff` whose calibration samples give the spread before trim),
+`doc/records/`, failures too: `make model-calibration` (the calibration bench's transistor
+samples at each corner for the spread before trim, then 30,000 calibrations, 57 minutes on 8 cores with the noise record beside it),
 `make model-trim` (the 128-code transfer on 33 DAC transfers, a few minutes) and
-`make model-noise` (three noise records of 0.1 s, about 40 minutes on three cores).
+`make model-noise` (three noise records of 0.1 s, 22 minutes on three cores).
 `make crossings` (outside CI, about 20 minutes on 8 cores) rewrites
 `doc/crossings.md`.

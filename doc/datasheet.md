@@ -92,22 +92,22 @@ at code 0 or 127 with the rest left, and DONE still rises. On ten mismatch sampl
 DAC a corner the smallest step is 0.63 of the mean, the worst DNL 0.37 step and the worst INL 0.21
 step (`make model-trim` with every leaf extracted).
 
-The calibration and noise records below were made with only the OTA drawn, and were not run
-again once the other leaves were drawn. On the model, `make model-calibration`
-(doc/records/model-calibration.md) ran 10,000
+The calibration and noise records below were run again with every leaf drawn and extracted. On
+the model, `make model-calibration` (doc/records/model-calibration.md) ran 10,000
 calibrations a corner on ten mismatch samples of the DAC, with the model's noise on and a
-comparator offset drawn with the 1.30 mV sigma of row `comparator_sigma`. Of the 8,000 offsets a
-corner drawn from the transistors' spread before trim (1.36 to 1.46 mV sigma, the calibration
-samples of the signoff run), every one ended within ±1 mV. The residual's sigma was 0.22 to
-0.26 mV, the worst case -0.85 mV at fast_hot. The other 2,000 offsets a corner, spread evenly
-over ±50 mV, ended within ±2 mV wherever they lay inside the trim range, and beyond it at code 0
-or 127, except two cases at the range's end that ended at code 126 with 0.33 and 0.37 mV left.
+comparator offset drawn with the 1.01 mV sigma of row `comparator_sigma` on the drawn comparator.
+Of the 8,000 offsets a corner drawn from the transistors' spread before trim (1.20 to 1.24 mV
+sigma, over the calibration bench's ten mismatch samples at the corner, which the record runs
+first), every one ended within ±1 mV. The residual's sigma was 0.21 to 0.24 mV, the worst case
++0.77 mV at fast_hot. The other 2,000 offsets a corner, spread evenly over ±50 mV, ended within
+±2 mV wherever they lay inside the trim range, and beyond it at code 0 or 127, except one case
+at the range's end at fast_hot that ended at code 126 with 0.44 mV left.
 
 | Corner | Within ±1 mV (spread before trim) | Residual sigma | Worst residual | Source |
 |---|---|---|---|---|
-| typical | 8000 of 8000 | 0.234 mV | -0.77 mV | model, `make model-calibration` |
-| slow_cold | 8000 of 8000 | 0.222 mV | +0.73 mV | model, `make model-calibration` |
-| fast_hot | 8000 of 8000 | 0.258 mV | -0.85 mV | model, `make model-calibration` |
+| typical | 8000 of 8000 | 0.221 mV | +0.76 mV | model, `make model-calibration` |
+| slow_cold | 8000 of 8000 | 0.205 mV | +0.68 mV | model, `make model-calibration` |
+| fast_hot | 8000 of 8000 | 0.244 mV | +0.77 mV | model, `make model-calibration` |
 
 ![Offset before and after calibration, transistors and model](plots/offset.png)
 
@@ -117,8 +117,8 @@ or 127, except two cases at the range's end that ended at code 126 with 0.33 and
 
 ![Input noise density at typical, transistors and model](plots/noise.png)
 
-The model's noise record (`make model-noise`, doc/records/model-noise.md) is three records of
-0.1 s at typical, each sample the mean over 250 ns, referred to the source through the model's
+The model's noise record (`make model-noise`, doc/records/model-noise.md, with every leaf
+extracted) is three records of 0.1 s at typical, each sample the mean over 250 ns, referred to the source through the model's
 gain at each frequency. From 31 Hz to 250 kHz it integrates to 49.7 uVrms against 49.7 uVrms
 from the transistors' .noise over the same band, and its density lies within 2 % of the
 transistors' from 3 to 200 kHz. Below 1 kHz the record's few long segments leave up to 11 % of

@@ -1,14 +1,14 @@
 # Calibration on the model
 
-Written by `python3 scripts/model_records.py calibration -j 8 --reuse` (scripts/model_records.py) on commit 4344038. The simulations were kept from an earlier run of the same record, whose parameter and case files were checked to be the same, and only the figures were worked out again.
+Written by `make model-calibration` (scripts/model_records.py) on commit eb8ae40.
 
-Each corner runs 10000 calibrations of `sar_cal` around `giebra_model`, 1000 on each of 10 mismatch samples of the `dac` deck's 128-code transfer. The model's other parameters are those of the `model` bench at the corner, with its noise on (the channel's noise and the comparator's decision noise) and a step of 50 ns. 80% of the source offsets are drawn from a normal spread with the sigma of `offset_before_mv` over the transistor calibration samples of the last `signoff run` (build/signoff/giebra/spec/calibration), and the rest evenly over ±50 mV, across the trim range and beyond it. Each search also gets a comparator offset drawn with the 1.3 mV sigma of row comparator_sigma. The residual is read at the source with the noise off, through the gain that a 4 mV step gives in the same run.
+Each corner runs 10000 calibrations of `sar_cal` around `giebra_model`, 1000 on each of 10 mismatch samples of the `dac` deck's 128-code transfer. The model's other parameters are those of the `model` bench at the corner, with its noise on (the channel's noise and the comparator's decision noise) and a step of 50 ns. 80% of the source offsets are drawn from a normal spread with the sigma of `offset_before_mv` over the calibration bench's transistor mismatch samples at the corner, run first by this record with `signoff sim signoff/giebra.toml calibration --corner CORNER`, and the rest evenly over ±50 mV, across the trim range and beyond it. Each search also gets a comparator offset drawn with the 1.01 mV sigma of row comparator_sigma on the drawn comparator. The residual is read at the source with the noise off, through the gain that a 4 mV step gives in the same run.
 
 | Corner | Spread before trim (sigma) | Spread cases | Within ±2 mV | Within ±1 mV | Residual sigma | Worst residual | Wide cases in range, within ±2 mV | Beyond range, code 0 or 127 |
 |---|---|---|---|---|---|---|---|---|
-| typical | 1.45 mV (10 samples) | 8000 | 8000 (100.00%) | 8000 (100.00%) | 0.234 mV | -0.772 mV | 1522 of 1522 | 477 of 478 |
-| slow_cold | 1.46 mV (10 samples) | 8000 | 8000 (100.00%) | 8000 (100.00%) | 0.222 mV | +0.728 mV | 1415 of 1415 | 584 of 585 |
-| fast_hot | 1.36 mV (10 samples) | 8000 | 8000 (100.00%) | 8000 (100.00%) | 0.258 mV | -0.854 mV | 1734 of 1734 | 266 of 266 |
+| typical | 1.23 mV (10 samples) | 8000 | 8000 (100.00%) | 8000 (100.00%) | 0.221 mV | +0.760 mV | 1529 of 1529 | 471 of 471 |
+| slow_cold | 1.24 mV (10 samples) | 8000 | 8000 (100.00%) | 8000 (100.00%) | 0.205 mV | +0.675 mV | 1409 of 1409 | 591 of 591 |
+| fast_hot | 1.20 mV (10 samples) | 8000 | 8000 (100.00%) | 8000 (100.00%) | 0.244 mV | +0.768 mV | 1741 of 1741 | 258 of 259 |
 
 Offsets beyond the range are counted as trimmed when the search ends at code 0 or 127, since the rest of the offset can't be removed.
 
@@ -23,13 +23,13 @@ Offsets beyond the range are counted as trimmed when the search ends at code 0 o
 | -1.75 to -1.5 | 0 |
 | -1.5 to -1.25 | 0 |
 | -1.25 to -1 | 0 |
-| -1 to -0.75 | 3 |
-| -0.75 to -0.5 | 96 |
-| -0.5 to -0.25 | 1133 |
-| -0.25 to 0 | 2822 |
-| 0 to 0.25 | 2754 |
-| 0.25 to 0.5 | 1092 |
-| 0.5 to 0.75 | 99 |
+| -1 to -0.75 | 1 |
+| -0.75 to -0.5 | 67 |
+| -0.5 to -0.25 | 1075 |
+| -0.25 to 0 | 2907 |
+| 0 to 0.25 | 2903 |
+| 0.25 to 0.5 | 986 |
+| 0.5 to 0.75 | 60 |
 | 0.75 to 1 | 1 |
 | 1 to 1.25 | 0 |
 | 1.25 to 1.5 | 0 |
@@ -47,12 +47,12 @@ Offsets beyond the range are counted as trimmed when the search ends at code 0 o
 | -1.5 to -1.25 | 0 |
 | -1.25 to -1 | 0 |
 | -1 to -0.75 | 0 |
-| -0.75 to -0.5 | 62 |
-| -0.5 to -0.25 | 1019 |
-| -0.25 to 0 | 2926 |
-| 0 to 0.25 | 2869 |
-| 0.25 to 0.5 | 1044 |
-| 0.5 to 0.75 | 80 |
+| -0.75 to -0.5 | 40 |
+| -0.5 to -0.25 | 912 |
+| -0.25 to 0 | 2971 |
+| 0 to 0.25 | 3127 |
+| 0.25 to 0.5 | 914 |
+| 0.5 to 0.75 | 36 |
 | 0.75 to 1 | 0 |
 | 1 to 1.25 | 0 |
 | 1.25 to 1.5 | 0 |
@@ -69,14 +69,14 @@ Offsets beyond the range are counted as trimmed when the search ends at code 0 o
 | -1.75 to -1.5 | 0 |
 | -1.5 to -1.25 | 0 |
 | -1.25 to -1 | 0 |
-| -1 to -0.75 | 4 |
-| -0.75 to -0.5 | 176 |
-| -0.5 to -0.25 | 1229 |
-| -0.25 to 0 | 2542 |
-| 0 to 0.25 | 2600 |
-| 0.25 to 0.5 | 1259 |
-| 0.5 to 0.75 | 185 |
-| 0.75 to 1 | 5 |
+| -1 to -0.75 | 0 |
+| -0.75 to -0.5 | 115 |
+| -0.5 to -0.25 | 1263 |
+| -0.25 to 0 | 2632 |
+| 0 to 0.25 | 2681 |
+| 0.25 to 0.5 | 1186 |
+| 0.5 to 0.75 | 122 |
+| 0.75 to 1 | 1 |
 | 1 to 1.25 | 0 |
 | 1.25 to 1.5 | 0 |
 | 1.5 to 1.75 | 0 |
@@ -93,5 +93,4 @@ Each is listed with the code and the residual that it ended at.
 
 | Corner | Source offset (mV) | Comparator offset (mV) | Code | Residual (mV) |
 |---|---|---|---|---|
-| typical | +37.966 | +1.327 | 126 | +0.333 |
-| slow_cold | +35.855 | +1.143 | 126 | +0.373 |
+| fast_hot | +43.098 | +0.830 | 126 | +0.437 |
