@@ -57,17 +57,24 @@ kit-rules:
 signoff: cosim extracted
 	signoff run signoff/giebra.toml
 
+# The kit's PCell library writes its preprocessed bondpad code to a fixed name in the temporary
+# folder and deletes it after loading, so two klayout runs that start together (the fault builds
+# that signoff runs side by side) can lose it. Each run here gets a temporary folder of its own.
+KIT_TMP = $(CURDIR)/build/tmp
+
 # build/gds/LEAF.gds for every leaf, drawn from the sizes in cells/LEAF.spice
 layout:
 	@test -d $(KIT_KLAYOUT) || { echo "make layout: no IHP SG13G2 kit under PDK_ROOT=$(PDK_ROOT); set PDK_ROOT to the folder that holds ihp-sg13g2"; exit 1; }
 	@for leaf in $(LEAVES); do \
 		echo "KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/$$leaf.py"; \
-		KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/$$leaf.py || exit 1; \
+		mkdir -p $(KIT_TMP)/$$leaf && \
+		TMPDIR=$(KIT_TMP)/$$leaf KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/$$leaf.py || exit 1; \
 	done
 
 # doc/plots/LEAF_layout.png for every drawn leaf
 layout-plots: layout
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r scripts/plot_layout.py
+	mkdir -p $(KIT_TMP)/plots
+	TMPDIR=$(KIT_TMP)/plots KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r scripts/plot_layout.py
 
 # Magic's extraction of the drawn OTA core and trim DAC with their parallel fingers merged, which
 # the channel's rows simulate (extracted keys in signoff/giebra.toml). Unmerged, the OTA's 486

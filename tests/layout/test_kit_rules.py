@@ -305,7 +305,8 @@ class KitPCells(unittest.TestCase):
     def setUpClass(cls):
         cls.folder = tempfile.mkdtemp()
         cls.gds = os.path.join(cls.folder, "pcells.gds")
-        environment = dict(os.environ, KLAYOUT_PATH=os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout"))
+        # a temporary folder of its own for the kit's PCell library (note on the kit's PCell temporary file)
+        environment = dict(os.environ, KLAYOUT_PATH=os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout"), TMPDIR=cls.folder)
         done = subprocess.run(["klayout", "-zz", "-rd", f"output={cls.gds}", "-r", os.path.join(HERE, "draw_pcells.py")],
                               env=environment, capture_output=True, text=True)
         if done.returncode != 0 or not os.path.isfile(cls.gds):
