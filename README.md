@@ -25,7 +25,7 @@ comparator, so the signal path never switches.
 
 `signoff run signoff/giebra.toml` ends in SIGNOFF PASS: every row of the specification is met,
 with the model, the logic's bench, its reset test, its stock flow and all three planted faults.
-The figures below come from that run in `.ci/run` in a clean clone (19 minutes on 8 cores), which
+The figures below come from that run in `.ci/run` in a clean clone (20 minutes on 8 cores), which
 leaves them in `build/signoff/giebra/spec/table.md`. The channel's rows are **extracted**: every
 analog leaf is drawn (`layout/`) and every row simulates Magic's extraction of all five (the OTA's
 and the DAC's with their parallel fingers merged). What stays estimated is the wiring between
