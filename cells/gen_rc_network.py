@@ -7,7 +7,8 @@ import pathlib
 # One rppd segment for R1 and R2, so that their ratio holds over process and temperature.
 # 51.35 um gives 13.26 kohm with both heads at typical (69.9 ohm of heads, 256.9 ohm a um).
 # 32 to 3 is the nearest ratio of small whole numbers, with an odd total so that R1's segments
-# sit symmetrically among R2's, below the 10.70 of the single-resistor netlist by 0.4 %.
+# sit symmetrically among R2's. The rc_ratio bench gives 10.613 at typical on the schematic, 0.4 %
+# below the 10.654 that the earlier netlist of one rppd device for each resistor gave.
 UNIT_LENGTH_UM = 51.35
 R1_UNITS = 3
 R2_UNITS = 32

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from draw import ROOT, Group, LayoutError, ResistorSlot, Row, dummy, run  # noqa: E402
+from draw import ROOT, Group, LayoutError, ResistorSlot, Row, ended, run  # noqa: E402
 
 
 def dummy_resistor(plan, like):
@@ -18,8 +18,7 @@ def mirror_row(plan, names, tie, net):
         element = plan.elements[name]
         if element.nets[3] != net:
             raise LayoutError(f"{name} has its bulk on {element.nets[3]}, not on {net}")
-    slots = [dummy(plan, names[0], net)] + [plan.mos(name) for name in names] + [dummy(plan, names[-1], net)]
-    return Row([Group(slots, tie, "VDDA" if tie == "ntap" else None)])
+    return Row([Group(ended(plan, names, net), tie, "VDDA" if tie == "ntap" else None)])
 
 
 def floorplan(plan):

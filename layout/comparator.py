@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from draw import ROOT, Group, LayoutError, Row, run_mirrored  # noqa: E402
+from draw import ROOT, Group, LayoutError, Row, dummy, run_mirrored  # noqa: E402
 
 # INP's half on the left, INN's its mirror image on the right
 SIDES = (["INP", "mid_p", "decide_p", "set_n", "set", "QB", "qb_a"],
@@ -36,9 +36,9 @@ def half(plan):
     rows.append(Row([vddd_group(plan, [plan.pair(name) for name in ("XMBPB", "XMBPA", "XMB2PP", "XMB1PP", "XMLPP")])]))
 
     # Input pair, A B B A here and B A A B in the image: common-centroid, a dummy at each end.
-    pair = [plan.dummy("XMINP", "VDDD")]
+    pair = [dummy(plan, "XMINP", "VDDD")]
     pair += [plan.finger(name) for name in ("XMINP", "XMINN", "XMINN", "XMINP")]
-    pair += [plan.dummy("XMINP", "VDDD")]
+    pair += [dummy(plan, "XMINP", "VDDD")]
     rows.append(Row([vddd_group(plan, pair)]))
     return rows
 

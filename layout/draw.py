@@ -511,11 +511,16 @@ def wire(canvas, rows, ports, sides=((), ())):
 
 
 def dummy(plan, like, net):
-    """A shorted copy of one finger of like, for the end of a row."""
+    """A shorted copy of one finger of like, every terminal on net, in the plan's kind of slot."""
     element = plan.elements[like]
     fingers = int(element.params.get("ng", "1"))
     kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}[element.model]
-    return MosSlot(plan.layout, f"{like} dummy", kind, [net] * 3, element.size("w") // fingers, element.size("l"), 1, 1)
+    return plan.slot(plan.layout, like, kind, [net] * 3, element.size("w") // fingers, element.size("l"), 1, 1)
+
+
+def ended(plan, names, net):
+    """The named devices in a row with a shorted dummy at each end."""
+    return [dummy(plan, names[0], net)] + [plan.mos(name) for name in names] + [dummy(plan, names[-1], net)]
 
 
 def begin(netlist, top):
@@ -624,13 +629,6 @@ class MirrorPlan(Floorplan):
             self.placed.add(each)
         kind = "nmos" if element.model == "sg13_lv_nmos" else "pmos"
         return GridSlot(self.layout, name, kind, element.nets[:3], width // fingers, length, 1, 1)
-
-    def dummy(self, name, net):
-        """A shorted finger of name's size, every terminal on net."""
-        element = self.elements[name]
-        width, length, fingers = element.size("w"), element.size("l"), int(element.params.get("ng", "1"))
-        kind = "nmos" if element.model == "sg13_lv_nmos" else "pmos"
-        return GridSlot(self.layout, name, kind, [net] * 3, width // fingers, length, 1, 1)
 
     def check_fingers(self):
         for name, count in self.units.items():

@@ -4,15 +4,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from draw import ROOT, Group, LayoutError, Row, dummy, run  # noqa: E402
+from draw import ROOT, Group, LayoutError, Row, ended, run  # noqa: E402
 
 # the two sides of the differential path, kept apart on the tracks and spines
 SIDES = (["XP", "ZP", "OUTP", "SENP", "INP"], ["XN", "ZN", "OUTN", "SENN", "INN"])
-
-
-def ended(plan, names, net):
-    """The named devices in a row with a shorted dummy at each end."""
-    return [dummy(plan, names[0], net)] + [plan.mos(name) for name in names] + [dummy(plan, names[-1], net)]
 
 
 def vdda_group(plan, names):

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from draw import ROOT, Drop, Group, LayoutError, MosSlot, Row, micro, pcell, run  # noqa: E402
+from draw import ROOT, Drop, Group, LayoutError, Row, dummy, micro, pcell, run  # noqa: E402
 
 BITS = 7
 
@@ -76,15 +76,10 @@ def centroid_grid(bits):
 def floorplan(plan):
     bits = unit_names(plan)
     grid = centroid_grid(bits)
-    sample = plan.elements["XU0_0"]
-    finger, length = sample.size("w"), sample.size("l")
-
-    # Dummies carry drain, gate and source on VDDA, so LVS drops them.
-    def dummy():
-        return MosSlot(plan.layout, "dummy", "pmos", ["VDDA"] * 3, finger, length, 1, 1)
-
+    # Dummies are units with drain, gate and source on VDDA, so LVS drops them.
     def unit_row(names):
-        slots = [dummy()] + [plan.mos(name) if name else dummy() for name in names] + [dummy()]
+        slots = [plan.mos(name) if name else dummy(plan, "XU0_0", "VDDA") for name in names]
+        slots = [dummy(plan, "XU0_0", "VDDA")] + slots + [dummy(plan, "XU0_0", "VDDA")]
         return Row([Group(slots, "ntap", "VDDA")])
 
     # switches, XP's side at the left and XN's at the right

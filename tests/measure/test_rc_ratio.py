@@ -61,7 +61,7 @@ class KnownRatio(unittest.TestCase):
         self.assertEqual(ratios, [], msg=log)
 
     def test_open_r2_fails(self):
-        # no current through R2 is a division by zero, an ngspice error that voids the run
+        # no current through R2 is a division by zero: ngspice logs an error and prints only the other side's ratio
         ratios, log = run(network(r2p_end="open"))
         self.assertIn("Error", log)
         self.assertEqual(ratios, [424.4 / 40.0], msg=log)
