@@ -87,7 +87,7 @@ extracted: layout
 	python3 scripts/merge_fingers.py build/extracted/trim_dac.spice build/extracted/trim_dac_merged.spice
 
 # Each block's shortest benches at the crossings that the locked corners miss; writes doc/crossings.md.
-# Outside CI, about 10 minutes on 8 cores.
+# Outside CI; its run time is in the README.
 crossings: cosim extracted
 	python3 scripts/crossings.py
 
