@@ -82,7 +82,7 @@ one row on it alone, and each ends in SIGNOFF PASS in the same `.ci/run`:
 | `signoff/rc_network.toml` | R2/(R1 + 200 ohm) at dc | 10.565 to 10.661, 0.5 % of the schematic's | 10.608 to 10.618 | 24,638 um2 |
 | `signoff/trim_dac.toml` | smallest step over 128 codes | above 0 | 0.9997 LSB | 34,326 um2 |
 | `signoff/comparator.toml` | wrong decisions at ±5 and ±1 mV | 0 | 0 | 4,714 um2 |
-| `signoff/bias.toml` | VOCM against VDDA/2 | within ±5 mV | 0.0003 mV | 9,745 um2 |
+| `signoff/bias.toml` | VOCM against VDDA/2 | within ±5 mV | -0.0003 mV | 9,745 um2 |
 
 The OTA's and rc_network's configurations carry the layout faults: the input array wired to one
 side (caught by LVS), and one R2 segment a side drawn 15.35 um long instead of 51.35 um (caught by
