@@ -7,7 +7,7 @@ Giebra ac: gain at 10 kHz and -3 dB corner from the source, midscale code
 .include common/midscale.inc
 VIP sp 0 dc 0.4 ac 0.5
 VIN sn 0 dc 0.4 ac 0.5 180
-XDUT vdda vddd 0 inp inn outp outn ibias strobe trim6 trim5 trim4 trim3 trim2 trim1 trim0 half rst_n cmp giebra_analog
+XDUT vdda vddd 0 inp inn outp outn ibias strobe trim6 trim5 trim4 trim3 trim2 trim1 trim0 half rst_n cmp csen giebra_analog
 
 .control
 op

@@ -6,7 +6,8 @@ Giebra bias block: line voltages, supply current and unit mirror currents
 
 Vdda vdda 0 {vdd}
 Ibias 0 ibias 2u
-Xbias vdda 0 ibias vbn vbp vocm bias
+Xbias vdda 0 ibias vbn vbp vocm csen bias
+.include common/select.inc
 
 * unit copies at 0.3 V drain-source
 * The PMOS copy has its own supply so that idd_bias holds only the block.

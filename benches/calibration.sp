@@ -1,4 +1,4 @@
-Giebra calibration: reset to 10 us after DONE, offset before and after, VDDA current and code
+Giebra calibration: reset to 10 us after DONE, offset before and after, VDDA current and code, then CSEN
 
 .include common/cells.inc
 .param vdd=0.8 vddd=1.2
@@ -12,17 +12,21 @@ VRST rst_src 0 pwl(0 0 10u 0 10.005u {vddd})
 .include common/logic_drive.inc
 * source, with an injected offset in series with INP and a 4 mV step once the offset is read,
 * which gives the run's own gain
-VINJECT injp cm pwl(0 {vinject} 58u {vinject} 58.1u {vinject + 4m})
+VINJECT injp cm pwl(0 {vinject} 58u {vinject} 58.1u {vinject + 4m} 64u {vinject + 4m} 64.1u {vinject})
 RSP injp inp 200
 RSN cm inn 200
 CLP outp 0 2p
 CLN outn 0 2p
 
-XDUT vdda vddd 0 inp inn outp outn ibias clk rst_n done trim6 trim5 trim4 trim3 trim2 trim1 trim0 giebra
+* channel-select mode from 64 us, once the default mode's figures are read
+VCSEN csen_src 0 pwl(0 0 64u 0 64.005u {vddd})
+RCSEN csen_src csen 1k
+
+XDUT vdda vddd 0 inp inn outp outn ibias clk rst_n csen done trim6 trim5 trim4 trim3 trim2 trim1 trim0 giebra
 
 * DONE is due 36 us after the release, so the run ends about 15 us after it
 .control
-tran 20n 64u 0 50n
+tran 20n 76u 0 50n
 let out_diff = v(outp) - v(outn)
 let in_diff = v(injp) - v(cm)
 
@@ -57,7 +61,14 @@ else
   let high = v(vddd)[length(v(vddd)) - 1]/2
   let code = 64*(bit6 gt high) + 32*(bit5 gt high) + 16*(bit4 gt high) + 8*(bit3 gt high) + 4*(bit2 gt high) + 2*(bit1 gt high) + (bit0 gt high)
   let done_us = done_s*1e6
-  print offset_mv offset_before_mv idd_ua code done_us step_gain_db
+
+  * The trim must hold once CSEN raises every vbp current by half. The mode's gain is within
+  * 0.2 dB of the default's, so the default's gain refers its output offset to the source.
+  meas tran after_select avg out_diff from=70u to=76u
+  meas tran idda_select avg i(vdda) from=70u to=76u
+  let offset_select_mv = after_select/gain*1000
+  let idd_select_ua = -idda_select*1e6
+  print offset_mv offset_before_mv idd_ua code done_us step_gain_db offset_select_mv idd_select_ua
 end
 .endc
 .end

@@ -24,7 +24,9 @@ RSN sn inn 200
 CLP outp 0 2p
 CLN outn 0 2p
 
-XDUT vdda vddd 0 inp inn outp outn ibias clk rst_n done trim6 trim5 trim4 trim3 trim2 trim1 trim0 giebra
+* channel-select mode off
+RCSEN 0 csen 1k
+XDUT vdda vddd 0 inp inn outp outn ibias clk rst_n csen done trim6 trim5 trim4 trim3 trim2 trim1 trim0 giebra
 
 .control
 tran 20n 320u 0 50n

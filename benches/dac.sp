@@ -7,7 +7,8 @@ Giebra trim DAC: unit step, full scale and DNL over all 128 codes, and the half 
 
 Vdda vdda 0 {vdd}
 Ibias 0 ibias 2u
-Xbias vdda 0 ibias vbn vbp vocm bias
+Xbias vdda 0 ibias vbn vbp vocm csen bias
+.include common/select.inc
 
 * outputs held at the second-stage gate level
 Vxp xp 0 0.4

@@ -32,8 +32,9 @@ RT0 t0 trim0 1k
 RHALF th half 1k
 RSTB 0 strobe 1k
 RRST vddd rst_n 1k
+.include common/select.inc
 
-XDUT vdda vddd 0 inp inn outp outn ibias strobe trim6 trim5 trim4 trim3 trim2 trim1 trim0 half rst_n cmp giebra_analog
+XDUT vdda vddd 0 inp inn outp outn ibias strobe trim6 trim5 trim4 trim3 trim2 trim1 trim0 half rst_n cmp csen giebra_analog
 
 .control
 * Each op starts a plot of its own, so the readings are carried across in variables.

@@ -11,7 +11,8 @@ Giebra model OTA: open-loop gain, input capacitance and input noise, loaded as i
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}
 IBIAS 0 ibias 2u
-XBIAS vdda 0 ibias vbn vbp vocm bias
+XBIAS vdda 0 ibias vbn vbp vocm csen bias
+.include common/select.inc
 XDUT vdda 0 inp inn outp outn outp outn senc vbn vbp vocm xp xn ota
 
 * trim DAC at 1000000 with the half element on XN, as during the search

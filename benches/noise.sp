@@ -8,7 +8,7 @@ Giebra noise: input-referred noise from 1 Hz to 250 kHz, and one rppd against 4k
 .include common/midscale.inc
 VIP sp 0 dc 0.4 ac 1
 VIN sn 0 dc 0.4
-XDUT vdda vddd 0 inp inn outp outn ibias strobe trim6 trim5 trim4 trim3 trim2 trim1 trim0 half rst_n cmp giebra_analog
+XDUT vdda vddd 0 inp inn outp outn ibias strobe trim6 trim5 trim4 trim3 trim2 trim1 trim0 half rst_n cmp csen giebra_analog
 
 * poly resistor check: R1's rppd alone, fed by 1 uA
 XRCHECK rcheck 0 0 rppd w=1u l=37.7u b=3

@@ -7,7 +7,8 @@ Giebra OTA open loop: unity-gain frequency of the core alone, loaded as in the c
 
 VDDA vdda 0 {vdd}
 IBIAS 0 ibias 2u
-XBIAS vdda 0 ibias vbn vbp vocm bias
+XBIAS vdda 0 ibias vbn vbp vocm csen bias
+.include common/select.inc
 XDUT vdda 0 inp inn outp outn outp outn senc vbn vbp vocm xp xn ota
 
 * trim DAC at midscale, 1000000, with the half element on XN as during the search, so the
@@ -55,6 +56,7 @@ print out_cm_v in_cm_v
 ac dec 40 10 1g
 let gain = db(v(outp) - v(outn))
 meas ac dc_gain_db find gain at=10
+let a0 = 10^(dc_gain_db/20)
 
 * wu is the gain-bandwidth product, gm_b/Cc, read at 1 MHz where the gain falls at 20 dB a decade.
 * The outputs' 3.4 pF put the second pole below wu, so the 0 dB crossing itself lies lower.
@@ -62,6 +64,6 @@ meas ac gain_1mhz_db find gain at=1meg
 let wu_mhz = 10^(gain_1mhz_db/20)
 meas ac crossing_hz when gain=0 fall=1
 let crossing_mhz = crossing_hz/1e6
-print wu_mhz crossing_mhz
+print wu_mhz crossing_mhz a0
 .endc
 .end

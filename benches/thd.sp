@@ -7,7 +7,7 @@ Giebra thd: 20 kHz at 400 mV peak-to-peak differential output
 .include common/midscale.inc
 VIP sp 0 dc 0.4 ac 0.5 sin(0.4 10m 20k)
 VIN sn 0 dc 0.4 ac 0.5 180 sin(0.4 -10m 20k)
-XDUT vdda vddd 0 inp inn outp outn ibias strobe trim6 trim5 trim4 trim3 trim2 trim1 trim0 half rst_n cmp giebra_analog
+XDUT vdda vddd 0 inp inn outp outn ibias strobe trim6 trim5 trim4 trim3 trim2 trim1 trim0 half rst_n cmp csen giebra_analog
 
 * The input is set from this corner's own gain at 20 kHz, so that the output is 400 mVppd.
 * Two periods settle, four are analysed in benches/thd.py, which prints the swing.

@@ -1,6 +1,6 @@
 * Giebra bias: VBN and VBP lines from the 2 uA bench current, VOCM divider
 
-.subckt bias VDDA VSS IBIAS VBN VBP VOCM
+.subckt bias VDDA VSS IBIAS VBN VBP VOCM CSEN
 
 * input diode
 XMN1 IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=16u ng=1 $ NMOS unit, long against the drain dependence
@@ -15,6 +15,11 @@ XMN3 VBP VBN VSS VSS sg13_lv_nmos w=4u l=16u ng=1     $ NMOS unit, 1 uA mirror c
 XMN4 VBP VBN VSS VSS sg13_lv_nmos w=4u l=16u ng=1     $ NMOS unit, 1 uA mirror copy
 XMP1 VBP VBP VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2    $ PMOS unit, 1 uA of the 2 uA diode
 XMP2 VBP VBP VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2    $ PMOS unit, 1 uA of the 2 uA diode
+
+* channel-select mode: a third copy raises every vbp current by half
+* The switch sits at the copy's drain, so VBN and the second stage never see it.
+XMN5 VBPS VBN VSS VSS sg13_lv_nmos w=4u l=16u ng=1    $ NMOS unit, 1 uA more with CSEN high
+XMS VBP CSEN VBPS VSS sg13_lv_nmos w=2u l=0.5u ng=1   $ switch, gate at VDDD levels, 1 uA drops a few mV
 
 * line decoupling
 XCN VBN VSS cap_cmim w=7u l=7u                        $ 75 fF, minimum recommended side

@@ -1,17 +1,17 @@
 * Giebra analog top: bias, OTA, RC network, trim DAC, comparator and their logic buffers
 .subckt giebra_analog VDDA VDDD VSS INP INN OUTP OUTN IBIAS STROBE_IN TRIM_IN6 TRIM_IN5 TRIM_IN4 TRIM_IN3
-+ TRIM_IN2 TRIM_IN1 TRIM_IN0 HALF_IN RST_N CMP
++ TRIM_IN2 TRIM_IN1 TRIM_IN0 HALF_IN RST_N CMP CSEN_IN
 XCORE VDDA VDDD VSS INP INN OUTP OUTN OUTP OUTN IBIAS STROBE_IN TRIM_IN6 TRIM_IN5 TRIM_IN4 TRIM_IN3
-+ TRIM_IN2 TRIM_IN1 TRIM_IN0 HALF_IN RST_N CMP giebra_core
++ TRIM_IN2 TRIM_IN1 TRIM_IN0 HALF_IN RST_N CMP CSEN_IN giebra_core
 .ends giebra_analog
 
 * The OTA's outputs (OAP, OAN) join the loads, the feedback and the CMFB sense (OUTP, OUTN)
 * only in giebra_analog, so that the loop bench can break both loops there.
 .subckt giebra_core VDDA VDDD VSS INP INN OAP OAN OUTP OUTN IBIAS STROBE_IN TRIM_IN6 TRIM_IN5 TRIM_IN4
-+ TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 HALF_IN RST_N CMP
++ TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 HALF_IN RST_N CMP CSEN_IN
 
 * signal path
-XBIAS VDDA VSS IBIAS VBN VBP VOCM bias
+XBIAS VDDA VSS IBIAS VBN VBP VOCM CSEN bias
 XRC INP INN SUMP SUMN OUTP OUTN VSS rc_network
 XOTA VDDA VSS SUMP SUMN OAP OAN OUTP OUTN SENC VBN VBP VOCM XP XN ota
 
@@ -41,6 +41,9 @@ XID2 D2B TRIM_IN2 VDDD VSS sg13g2_inv_1                      $ smallest inverter
 XID1 D1B TRIM_IN1 VDDD VSS sg13g2_inv_1                      $ smallest inverter, the other switch gate
 XID0 D0B TRIM_IN0 VDDD VSS sg13g2_inv_1                      $ smallest inverter, the other switch gate
 XIDH HALFB HALF_IN VDDD VSS sg13g2_inv_1                     $ smallest inverter, the other switch gate
+
+* channel-select bias switch
+XBCS CSEN CSEN_IN VDDD VSS sg13g2_buf_1                      $ smallest buffer, one switch gate
 
 * comparator, strobe driver and output buffers
 XCMP VDDD VSS OUTP OUTN STROBE RST_N Q QB comparator

@@ -14,12 +14,12 @@ XM2B XN VSS TAIL INN sg13_lv_pmos w=140u l=8u ng=14          $ as XM1A, own n-we
 * load line copied from vbp, so that the loads follow the tail's own line
 XML1 VBL VBP VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2           $ two PMOS units, 2 uA
 XML2 VBL VBP VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2           $ as XML1
-XML3 VBL VBL VSS VSS sg13_lv_nmos w=4u l=16u ng=1            $ two NMOS units, diode of the vbl line
-XML4 VBL VBL VSS VSS sg13_lv_nmos w=4u l=16u ng=1            $ as XML3
+XML3 VBL VBL VSS VSS sg13_lv_nmos w=12u l=16u ng=1           $ two NMOS units, diode of the vbl line
+XML4 VBL VBL VSS VSS sg13_lv_nmos w=12u l=16u ng=1           $ as XML3
 
 * first-stage loads, 70 % on vbl, the rest on the CMFB line, long against gds and noise
-XM3 XP VBL VSS VSS sg13_lv_nmos w=84u l=16u ng=21            $ 21 units of the vbl line, the pair's current less the CMFB share
-XM4 XN VBL VSS VSS sg13_lv_nmos w=84u l=16u ng=21            $ as XM3
+XM3 XP VBL VSS VSS sg13_lv_nmos w=240u l=16u ng=20           $ 20 units of the vbl line, wide so that 0.2 V of drain keeps it saturated when hot
+XM4 XN VBL VSS VSS sg13_lv_nmos w=240u l=16u ng=20           $ as XM3
 XM3C XP CMFB VSS VSS sg13_lv_nmos w=40u l=6u ng=20          $ 2.5 times the diode, balances XM3 plus XM9's current at VOCM
 XM4C XN CMFB VSS VSS sg13_lv_nmos w=40u l=6u ng=20           $ as XM3C
 
@@ -45,8 +45,8 @@ XRZ1 ZP OUTP VSS rppd w=1u l=19u b=0                        $ 5 kohm
 XRZ2 ZN OUTN VSS rppd w=1u l=19u b=0                         $ as XRZ1
 
 * output common-mode sense, bypassed against the wells' capacitance
-XRS1 SENP SENC VSS rppd w=0.5u l=116u b=9                    $ 600 kohm, light load on the outputs
-XRS2 SENN SENC VSS rppd w=0.5u l=116u b=9                    $ as XRS1
+XRS1 SENP SENC VSS rppd w=0.5u l=232u b=9                    $ 1.2 Mohm, light load on the outputs
+XRS2 SENN SENC VSS rppd w=0.5u l=232u b=9                    $ as XRS1
 XCS1 SENP SENC cap_cmim w=20u l=20u                          $ 0.6 pF, large against the sense node's well
 XCS2 SENN SENC cap_cmim w=20u l=20u                          $ as XCS1
 

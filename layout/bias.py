@@ -24,8 +24,9 @@ def mirror_row(plan, names, tie, net):
 def floorplan(plan):
     rows = []
 
-    # NMOS units, diodes and copies A B B A
-    rows.append(mirror_row(plan, ["XMN1", "XMN3", "XMN4", "XMN2"], "ptap", "VSS"))
+    # NMOS units, diodes and copies A B B A, then the channel-select copy and its switch
+    rows.append(mirror_row(plan, ["XMN1", "XMN3", "XMN4", "XMN2", "XMN5"], "ptap", "VSS"))
+    rows.append(mirror_row(plan, ["XMS"], "ptap", "VSS"))
 
     # VOCM divider, the two strings A B B A between dummy strings, and the strap
     strings = [dummy_resistor(plan, "XR1A")]

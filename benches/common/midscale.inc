@@ -11,3 +11,4 @@ RT0 0 trim0 1k
 RHALF 0 half 1k
 RSTB 0 strobe 1k
 RRST logic1 rst_n 1k
+.include select.inc
