@@ -2,16 +2,19 @@
 // rests at midscale for 8 cycles while the channel settles, then bits 6 to 0 are decided in
 // steps of four cycles, each by strobing the comparator in the second half of the step's last
 // cycle and keeping the bit on a 1. DONE then rises, HALF moves the DAC's half element to the
-// other side, and the code and strobe hold until the next reset.
+// other side, and the code and strobe hold until the next reset. CSEN_ON passes CSEN only once
+// DONE is high, so the channel-select mode cannot start during calibration.
 
 module sar_cal (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cmp,
+    input  logic       csen,
     output logic       done,
     output logic       strobe,
     output logic       half,
-    output logic [6:0] trim
+    output logic [6:0] trim,
+    output logic       csen_on
 );
 
   localparam int unsigned SettleCycles = 8;
@@ -57,5 +60,10 @@ module sar_cal (
 
   // Half element
   assign half = done;
+
+  // Channel select
+  // done is a flop that holds until the next reset, so the gate cannot glitch and CSEN can
+  // change at any time after DONE, with the clock stopped.
+  assign csen_on = csen & done;
 
 endmodule

@@ -1,18 +1,20 @@
 // Vector ports for d_cosim, which would otherwise see the scalar ports in Verilator's order.
 
 module sar_cal_cosim (
-    input  logic [2:0] din,   // {cmp, rst_n, clk}
-    output logic [9:0] dout   // {done, strobe, half, trim[6:0]}
+    input  logic [ 3:0] din,   // {csen, cmp, rst_n, clk}
+    output logic [10:0] dout   // {csen_on, done, strobe, half, trim[6:0]}
 );
 
   sar_cal core (
-      .clk   (din[0]),
-      .rst_n (din[1]),
-      .cmp   (din[2]),
-      .done  (dout[9]),
-      .strobe(dout[8]),
-      .half  (dout[7]),
-      .trim  (dout[6:0])
+      .clk    (din[0]),
+      .rst_n  (din[1]),
+      .cmp    (din[2]),
+      .csen   (din[3]),
+      .done   (dout[9]),
+      .strobe (dout[8]),
+      .half   (dout[7]),
+      .trim   (dout[6:0]),
+      .csen_on(dout[10])
   );
 
 endmodule

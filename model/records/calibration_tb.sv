@@ -32,10 +32,12 @@ module calibration_tb;
       .clk(clk),
       .rst_n(rst_n),
       .cmp(cmp),
+      .csen(1'b0),
       .done(done),
       .strobe(strobe),
       .half(half),
-      .trim(trim)
+      .trim(trim),
+      .csen_on()
   );
 
   always #(Period / 2) clk = ~clk;
