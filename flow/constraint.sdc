@@ -26,3 +26,9 @@ set_output_delay -clock clk -min 0.0 [all_outputs]
 set_input_delay -clock clk 0.0 [get_ports rst_n]
 set_max_delay 100.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+
+# CSEN is asynchronous and only passes the AND with done to csen_on, so like rst_n it gets a
+# bound on its delay and no hold check.
+set_input_delay -clock clk 0.0 [get_ports csen]
+set_max_delay 100.0 -ignore_clock_latency -from [get_ports csen]
+set_false_path -hold -from [get_ports csen]
