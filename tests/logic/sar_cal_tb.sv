@@ -8,8 +8,11 @@ module sar_cal_tb;
   localparam int LastEdge = 36;
 
   logic clk = 1'b0;
+  logic clock_running = 1'b1;
   logic rst_n;
   logic cmp = 1'b0;
+  logic csen = 1'b1;
+  logic csen_on;
   logic done;
   logic strobe;
   logic half;
@@ -28,13 +31,16 @@ module sar_cal_tb;
       .clk(clk),
       .rst_n(rst_n),
       .cmp(cmp),
+      .csen(csen),
       .done(done),
       .strobe(strobe),
       .half(half),
-      .trim(trim)
+      .trim(trim),
+      .csen_on(csen_on)
   );
 
-  always #(Period / 2) clk = ~clk;
+  // A stopped clock holds its level and restarts on the same grid.
+  always #(Period / 2) if (clock_running) clk = ~clk;
 
   task automatic check(input bit condition, input string what);
     checks++;
@@ -95,6 +101,9 @@ module sar_cal_tb;
 
   always @(negedge half) check(!rst_n, "HALF falls outside reset");
 
+  // CSEN_ON only ever rises with DONE or with CSEN after DONE
+  always @(posedge csen_on) check(rst_n && done === 1'b1 && csen === 1'b1, "CSEN_ON rises before DONE");
+
   // One search from reset
   task automatic run_search(input int code, input realtime release_delay);
     target = code;
@@ -102,6 +111,7 @@ module sar_cal_tb;
     #1;
     check(trim == 7'b1000000 && !strobe && !done && !half,
           "reset values not applied asynchronously");
+    check(csen_on === 1'b0, "CSEN_ON not cleared by the reset");
     @(posedge clk);
     #(Period * 2 + release_delay);
     strobe_pulses = 0;
@@ -113,18 +123,21 @@ module sar_cal_tb;
       @(posedge clk);
       #1;
       check(trim == 7'b1000000 && !done && !half, "code moved while settling");
+      check(csen_on === 1'b0, "CSEN_ON high while settling");
     end
 
     for (int step = 0; step < 7; step++) begin
       check(trim[6-step] == 1'b1, $sformatf("trial bit %0d not set", 6 - step));
       check((trim & ((7'd1 << (6 - step)) - 7'd1)) == '0, "bits below the trial bit not clear");
       check(!half, $sformatf("HALF high in step %0d", step));
+      check(csen_on === 1'b0, $sformatf("CSEN_ON high in step %0d", step));
       repeat (4) @(posedge clk);
       #1;
     end
 
     check(done, "DONE not high after 36 edges");
     check(half, "HALF not high with DONE");
+    check(csen_on === 1'b1, "CSEN_ON not high with DONE");
     check(strobe_pulses == 7, $sformatf("%0d strobe pulses", strobe_pulses));
     check(int'(trim) == code, $sformatf("final code %0d, expected %0d", trim, code));
 
@@ -137,6 +150,19 @@ module sar_cal_tb;
       check(int'(trim) == code && done && half && !strobe, "code, DONE or HALF moved after DONE");
     end
     check(strobe_pulses == 7, "strobe after DONE");
+
+    // CSEN after DONE, with the clock running and then stopped
+    #(Period / 4) csen = 1'b0;
+    #1 check(csen_on === 1'b0, "CSEN_ON does not fall with CSEN");
+    @(negedge clk) #(Period / 8) csen = 1'b1;
+    #1 check(csen_on === 1'b1, "CSEN_ON does not rise with CSEN");
+    @(negedge clk) clock_running = 1'b0;
+    #(3 * Period) csen = 1'b0;
+    #1 check(csen_on === 1'b0, "CSEN_ON does not fall with CSEN and the clock stopped");
+    #(2 * Period) csen = 1'b1;
+    #1 check(csen_on === 1'b1, "CSEN_ON does not rise with CSEN and the clock stopped");
+    check(int'(trim) == code && done && half && !strobe, "outputs moved with the clock stopped");
+    #(Period / 3) clock_running = 1'b1;
     $display("final_code_%0d = %0d", code, trim);
     $display("done_edge_%0d = %0d", code, done_edge);
   endtask
@@ -164,7 +190,8 @@ module sar_cal_tb;
     $timeformat(-9, 1, " ns", 0);
     rst_n = 1'b0;
     #1;
-    check(trim == 7'b1000000 && !strobe && !done && !half, "outputs during reset at start");
+    check(trim == 7'b1000000 && !strobe && !done && !half && csen_on === 1'b0,
+          "outputs during reset at start");
     foreach (codes[index]) run_search(codes[index], 37.0 * index + 1.0);
     run_abort();
     run_search(64, 999.0);
