@@ -8,6 +8,9 @@ import icarus  # noqa: E402
 
 SOURCES = ["rtl/sar_cal.sv", "benches/reset_tb.sv"]
 
+# csen_on, done, strobe, half and the 7 trim bits
+OUTPUTS = 11
+
 
 def main():
     work = icarus.work_dir("reset")
@@ -15,9 +18,11 @@ def main():
         compiled = work / "reset_tb.vvp"
         icarus.compile_bench(SOURCES, "reset_tb", compiled, work / "iverilog.log")
         output = icarus.simulate(compiled, [], work / "vvp.log")
-        figures = icarus.read_figures(output, ["unknown_outputs", "reset_samples"])
+        figures = icarus.read_figures(output, ["unknown_outputs", "reset_samples", "watched_outputs"])
         if figures["reset_samples"] < 1:
             raise icarus.BenchError("no output was sampled")
+        if figures["watched_outputs"] != OUTPUTS:
+            raise icarus.BenchError(f"{figures['watched_outputs']:.0f} outputs watched, {OUTPUTS} expected")
     except icarus.BenchError as error:
         print(f"reset: {error}", file=sys.stderr)
         return 1

@@ -9,14 +9,16 @@ module reset_tb;
   logic clk;
   logic rst_n;
   logic cmp;
+  logic csen;
   logic done;
   logic strobe;
   logic half;
   logic [6:0] trim;
+  logic csen_on;
 
   logic clock_running = 1'b0;
   logic watching = 1'b0;
-  logic [9:0] unknown = '0;
+  logic [10:0] unknown = '0;
   int samples = 0;
   int strobes = 0;
 
@@ -24,10 +26,12 @@ module reset_tb;
       .clk(clk),
       .rst_n(rst_n),
       .cmp(cmp),
+      .csen(csen),
       .done(done),
       .strobe(strobe),
       .half(half),
-      .trim(trim)
+      .trim(trim),
+      .csen_on(csen_on)
   );
 
   // Clock
@@ -51,14 +55,14 @@ module reset_tb;
 
   // Output sampling
   task automatic sample;
-    logic [9:0] outputs;
-    outputs = {done, strobe, half, trim};
+    logic [10:0] outputs;
+    outputs = {csen_on, done, strobe, half, trim};
     samples++;
-    for (int index = 0; index < 10; index++)
+    for (int index = 0; index < 11; index++)
       if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) unknown[index] = 1'b1;
   endtask
 
-  always @(done or strobe or half or trim) if (watching) sample();
+  always @(csen_on or done or strobe or half or trim) if (watching) sample();
 
   always @(clk) if (watching) #1 sample();
 
@@ -68,6 +72,7 @@ module reset_tb;
     clk = 1'bx;
     rst_n = 1'bx;
     cmp = 1'bx;
+    csen = 1'bx;
 
     // Reset with the clock stopped
     #(2 * Period);
@@ -81,18 +86,29 @@ module reset_tb;
     #(10 * Period + 300);
 
     // Release, then past DONE
+    // CSEN stays unknown until the middle of the search and toggles after DONE.
     rst_n = 1'b1;
-    #(60 * Period);
+    #(20 * Period + 250);
+    csen = 1'b1;
+    #(25 * Period);
+    csen = 1'b0;
+    #(5 * Period);
+    csen = 1'b1;
+    #(10 * Period - 250);
 
     // Reset again with the clock stopped low
     rst_n = 1'b0;
     #(Period / 4);
     clock_running = 1'b0;
-    #(10 * Period);
+    #(5 * Period);
+    csen = 1'bx;
+    #(5 * Period);
     watching = 1'b0;
 
-    for (int index = 0; index < 10; index++)
-      if (unknown[index]) $display("note: unknown output bit %0d of {done, strobe, half, trim}", index);
+    for (int index = 0; index < 11; index++)
+      if (unknown[index])
+        $display("note: unknown output bit %0d of {csen_on, done, strobe, half, trim}", index);
+    $display("watched_outputs = %0d", $bits(unknown));
     $display("reset_samples = %0d", samples);
     $display("unknown_outputs = %0d", $countones(unknown));
 
