@@ -16,7 +16,8 @@ EDGE_TOLERANCE_NS = 1.0
 
 BOLTZMANN = 1.380649e-23
 
-TRACE_KINDS = {"case", "clk", "reset", "cmp", "trim", "done", "half", "strobe", "residual", "end"}
+TRACE_KINDS = {"case", "clk", "reset", "cmp", "trim", "done", "half", "strobe", "csen", "csen_on",
+               "residual", "end"}
 
 
 class CheckError(Exception):
@@ -331,6 +332,29 @@ def _near(time, edge):
     return time is not None and edge <= time <= edge + EDGE_TOLERANCE_NS
 
 
+def _level_at(events, kind, time):
+    """Last level of a signal at or before time, None if the trace has none."""
+    level = None
+    for when, name, value, _ in events:
+        if name == kind and when <= time:
+            level = value
+    return level
+
+
+def _changes(events, kind, level, after):
+    """(time, level) of each change of a signal after a time at which it was at level."""
+    changes = []
+    for time, name, value, _ in events:
+        if name == kind and time > after and value != level:
+            changes.append((time, value))
+            level = value
+    return changes
+
+
+def _steps_text(changes):
+    return ", ".join(f"{level} at {time:.3f}" for time, level in changes) or "none"
+
+
 def _groups(events):
     """Events grouped by time, since a state is only settled once its time step is over."""
     groups = []
@@ -342,7 +366,7 @@ def _groups(events):
     return groups
 
 
-def check_case(channel, case, previous_offset_mv, previous_code, result):
+def check_case(channel, case, previous_offset_mv, previous_code, result, previous_case=None):
     label = f"case {case.index} ({case.offset_mv:+.3f} mV)"
     events = case.events
     releases = _times(events, "reset", 1, -math.inf)
@@ -437,6 +461,51 @@ def check_case(channel, case, previous_offset_mv, previous_code, result):
     result.check(done_time is not None and not moved,
                  f"{label}: code or strobe moves after DONE at {moved[:3]} ns")
 
+    # CSEN_ON low with CSEN high through reset and the search
+    held = {"csen": 1, "csen_on": 0}
+    state = {"csen": None, "csen_on": None}
+    wrong = None
+    for group in _groups(events):
+        if done_time is not None and group[0][0] >= done_time:
+            break
+        for _, name, value, _ in group:
+            if name in state:
+                state[name] = value
+        if wrong is None and state != held:
+            wrong = (group[0][0], dict(state))
+    if wrong is None and state != held:
+        wrong = (case.start_ns, state)
+    time, seen = wrong or (None, state)
+    result.check(wrong is None, f"{label}: CSEN {seen['csen']} and CSEN_ON {seen['csen_on']} at "
+                 f"{time} ns, before DONE")
+
+    # CSEN_ON up with DONE, then following CSEN
+    on_rises = _times(events, "csen_on", 1, release)
+    on_rise = on_rises[0] if on_rises else None
+    result.check(done_time is not None and _near(on_rise, done_time),
+                 f"{label}: CSEN_ON rises at {on_rise} ns, DONE at {done_time} ns")
+    csen_steps = []
+    on_steps = []
+    if done_time is not None:
+        start = max(done_time + EDGE_TOLERANCE_NS, on_rise if on_rise is not None else -math.inf)
+        csen_steps = _changes(events, "csen", _level_at(events, "csen", start), start)
+        on_steps = _changes(events, "csen_on", _level_at(events, "csen_on", start), start)
+    follows = (len(csen_steps) == len(on_steps) and {level for _, level in csen_steps} == {0, 1}
+               and all(level == on_level and _near(on_time, time)
+                       for (time, level), (on_time, on_level) in zip(csen_steps, on_steps)))
+    result.check(follows, f"{label}: after DONE, CSEN changes to {_steps_text(csen_steps)} ns and "
+                 f"CSEN_ON to {_steps_text(on_steps)} ns")
+
+    # CSEN_ON down with the reset that starts the case
+    if previous_case is not None:
+        before = _level_at(previous_case.events, "csen_on", math.inf)
+        resets = _times(events, "reset", 0, -math.inf)
+        on_falls = _times(events, "csen_on", 0, -math.inf)
+        reset_time = resets[0] if resets else None
+        fall = on_falls[0] if on_falls else None
+        result.check(before == 1 and reset_time is not None and _near(fall, reset_time),
+                     f"{label}: CSEN_ON {before} before the reset at {reset_time} ns, falls at {fall} ns")
+
     # Reset during the search
     if case.abort_edges:
         aborted = [time for time in asserts if releases[0] < time < release]
@@ -485,7 +554,10 @@ def check_trace(channel, cases, table):
     result = Result()
     previous_offset = 0.0
     previous_code = 64
+    previous_case = None
     for case in cases:
-        previous_code = check_case(channel, case, previous_offset, previous_code, result)
+        previous_code = check_case(channel, case, previous_offset, previous_code, result,
+                                   previous_case)
         previous_offset = case.offset_mv
+        previous_case = case
     return result

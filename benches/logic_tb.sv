@@ -14,10 +14,12 @@ module logic_tb;
   logic clk = 1'b0;
   logic rst_n;
   logic cmp;
+  logic csen = 1'b1;
   logic done;
   logic strobe;
   logic half;
   logic [6:0] trim;
+  logic csen_on;
   real vinp = InputCommonMode;
   real vinn = InputCommonMode;
   real voutp;
@@ -29,10 +31,12 @@ module logic_tb;
       .clk(clk),
       .rst_n(rst_n),
       .cmp(cmp),
+      .csen(csen),
       .done(done),
       .strobe(strobe),
       .half(half),
-      .trim(trim)
+      .trim(trim),
+      .csen_on(csen_on)
   );
 
   giebra_model model (
@@ -58,11 +62,14 @@ module logic_tb;
   always @(trim) if (trace) $fdisplay(trace, "trim %.3f %0d", $realtime, trim);
   always @(done) if (trace) $fdisplay(trace, "done %.3f %b", $realtime, done);
   always @(half) if (trace) $fdisplay(trace, "half %.3f %b", $realtime, half);
+  always @(csen) if (trace) $fdisplay(trace, "csen %.3f %b", $realtime, csen);
+  always @(csen_on) if (trace) $fdisplay(trace, "csen_on %.3f %b", $realtime, csen_on);
   always @(strobe)
     if (trace) $fdisplay(trace, "strobe %.3f %b %.9e", $realtime, strobe, voutp - voutn);
 
   // One case
-  // The reset is released at its own phase of the clock, away from both edges.
+  // The reset is released at its own phase of the clock, away from both edges. CSEN is high
+  // from time zero, so its level is written with each case, and it toggles once after DONE.
   task automatic run_case(input int index, input real offset_mv, input int abort_edges,
                           input realtime release_phase);
     real sum;
@@ -71,6 +78,7 @@ module logic_tb;
     vinp = InputCommonMode + offset_mv * 0.5e-3;
     vinn = InputCommonMode - offset_mv * 0.5e-3;
     $fdisplay(trace, "case %.3f %0d %.6f %0d", $realtime, index, offset_mv, abort_edges);
+    $fdisplay(trace, "csen %.3f %b", $realtime, csen);
     #(ResetHold);
     @(posedge clk);
     #(release_phase);
@@ -88,6 +96,8 @@ module logic_tb;
     end
 
     repeat (36 + EdgesAfterDone) @(posedge clk);
+    #(Period / 4) csen = 1'b0;
+    #(2 * Period) csen = 1'b1;
 
     sum = 0.0;
     repeat (AverageSamples) begin

@@ -32,12 +32,23 @@ def linear_channel(noise_mv=0.5, tau_s=0.65e-6):
 
 
 def search_trace(channel, offset_mv, done_edge=36, strobe_shift=0.0, swap_strobe_edges=False,
-                 flip_bit=None, release=20_130.0):
-    """Trace text of one ideal search, with an optional slip."""
-    lines = [f"case 0.000 0 {offset_mv:.6f} 0", "reset 0.000 0", "trim 0.000 64",
-             "done 0.000 0", "half 0.000 0", "strobe 0.000 0 0.0"]
+                 flip_bit=None, release=20_130.0, csen_on_edge=None, csen_on_stuck=False,
+                 start=0.0, index=0, start_code=64):
+    """Trace text of one ideal search from start, with an optional slip.
+
+    CSEN is high from the start and low for two cycles after DONE, and CSEN_ON rises on
+    csen_on_edge (DONE's edge unless given) and then follows CSEN unless it is stuck.
+    """
+    release += start
+    lines = [f"case {start:.3f} {index} {offset_mv:.6f} 0", f"reset {start:.3f} 0",
+             f"done {start:.3f} 0", f"half {start:.3f} 0", f"strobe {start:.3f} 0 0.0",
+             f"csen {start:.3f} 1", f"csen_on {start:.3f} 0"]
+    if start_code != 64:
+        lines.append(f"trim {start:.3f} 64")
+    elif start == 0.0:
+        lines.insert(2, "trim 0.000 64")
     events = []
-    rising = [PERIOD * (index + 1) for index in range(int(release // PERIOD) + 60)]
+    rising = [start + PERIOD * (edge + 1) for edge in range(int((release - start) // PERIOD) + 60)]
     for edge in rising:
         events.append((edge, f"clk {edge:.3f} 1"))
         events.append((edge + PERIOD / 2, f"clk {edge + PERIOD / 2:.3f} 0"))
@@ -64,10 +75,17 @@ def search_trace(channel, offset_mv, done_edge=36, strobe_shift=0.0, swap_strobe
     done = after[done_edge - 1]
     events.append((done, f"done {done:.3f} 1"))
     events.append((done, f"half {done:.3f} 1"))
+    csen_on_rise = after[(csen_on_edge or done_edge) - 1]
+    events.append((csen_on_rise, f"csen_on {csen_on_rise:.3f} 1"))
+    for edge, level in ((45, 0), (47, 1)):
+        time = after[edge] + PERIOD / 4
+        events.append((time, f"csen {time:.3f} {level}"))
+        if not csen_on_stuck:
+            events.append((time, f"csen_on {time:.3f} {level}"))
     residual = (channel.output_mv(offset_mv, code) + channel.half_mv) * 1e-3
     end = after[55]
     events.append((end, f"residual {end:.3f} {residual:.9e}"))
-    events.append((end, f"end {end:.3f} 0"))
+    events.append((end, f"end {end:.3f} {index}"))
     events.sort(key=lambda event: event[0])
     return "\n".join(lines + [text for _, text in events]) + "\n"
 
@@ -84,7 +102,7 @@ class Checks(unittest.TestCase):
         for offset in (0.0, 12.3, -17.9, 39.0, -39.0):
             result = failures(channel, search_trace(channel, offset), offset)
             self.assertEqual(result.failures, 0, result.messages)
-            self.assertEqual(result.checks, 14)
+            self.assertEqual(result.checks, 17)
 
     def test_beyond_the_range_passes(self):
         channel = linear_channel()
@@ -113,6 +131,72 @@ class Checks(unittest.TestCase):
         result = failures(channel, search_trace(channel, 5.0, flip_bit=3), 5.0)
         self.assertGreaterEqual(result.failures, 1)
         self.assertTrue(any("the model's transfer allows" in text for text in result.messages))
+
+    def test_csen_on_before_done(self):
+        channel = linear_channel()
+        for edge in (1, 20, 35):
+            result = failures(channel, search_trace(channel, 5.0, csen_on_edge=edge), 5.0)
+            self.assertEqual(result.failures, 2, result.messages)
+            self.assertIn("before DONE", result.messages[0])
+            self.assertIn("CSEN_ON rises", result.messages[1])
+
+    def test_csen_on_late_after_done(self):
+        channel = linear_channel()
+        result = failures(channel, search_trace(channel, 5.0, csen_on_edge=37), 5.0)
+        self.assertEqual(result.failures, 1, result.messages)
+        self.assertIn("CSEN_ON rises", result.messages[0])
+
+    def test_csen_on_stuck_after_done(self):
+        channel = linear_channel()
+        result = failures(channel, search_trace(channel, 5.0, csen_on_stuck=True), 5.0)
+        self.assertEqual(result.failures, 1, result.messages)
+        self.assertIn("after DONE", result.messages[0])
+
+    def test_csen_line_missing(self):
+        channel = linear_channel()
+        text = search_trace(channel, 5.0).replace("csen 0.000 1\n", "")
+        result = failures(channel, text, 5.0)
+        self.assertEqual(result.failures, 1, result.messages)
+        self.assertIn("CSEN None", result.messages[0])
+
+    def test_csen_on_rise_missing(self):
+        channel = linear_channel()
+        lines = search_trace(channel, 5.0).splitlines(keepends=True)
+        text = "".join(line for line in lines if not (line.startswith("csen_on ")
+                                                      and line.endswith(" 1\n")))
+        result = failures(channel, text, 5.0)
+        self.assertGreaterEqual(result.failures, 1)
+        self.assertIn("CSEN_ON rises at None", result.messages[0])
+
+    def test_garbled_csen_line_is_an_error(self):
+        channel = linear_channel()
+        for old, new in (("csen_on ", "csen_on? "), ("csen 0.000 1", "csen 0.000 2"),
+                         ("csen 0.000 1", "csen 0.000")):
+            text = search_trace(channel, 5.0).replace(old, new, 1)
+            with self.assertRaises(logic_check.CheckError, msg=new):
+                failures(channel, text, 5.0)
+
+    def test_two_cases_pass(self):
+        channel = linear_channel()
+        first = search_trace(channel, 5.0)
+        code = logic_check.nominal_code(channel, 5.0)
+        second = search_trace(channel, -12.0, start=100_000.0, index=1, start_code=code)
+        cases = logic_check.read_trace(first + second)
+        result = logic_check.check_trace(channel, cases, [(5.0, 0), (-12.0, 0)])
+        self.assertEqual(result.failures, 0, result.messages)
+        self.assertEqual(result.checks, 2 * 17 + 1)
+
+    def test_csen_on_held_through_the_next_reset(self):
+        channel = linear_channel()
+        first = search_trace(channel, 5.0)
+        code = logic_check.nominal_code(channel, 5.0)
+        second = search_trace(channel, -12.0, start=100_000.0, index=1, start_code=code)
+        second = second.replace("csen_on 100000.000 0\n", "csen_on 100000.000 1\n")
+        cases = logic_check.read_trace(first + second)
+        result = logic_check.check_trace(channel, cases, [(5.0, 0), (-12.0, 0)])
+        self.assertEqual(result.failures, 2, result.messages)
+        self.assertTrue(any("before DONE" in text for text in result.messages))
+        self.assertTrue(any("before the reset" in text for text in result.messages))
 
     def test_unfinished_case_is_an_error(self):
         channel = linear_channel()
