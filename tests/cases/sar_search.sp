@@ -9,8 +9,9 @@ Giebra SAR search through d_cosim with a behavioural stand-in for the analog cor
 * The input difference plays the offset. The comparator tracks while STROBE_IN is high and
 * holds afterwards, like the StrongARM with its NOR latch, so a late read is still caught.
 * The half element is worth one lsb of difference, half a step, and is on XN while HALF_IN is low.
+* CSEN_IN only has its level copied to an internal node for the checks.
 .subckt giebra_analog VDDA VDDD VSS INP INN OUTP OUTN IBIAS STROBE_IN TRIM_IN6 TRIM_IN5 TRIM_IN4
-+ TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 HALF_IN RST_N CMP
++ TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 HALF_IN RST_N CMP CSEN_IN
 Bcode code VSS V = 64*(V(TRIM_IN6,VSS) > vddd/2) + 32*(V(TRIM_IN5,VSS) > vddd/2)
 + + 16*(V(TRIM_IN4,VSS) > vddd/2) + 8*(V(TRIM_IN3,VSS) > vddd/2) + 4*(V(TRIM_IN2,VSS) > vddd/2)
 + + 2*(V(TRIM_IN1,VSS) > vddd/2) + (V(TRIM_IN0,VSS) > vddd/2)
@@ -24,6 +25,7 @@ Chold hold VSS 1p
 Rhold hold VSS 1G
 Bcmp CMP VSS V = V(hold,VSS)
 Ribias IBIAS VSS 1G
+Bcsen csen_seen VSS V = V(CSEN_IN,VSS)
 .ends
 
 * bench
@@ -35,7 +37,10 @@ Vclk clk_source 0 PULSE(0 {vddd} 0.5u 5n 5n 495n 1u)
 Rclk clk_source clk 1k
 Vrst rst_source 0 PWL(0 0 3.2u 0 3.205u {vddd})
 Rrst rst_source rst_n 1k
-Xchannel vdda vddd 0 inp inn outp outn ibias clk rst_n done trim6 trim5 trim4 trim3 trim2 trim1 trim0 giebra
+Vcsen csen_source 0 {vddd}
+Rcsen csen_source csen 1k
+Xchannel vdda vddd 0 inp inn outp outn ibias clk rst_n csen done trim6 trim5 trim4 trim3 trim2 trim1
++ trim0 giebra
 Rload_p outp 0 1G
 Rload_n outn 0 1G
 
@@ -64,6 +69,8 @@ while index lt length(offsets)
   let done_before = -1
   let half_before = -1
   let half_after = -1
+  let csen_before = -1
+  let csen_after = -1
   meas tran supply find v(vddd) at=1u
   meas tran release when v(rst_n)=0.6 rise=1
   meas tran first_edge when v(clk)=0.6 rise=1 td=3.2u
@@ -72,11 +79,14 @@ while index lt length(offsets)
   meas tran done_before max v(done) from=4u to=38u
   meas tran half_before max v(xchannel.half_in) from=2u to=38u
   meas tran half_after min v(xchannel.half_in) from=40u to=46u
+  meas tran csen_before max v(xchannel.xanalog.csen_seen) from=0.1u to=38u
+  meas tran csen_after min v(xchannel.xanalog.csen_seen) from=40u to=46u
   meas tran residual_lsb avg v(xchannel.xanalog.residual) from=44u to=45u
   let half = supply/2
   let valid = (supply gt 0) and (release gt 0) and (first_edge gt 0) and (done_time gt 0)
   let valid = valid and (strobe_after gt -1) and (done_before gt -1)
   let valid = valid and (half_before gt -1) and (half_after gt -1)
+  let valid = valid and (csen_before gt -1) and (csen_after gt -1)
 
   * code read from the TRIM pins, during reset and after DONE
   let code = 0
@@ -104,6 +114,8 @@ while index lt length(offsets)
   echo "done_after_release_us_$&index = $&done_us"
   echo "done_edge_$&index = $&done_edge"
   echo "residual_lsb_$&index = $&residual_lsb"
+  echo "csen_in_search_max_$&index = $&csen_before"
+  echo "csen_in_after_done_min_$&index = $&csen_after"
   let failed = (valid eq 0) or (code ne expected) or (reset_code ne 64)
   let failed = failed or (done_us lt 35) or (done_us gt 36) or (done_edge lt 36) or (done_edge gt 36.01)
   let failed = failed or (strobe_after gt 0.1) or (done_before gt 0.1)
@@ -111,6 +123,9 @@ while index lt length(offsets)
   * HALF_IN low through the search and high after DONE; in range, the residual within one lsb
   let failed = failed or (half_before gt 0.1) or (half_after lt supply - 0.1)
   let failed = failed or (in_range[index] and (abs(residual_lsb) gt 1))
+
+  * CSEN is high from time zero, so CSEN_IN stays low through reset and the search and rises with DONE
+  let failed = failed or (csen_before gt 0.1) or (csen_after lt supply - 0.1)
   let failures = failures + failed
   let index = index + 1
 end
