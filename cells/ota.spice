@@ -24,8 +24,8 @@ XM3C XP CMFB VSS VSS sg13_lv_nmos w=40u l=6u ng=20          $ 2.5 times the diod
 XM4C XN CMFB VSS VSS sg13_lv_nmos w=40u l=6u ng=20           $ as XM3C
 
 * cross-coupled pair, cancels most of the first stage's output conductance
-XM9 XP XN VSS VSS sg13_lv_nmos w=2u l=3u ng=1                $ loop gain 9.9 at fast_hot, 76 at slow_cold, short of latching
-XM10 XN XP VSS VSS sg13_lv_nmos w=2u l=3u ng=1               $ as XM9
+XM9 XP XN VSS VSS sg13_lv_nmos w=2.2u l=3u ng=1              $ first stage 30 at slow_cold, below revision 2's 34, so no nearer latching
+XM10 XN XP VSS VSS sg13_lv_nmos w=2.2u l=3u ng=1             $ as XM9
 
 * second stage, its loads on a line of their own so that the outputs' swing, coupled
 * through their gate-drain capacitance, never moves the tail
