@@ -1,0 +1,35 @@
+* Channel-select stage candidates: a second OTA in a Rauch network, with its bias and standing current
+* VDDB feeds the stage's own bias cell, so that its current is read apart from the OTA's and the DAC's.
+* OAP and OAN are the OTA's outputs and OUTP and OUTN the loaded side, PINP and PINN the OTA's inputs
+* and SUMP and SUMN the network's summing nodes; a deck joins each pair or puts a probe between.
+.subckt stage VDDA VDDB VDDD VSS IBIAS INP INN OAP OAN OUTP OUTN SUMP SUMN PINP PINN
++ rs=200k ks=1 kg=1 q=1 f0=250k quarter=0
+
+* bias lines from a second bias cell, in place of the stage's own copy of VBN
+XBIAS VDDB VSS IBIAS VBN VBP VOCM bias
+
+XNET INP INN SUMP SUMN OUTP OUTN VSS rauch_network rs={rs} ks={ks} kg={kg} q={q} f0={f0}
+
+* OTA and the n-wells of its bulk-driven devices
+.if (quarter == 1)
+XOTA VDDA VSS PINP PINN OAP OAN OUTP OUTN SENC VBN VBP VOCM XP XN ota_quarter
+* wells estimated from the ota cell's drawn ones, with the same margin round a quarter of the device
+XDW1A PINP VSS ddnwpsub w=27.9u l=23.8u
+XDW1B PINP VSS ddnwpsub w=27.9u l=23.8u
+XDW2A PINN VSS ddnwpsub w=27.9u l=23.8u
+XDW2B PINN VSS ddnwpsub w=27.9u l=23.8u
+XDW3 SENC VSS ddnwpsub w=18.6u l=19.6u
+XDW4 VOCM VSS ddnwpsub w=18.6u l=19.6u
+.else
+XOTA VDDA VSS PINP PINN OAP OAN OUTP OUTN SENC VBN VBP VOCM XP XN ota
+XDW1A PINP VSS ddnwpsub w=44.7u l=40.52u
+XDW1B PINP VSS ddnwpsub w=44.7u l=40.52u
+XDW2A PINN VSS ddnwpsub w=44.7u l=40.52u
+XDW2B PINN VSS ddnwpsub w=44.7u l=40.52u
+XDW3 SENC VSS ddnwpsub w=7.56u l=8.64u
+XDW4 VOCM VSS ddnwpsub w=7.56u l=8.64u
+.endif
+
+* standing current into XP and XN, a trim_dac held at 1000000 with the half element on XN
+XDAC VDDA VSS VBP XP XN VDDD VSS VSS VSS VSS VSS VSS VSS VDDD VDDD VDDD VDDD VDDD VDDD VSS VDDD trim_dac
+.ends stage
