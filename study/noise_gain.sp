@@ -22,6 +22,12 @@ XSTAGE vdds vddb vddd 0 ibiass outp outn outsp outsn outsp outsn sump sumn pinp 
 + rs={rs} ks={ks} kg={kg} q={q} f0={f0} quarter={quarter}
 VNGP pinp sump dc 0 ac 0.5
 VNGN pinn sumn dc 0 ac 0.5 180
+
+* The same OTA's first-stage outputs driven by a differential current, as its pair's and loads'
+* drain noise drives them. This path keeps the OTA's input capacitance on the network's side,
+* where the series source above cannot put it.
+INGP xstage.xp 0 dc 0 ac 0
+INGN xstage.xn 0 dc 0 ac 0 180
 CLSP outsp 0 2p
 CLSN outsn 0 2p
 
@@ -35,5 +41,20 @@ meas ac ng_200k find noise_gain at=200k
 meas ac ng_250k find noise_gain at=250k
 meas ac ng_1meg find noise_gain at=1meg
 meas ac ng_peak max noise_gain
+
+* drain-driven transfer, scaled to the series source's gain at 10 kHz where no capacitance counts
+alter @vngp[acmag] = 0
+alter @vngn[acmag] = 0
+alter @ingp[acmag] = 0.5u
+alter @ingn[acmag] = 0.5u
+ac dec 40 1k 10meg
+let drain = mag(v(outsp) - v(outsn))
+meas ac drain_10k find drain at=10k
+let drain_gain = drain/drain_10k*ac1.ng_10k
+meas ac ngd_100k find drain_gain at=100k
+meas ac ngd_200k find drain_gain at=200k
+meas ac ngd_250k find drain_gain at=250k
+meas ac ngd_1meg find drain_gain at=1meg
+meas ac ngd_peak max drain_gain
 .endc
 .end
