@@ -37,7 +37,7 @@ XREF vdda vddd 0 inpr innr outpr outnr ibiasr strobe trim6 trim5 trim4 trim3 tri
 .param cgeo = 1/(6.283185307*f0*rs*sqrt(ks))
 .param side1 = (-160e-18 + sqrt(2.56e-34 + 6e-15*cgeo*sqrt(cq)/2))/3e-15
 .param side2 = (-160e-18 + sqrt(2.56e-34 + 6e-15*cgeo/sqrt(cq)))/3e-15
-.param sidecc = 21.6 + quarter*6.6
+.param sidecc = 21.6 + 6.6*min(quarter, 1)
 BAREA area 0 v={side1*side1 + 2*side2*side2}
 BAREACC areacc 0 v={2*sidecc*sidecc}
 RAREA area 0 1meg

@@ -18,6 +18,14 @@ XDW1A PINP VSS ddnwpsub w=27.9u l=23.8u
 XDW1B PINP VSS ddnwpsub w=27.9u l=23.8u
 XDW2A PINN VSS ddnwpsub w=27.9u l=23.8u
 XDW2B PINN VSS ddnwpsub w=27.9u l=23.8u
+XDW3 SENC VSS ddnwpsub w=7.56u l=8.64u
+XDW4 VOCM VSS ddnwpsub w=7.56u l=8.64u
+.elseif (quarter == 2)
+XOTA VDDA VSS PINP PINN OAP OAN OUTP OUTN SENC VBN VBP VOCM XP XN ota_quarter_cm
+XDW1A PINP VSS ddnwpsub w=27.9u l=23.8u
+XDW1B PINP VSS ddnwpsub w=27.9u l=23.8u
+XDW2A PINN VSS ddnwpsub w=27.9u l=23.8u
+XDW2B PINN VSS ddnwpsub w=27.9u l=23.8u
 XDW3 SENC VSS ddnwpsub w=18.6u l=19.6u
 XDW4 VOCM VSS ddnwpsub w=18.6u l=19.6u
 .else
