@@ -1,6 +1,6 @@
 #!/bin/sh
 # Every run of the channel-select noise study, each into its own folder under $OUT.
-# At most 3 ngspice runs at a time; about 45 minutes in all.
+# At most 3 ngspice runs at a time; about an hour in all.
 set -e
 cd "$(dirname "$0")/.."
 OUT=${OUT:-build/study}

@@ -1,11 +1,10 @@
 * Channel-select stage candidates: a second OTA in a Rauch network, with its bias and standing current
-* VDDB feeds the stage's own bias cell, so that its current is read apart from the OTA's and the DAC's.
-* OAP and OAN are the OTA's outputs and OUTP and OUTN the loaded side, PINP and PINN the OTA's inputs
-* and SUMP and SUMN the network's summing nodes; a deck joins each pair or puts a probe between.
 .subckt stage VDDA VDDB VDDD VSS IBIAS INP INN OAP OAN OUTP OUTN SUMP SUMN PINP PINN
 + rs=200k ks=1 kg=1 q=1 f0=250k quarter=0
 
-* bias lines from a second bias cell, in place of the stage's own copy of VBN
+* Bias lines come from a second bias cell on VDDB, in place of the stage's own copy of VBN, so that
+* its current is read apart. A deck joins OAP to OUTP and PINP to SUMP, or puts a probe or a source
+* between them.
 XBIAS VDDB VSS IBIAS VBN VBP VOCM bias
 
 XNET INP INN SUMP SUMN OUTP OUTN VSS rauch_network rs={rs} ks={ks} kg={kg} q={q} f0={f0}

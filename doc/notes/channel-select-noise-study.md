@@ -35,8 +35,9 @@ and C2s = 1/(2 pi f0 3 R) with f0 = 250 kHz. At 100 kohm that is C2s = 2.12 pF a
 (9.55 pF across the A nodes). The earlier plan's network (design review, DR23) is R = 430 kohm,
 R2s = R/3, C1s 7.6 pF and C2s 0.9 pF.
 
-The first stage, the `ota` cell and the DAC are simulated from their extraction, as every
-`signoff sim` run of the channel does. The quarter-area OTA has no layout, so it is simulated on
+Every drawn leaf is simulated from its extraction, as in every `signoff sim` run of the channel:
+the first stage's five leaves and the stage's `ota`, `trim_dac` and `bias` instances. The Rauch
+network is a schematic of kit devices. The quarter-area OTA has no layout, so it is simulated on
 its schematic, and its n-wells are estimated (below). To see how much that matters we ran the
 `ota` stage at 100 kohm once with every leaf on its schematic (run `rauch_schematic`). Its
 stage share reads 2 to 3 % below the extracted run's (22.5 against 23.0 uVrms at typical, 34.8
@@ -67,8 +68,8 @@ A Tow-Thomas stage was not run. It needs two OTAs, so the channel-select mode wo
 ## Results
 
 The tables are printed by `python3 study/tables.py build/study` from the runs of `study/run.sh`.
-Every row names its run. The `ota` cell, the first stage and the DAC are extracted in every run
-except `rauch_schematic`, and `ota_quarter` and `ota_quarter_cm` are always schematics. Corner
+Every row names its run. The drawn leaves are extracted in every run except `rauch_schematic`,
+and `ota_quarter` and `ota_quarter_cm` are always schematics. Corner
 names are those of the lock and of `crossings/corners.toml`: tt_85c is tt, 0.8 V, 85 C,
 ss_85c_075_wcs and ff_85c_075_wcs are ss and ff at 0.75 V and 85 C with wcs passives, and
 ff_85c_075 is ff at 0.75 V and 85 C with typical passives.
@@ -148,7 +149,8 @@ ff_85c_075 is ff at 0.75 V and 85 C with typical passives.
 
 ### First-stage targets that each candidate sets
 
-Today's first OTA, A0 from the open-loop bench: fast_hot 114, ff_85c_075 110, slow_cold 888, typical 497
+Today's first OTA, A0 from the open-loop bench: fast_hot 114, ff_85c_075 110, slow_cold 888,
+typical 497
 
 | Candidate (run) | first-stage noise allowed for a 58 uVrms chain, tt_85c / ss_85c_075_wcs | A0 for 19.6 dB at fast_hot / ff_85c_075, both OTAs raised | the same, first OTA alone raised | chain gain at slow_cold, dB | A0, both raised, with the stage's gain set to put slow_cold at 20.4 dB |
 |---|---|---|---|---|---|
@@ -181,9 +183,9 @@ figure. For the earlier plan it gives 6.9, the review's figure with no input cap
 to 13.6 with the full 5.69 pF. We therefore read the drain-driven figure as the stage's noise
 gain, and the chain's .noise, which uses the devices' own noise sources, as the figure that counts.
 
-The chain's noise confirms the order. With today's first stage the `ota` cell's stage adds 23 to
+The chain's noise confirms the order. With today's first stage the `ota` cell's stage adds 22 to
 38 uVrms at 100 kohm and 50 to 93 at 430 kohm, and the earlier plan adds 39 to 70, so the chain
-reads 67 to 91 uVrms at the hot rows with it. Our figures for the earlier plan are above DR23's
+reads 75 and 87 uVrms at the two hot rows with it. Our figures for the earlier plan are above DR23's
 (32.3, 37.6 and 31.6 uVrms at the three corners, 43.8 at ss, 0.75 V, 85 C, wcs). That deck is
 not in the project, so we could not find where the two setups differ. The quarter-area OTA at
 100 kohm adds 20.0 uVrms at typical, 23.2 at tt, 0.8 V, 85 C and 29.9 at ss, 0.75 V, 85 C, wcs.
@@ -212,10 +214,11 @@ noise is then 37.4 and 49.8 uVrms at the hot rows. The quarter-area OTA with its
 
 The common-mode sizing of DR31 does not work as it stands. With the error amplifier and the CMFB
 shares at 14 times the area, the CMFB line's gate capacitance grows 14 times against the same
-diode, and the stage's common-mode phase margin falls to 9.2 and 10.2 degrees at typical and slow_cold (run `loop_cm`). Without it the OUTS common mode sits 38, 53 and 8 mV above VDDA/2 at
-typical, slow_cold and fast_hot, as DR31 found, so the stage's common-mode loop still needs its
-own design (a smaller area factor with compensation of the CMFB line, and the standing current
-set to centre it). Neither changes the differential noise.
+diode, and the stage's common-mode phase margin falls to 9.2 and 10.2 degrees at typical and
+slow_cold (run `loop_cm`). Without it the OUTS common mode sits 38, 53 and 8 mV above VDDA/2 at
+typical, slow_cold and fast_hot, as DR31 found, so the stage's common-mode loop still needs its own
+design (a smaller area factor with compensation of the CMFB line, and the standing current set to
+centre it). Neither changes the differential noise.
 
 A stage that carries gain is quiet, but it breaks the chain's gain. With a gain of 2 and the first
 stage kept at 20 dB, the stage adds 14.8, 18.7 and 25.3 uVrms at fast_hot and the two hot rows,
@@ -250,7 +253,11 @@ with the quarter-area OTA on its schematic and everything else extracted:
 
 The stage draws 137.0 uA at typical (its OTA and its DAC copy) and the stand-in bias cell 3.0 uA,
 so the channel-select mode draws about 140 + 137 + 1 = 278 uA with the planned 1 uA bias copy,
-before any rise of the first stage's current. On 5 mismatch samples (seed 17) the stage's own offset at the source, what it adds at OUTS beyond its dc gain times the first stage's output offset, over the chain's gain, stays within -0.25 to +0.24 mV at typical and slow_cold, against the 2 mV of row 3. The OUTS common mode spreads over 0.421 to 0.453 V at typical and 0.412 to 0.445 V at slow_cold on the same samples.
+before any rise of the first stage's current. On 5 mismatch samples (seed 17) the stage's own
+offset at the source, what it adds at OUTS beyond its dc gain times the first stage's output
+offset, over the chain's gain, stays within -0.25 to +0.24 mV at typical and slow_cold, against the
+2 mV of row 3. The OUTS common mode spreads over 0.421 to 0.453 V at typical and 0.412 to 0.445 V
+at slow_cold on the same samples.
 
 ### Target (a): the first stage's own noise in the channel-select mode
 
@@ -275,16 +282,16 @@ chain at 58 uVrms within 300 uA on this estimate, and the best one (this stage) 
 at the hot wcs row only with no margin. The current rise itself was not simulated here.
 
 Two levers remain within the study's reach. Raising the stage's f0 to 265 kHz takes 1.6 uVrms off
-its share at ss, 0.75 V, 85 C, wcs (the first stage may then keep about 50.2 uVrms for a 58 uVrms
-chain) but leaves 0.4 dB of rejection at 1 MHz. A stage OTA with less current in its second stage
-would free current for the first stage's tail, and was not studied.
+its share at ss, 0.75 V, 85 C, wcs (the first stage may then keep about 50.1 uVrms for a 58 uVrms
+chain) but leaves only 0.4 dB of margin on the rejection at 1 MHz. A stage OTA with less current in
+its second stage would free current for the first stage's tail, and was not studied.
 
 ### Target (b): the first OTA's dc gain
 
 The first stage's gain follows K/(1 + N/A) with N = 1 + R2/(R1 + 200 ohm) = 11.6, and the stage's
 own dc gain 1/(1 + 2/A). Each OTA's A is today's open-loop A0 (run `a0`: 114 at fast_hot, 110 at
-ff, 0.75 V, 85 C, as `benches/ota_open_loop.sp` prints dc_gain_db at 10 Hz) scaled by the load
-that each run shows (the first stage's gain loss and the stage's own loss at 10 kHz). `study/tables.py`
+ff, 0.75 V, 85 C, as `benches/ota_open_loop.sp` prints dc_gain_db at 10 Hz) scaled by the load that
+each run shows (the first stage's gain loss and the stage's own loss at 10 kHz). `study/tables.py`
 solves for the A0 that takes the chain to 19.6 dB, 0.2 dB above the limit:
 
 | A0, linear | fast_hot | ff, 0.75 V, 85 C |
@@ -305,8 +312,8 @@ made.
 
 ## Runs
 
-`study/run.sh` makes every run above, three ngspice runs at a time, into `build/study/NAME`
-with its log in `build/study/NAME.log`. `python3 study/tables.py build/study` prints the tables
+`make study` (or `study/run.sh`) makes every run above, three ngspice runs at a time, into
+`build/study/NAME` with its log in `build/study/NAME.log`, in about an hour. `python3 study/tables.py build/study` prints the tables
 of this note from those logs. Each line of `study/run.sh` is one `signoff sim study/study.toml`
 command, for example the chosen stage's chain at every corner:
 
