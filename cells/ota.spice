@@ -45,8 +45,10 @@ XRZ1 ZP OUTP VSS rppd w=1u l=19u b=0                        $ 5 kohm
 XRZ2 ZN OUTN VSS rppd w=1u l=19u b=0                         $ as XRZ1
 
 * output common-mode sense, bypassed against the wells' capacitance
-XRS1 SENP SENC VSS rppd w=0.5u l=232u b=9                    $ 1.2 Mohm, light load on the outputs
-XRS2 SENN SENC VSS rppd w=0.5u l=232u b=9                    $ as XRS1
+XRS1A SENP SENPM VSS rppd w=0.5u l=116u b=9                  $ 600 kohm, half of the 1.2 Mohm that lightly loads OUTP
+XRS1B SENPM SENC VSS rppd w=0.5u l=116u b=9                  $ as XRS1A
+XRS2A SENN SENNM VSS rppd w=0.5u l=116u b=9                  $ as XRS1A
+XRS2B SENNM SENC VSS rppd w=0.5u l=116u b=9                  $ as XRS1A
 XCS1 SENP SENC cap_cmim w=20u l=20u                          $ 0.6 pF, large against the sense node's well
 XCS2 SENN SENC cap_cmim w=20u l=20u                          $ as XCS1
 

@@ -6,7 +6,9 @@ reading of the plan and the specification added case R7. Runs of the first cut o
 the crossings of the specification's ranges and with offsets injected at the input, then led to
 revision 2 and its review, DR8 to DR13. The review of the model, the logic's benches and its
 flow added DR14 to DR19, and runs of revision 2 outside CI (13 crossings, 150 calibration samples
-on a seed that CI does not use) added DR20 to DR22, and a reading of the benches added DR28. R8 came up while the model's noise record
+on a seed that CI does not use) added DR20 to DR22, and a reading of the benches added DR28. The
+review of the plan for the channel-select stage added DR29 to DR33, which the first stage's
+preparation and the noise study cover (DR23 to DR27 come with the stage itself). R8 came up while the model's noise record
 was set against the transistors' .noise. Each finding is kept here with the case that breaks the
 plan, its severity, the fix and the run that covers it. Figures are from
 ``signoff run signoff/giebra.toml`` with the drawn OTA core extracted and every other block on
@@ -244,3 +246,58 @@ its schematic, unless a row says otherwise. Crossing figures are from ``make cro
        0.75 V wcs, ff 0.75 V, ff 0.9 V wcs and ff 0.75 V wcs, and 10.20 MHz at tt 85 C, against
        9.49, 9.31, 9.00 and 8.73 MHz before. The operating point was not the cause of the
        shortfall, so the project row ``ota_wu_crossings`` stays open.
+   * - DR29
+     - Referring the channel-select stage's noise through 1 + Cin/C2s reads only the asymptote
+       above 1 MHz. In band a Rauch network sets its OTA's noise gain near Q(1 + R2s/R1s +
+       R2s/R3s), so a quiet stage still adds about 19 to 28 uVrms at the source and the chain
+       reaches 62 to 64 uVrms at the hot rows with revision 2's first stage.
+     - serious
+     - A noise study takes each candidate's noise from its whole network and chooses a Rauch
+       stage at 100 kohm with Q = 1 on a quarter-area copy of the OTA (note on the channel-select
+       noise study). For a 58 uVrms chain it leaves the first stage 52.8 uVrms at tt, 0.8 V, 85 C
+       and 49.1 at ss, 0.75 V, 85 C, wcs. CSEN raises every vbp current by half in that mode
+       (note on the first stage's noise in the channel-select mode).
+     - ``make study``: drain-driven noise gain 4.43 and 4.58 at 200 and 250 kHz at typical, the
+       stage's share 23.2 and 29.9 uVrms at the two hot rows. Rows ``noise_hot_typical_select``
+       52.1 uVrms (limit 52.8, met) and ``noise_hot_slow_select`` 53.2 uVrms (limit 49.1, open
+       in ``signoff/pending`` with three attempts).
+   * - DR30
+     - A smaller input pair raises the stage's feedback factor above f0, so with the ``ota`` cell's
+       Cc the crossover passes the second pole and the margin falls to about 42 to 55 degrees.
+     - serious
+     - The quarter-area OTA gets Cc of 1.2 pF.
+     - ``make study``, run ``loop``: 64.6, 66.5 and 65.4 degrees at typical, slow_cold and
+       fast_hot at 100 kohm, against 48.1, 47.5 and 55.5 for the ``ota`` cell in the same
+       network. The stage's own loop rows come with the stage.
+   * - DR31
+     - The ``ota`` cell's outputs sit 9 to 54 mV above VDDA/2 and spread with about 37 mV of
+       sigma, so an OUTS row of 50 mV fails at slow_cold.
+     - serious
+     - Open. The planned common-mode sizing (error amplifier and CMFB shares at 14 times the
+       area) takes the stage's common-mode margin to 9 and 10 degrees, because the CMFB line's
+       capacitance grows against the same diode. The stage's common-mode loop is designed with
+       the stage.
+     - ``make study``, runs ``loop`` and ``loop_cm``: OUTS at 0.438, 0.428 and 0.458 V with the
+       ``ota`` cell's sizing, 0.421 to 0.453 V over 5 samples at typical.
+   * - DR32
+     - A stage's input resistors on OUTP and OUTN cost the first stage 0.11 dB at fast_hot at
+       430 kohm (0.49 dB at the chosen 100 kohm), so the chain's gain falls below 19.4 dB when hot.
+     - moderate
+     - The study sets the OTA's dc gain with CSEN high at 200 at fast_hot and 194 at ff, 0.75 V,
+       85 C. The vbl loads go to three times the width so that they stay saturated at 0.2 V of
+       drain, the CMFB sense resistors to 1.2 Mohm and the cross-coupled pair to 2.2 um (note on
+       the OTA's dc gain when hot). The first stage's gain at slow_cold stays below revision 2's.
+     - A0 with CSEN low 175.5 at fast_hot and 159.9 at ff, 0.75 V, 85 C (114 and 107 before),
+       822 at slow_cold (889 before). Rows ``ota_dc_gain_select`` 141.4 and
+       ``ota_dc_gain_select_low_supply`` 132.2 with CSEN high, open in ``signoff/pending`` with
+       three attempts. Row ``gain`` 19.95 to 20.39 dB, ``gain_slow_samples`` 20.37 to 20.42 dB.
+   * - DR33
+     - A stage's always-on bias copy and standing current take row 6 to 142 to 145 uA, and the
+       margin cannot come from the tail, whose current sets about 82 % of the hot noise power.
+     - moderate
+     - No current comes out of the tail. The extra current of the channel-select mode flows only
+       with CSEN high, through a switch at the bias block's third copy, and ``sar_cal`` holds it
+       off until DONE. The stage's parked current is counted when the stage is built.
+     - Row ``supply_current`` 140.2 uA with CSEN low and the mode's switch present (limit 150);
+       177.2 uA with CSEN high (calibration bench, ``idd_select_ua``). Row ``offset_select``:
+       -0.29 to +0.48 mV on 10 samples at each corner after CSEN rises (limit ±2.0).

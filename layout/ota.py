@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from draw import ROOT, Group, LayoutError, Row, ended, run  # noqa: E402
 
 # the two sides of the differential path, kept apart on the tracks and spines
-SIDES = (["XP", "ZP", "OUTP", "SENP", "INP"], ["XN", "ZN", "OUTN", "SENN", "INN"])
+SIDES = (["XP", "ZP", "OUTP", "SENP", "SENPM", "INP"], ["XN", "ZN", "OUTN", "SENN", "SENNM", "INN"])
 
 
 def vdda_group(plan, names):
@@ -37,9 +37,9 @@ def floorplan(plan):
     rows.append(Row([plan.well("XM2B"), plan.well("XM1B"), plan.well("XME1"), plan.well("XME2")]))
     rows.append(Row([plan.well("XM1A"), plan.well("XM2A"), Group([plan.capacitor(name) for name in ("XCS1", "XCS2")], None)]))
 
-    # sense resistors
-    rows.append(Row([Group([plan.resistor("XRS1", rotation=3)], None)]))
-    rows.append(Row([Group([plan.resistor("XRS2", rotation=3)], None)]))
+    # sense resistors, each in two halves
+    for name in ("XRS1A", "XRS1B", "XRS2A", "XRS2B"):
+        rows.append(Row([Group([plan.resistor(name, rotation=3)], None)]))
     return rows
 
 

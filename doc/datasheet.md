@@ -25,21 +25,21 @@ referred through each run's own gain.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Gain from the source | 10 kHz | 19.66 | 20.31 | 20.40 | dB | extracted, ac |
-| -3 dB corner | | 206.2 | 247.7 | 306.0 | kHz | extracted, ac |
-| Offset before calibration | 10 mismatch samples a corner, reported only | -2.54 | | 0.79 | mV | extracted, calibration (`offset_before_mv`) |
-| Offset after calibration | 10 mismatch samples a corner | -0.37 | | 0.39 | mV | extracted, calibration |
-| Offset after calibration, ±30 mV injected at INP | no mismatch | -0.31 | | 0.26 | mV | extracted, calibration (row `offset_injected`) |
-| THD | 20 kHz, 400 mVppd out within 1 % | | -82.8 | -73.6 | dB | extracted, thd |
-| Input noise | 1 Hz to 250 kHz | 50.1 | 51.5 | 55.4 | uVrms | extracted, noise (.noise) |
-| Input noise, hot | 1 Hz to 250 kHz, 85 C, tt 0.8 V and ss 0.75 V wcs | | 56.0 | 56.9 | uVrms | extracted, noise (rows `noise_hot_typical`, `noise_hot_slow`) |
-| Input noise density | 9.95 kHz | 105.9 | 109.3 | 117.2 | nV/rtHz | extracted, noise |
-| VDDA current after calibration | typical, 0.8 V, 27 C | | 140.1 | | uA | extracted, calibration |
-| VDDA current after calibration | slow_cold, fast_hot | 133.4 | | 147.9 | uA | extracted, calibration (injected runs) |
-| Differential phase margin | | 63.2 | 63.7 | 70.9 | deg | extracted, loop |
-| Common-mode phase margin | | 54.2 | 54.2 | 58.3 | deg | extracted, loop |
-| PSRR, differential | 100 kHz, 10 mismatch samples | 60.8 | | 71.9 | dB | extracted, psrr |
-| Gain of a 10 kHz tone after power-up and own calibration | | 19.66 | 20.31 | 20.40 | dB | extracted, channel |
+| Gain from the source | 10 kHz | 19.95 | 20.30 | 20.39 | dB | extracted, ac |
+| -3 dB corner | | 206.8 | 248.5 | 304.8 | kHz | extracted, ac |
+| Offset before calibration | 10 mismatch samples a corner, reported only | -2.47 | | 1.63 | mV | extracted, calibration (`offset_before_mv`) |
+| Offset after calibration | 10 mismatch samples a corner | -0.33 | | 0.54 | mV | extracted, calibration |
+| Offset after calibration, ±30 mV injected at INP | no mismatch | -0.27 | | 0.26 | mV | extracted, calibration (row `offset_injected`) |
+| THD | 20 kHz, 400 mVppd out within 1 % | | -83.3 | -76.8 | dB | extracted, thd |
+| Input noise | 1 Hz to 250 kHz | 51.3 | 52.9 | 56.5 | uVrms | extracted, noise (.noise) |
+| Input noise, hot | 1 Hz to 250 kHz, 85 C, tt 0.8 V and ss 0.75 V wcs | | 57.3 | 58.3 | uVrms | extracted, noise (rows `noise_hot_typical`, `noise_hot_slow`) |
+| Input noise density | 9.95 kHz | 107.8 | 111.4 | 118.9 | nV/rtHz | extracted, noise |
+| VDDA current after calibration | typical, 0.8 V, 27 C | | 140.2 | | uA | extracted, calibration |
+| VDDA current after calibration | slow_cold, fast_hot | 133.6 | | 148.6 | uA | extracted, calibration (injected runs) |
+| Differential phase margin | | 63.5 | 64.1 | 67.9 | deg | extracted, loop |
+| Common-mode phase margin | | 55.5 | 58.2 | 60.3 | deg | extracted, loop |
+| PSRR, differential | 100 kHz, 10 mismatch samples | 60.1 | | 65.9 | dB | extracted, psrr |
+| Gain of a 10 kHz tone after power-up and own calibration | | 19.95 | 20.30 | 20.39 | dB | extracted, channel |
 | Time from reset release to DONE | 1 MHz clock | | 35.5 | | us | extracted, calibration |
 | Offset after calibration, VDDD 90 us before VDDA | typical | | 0.15 | | mV | extracted, supply_order |
 
@@ -47,6 +47,44 @@ The noise is a .noise figure, since ngspice's devices are silent in a transient.
 comparator and logic are idle in that analysis. The noise deck's sweep ends at 250 kHz itself
 (note on the noise band edge). `doc/crossings.md` has the same benches at the crossings of the
 specification's ranges.
+
+## Channel-select mode
+
+The specification announces a second-order channel-select stage after the first. It is not built
+yet, but the first stage already has the mode that the stage will run in. CSEN high switches a
+third copy of VBN into the VBP diode of the bias block, so every vbp current (tail, load line,
+CMFB tail and DAC units) rises by half. `sar_cal` passes CSEN on only while DONE is high, so
+calibration always runs with CSEN low and the mode's offset comes from the trim found there. The
+DAC's unit rises with the tail, which keeps the step and so the trim. Every row of the
+specification is taken with CSEN low.
+
+| Parameter | Condition | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Offset, CSEN raised 6 to 12 us before | 10 mismatch samples a corner, code found with CSEN low | -0.74 | | 0.64 | mV | extracted, calibration (row `offset_select`) |
+| VDDA current | typical, CSEN high | | 177.2 | | uA | extracted, calibration (`idd_select_ua`) |
+| Input noise, hot | 1 Hz to 250 kHz, 85 C, tt 0.8 V and ss 0.75 V wcs | | 52.1 | 53.2 | uVrms | extracted, noise (rows `noise_hot_typical_select`, `noise_hot_slow_select`) |
+| Input noise | 1 Hz to 250 kHz | 47.2 | 48.3 | 51.3 | uVrms | extracted, `signoff sim signoff/giebra.toml loop ac noise thd --at csen=1` |
+| Gain from the source | 10 kHz | 19.82 | | 20.24 | dB | extracted, the same run |
+| -3 dB corner | | 214.3 | 257.9 | 316.4 | kHz | extracted, the same run |
+| THD | 20 kHz, 400 mVppd out | | -82.5 | -76.8 | dB | extracted, the same run |
+| Differential phase margin | | 59.1 | 59.7 | 64.1 | deg | extracted, the same run |
+| Common-mode phase margin | | 56.3 | 56.7 | 58.4 | deg | extracted, the same run |
+| Output common mode | | 0.379 | 0.379 | 0.387 | V | extracted, the same run |
+
+The noise study (doc/notes/channel-select-noise-study.md) chose a Rauch stage at 100 kohm with
+Q = 1 on a quarter-area copy of the OTA, and for a 58 uVrms chain it leaves the first stage 52.8
+uVrms at tt, 0.8 V, 85 C and 49.1 uVrms at ss, 0.75 V, 85 C, wcs. The second is missed, and so is
+the study's target for the OTA's dc gain with CSEN high (both in `signoff/pending`):
+
+| OTA open-loop dc gain, channel loads | typical | slow_cold | fast_hot | ff, 0.75 V, 85 C | Target | Source |
+|---|---|---|---|---|---|---|
+| CSEN low | 473 | 822 | 175.5 | 159.9 | | extracted, `ota_open_loop --at csen=0` |
+| CSEN high | 284 | 372 | 141.4 | 132.2 | 200 and 194 | extracted, rows `ota_dc_gain_select`, `ota_dc_gain_select_low_supply` |
+| before the loads were widened | 497 | 888 | 114 | 107 | | extracted, `ota_open_loop` on the OTA before this change |
+
+With CSEN high the loads carry half as much current again against the same cross-coupled
+cancellation, so the gain falls. The study's stage would draw about 137 uA beside the first
+stage's 177 uA, against the mode's budget of 300 uA.
 
 ## Model against transistors
 
@@ -57,16 +95,16 @@ comparison.
 
 | Figure | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
-| -3 dB corner, model | 247.5 | 206.0 | 306.7 | model |
-| -3 dB corner, transistors | 247.7 | 206.2 | 306.0 | extracted |
-| Difference (row `model_corner`, at most 5 %) | 0.08 % | 0.11 % | 0.24 % | model |
-| Gain at 10 kHz, model | 20.309 | 20.398 | 19.666 | model |
-| Input noise, 1 Hz to 250 kHz, model | 50.9 | 49.3 | 54.8 | model |
+| -3 dB corner, model | 247.0 | 205.6 | 303.5 | model |
+| -3 dB corner, transistors | 248.5 | 206.8 | 304.8 | extracted |
+| Difference (row `model_corner`, at most 5 %) | 0.59 % | 0.56 % | 0.43 % | model |
+| Gain at 10 kHz, model | 20.299 | 20.389 | 19.952 | model |
+| Input noise, 1 Hz to 250 kHz, model | 52.2 | 50.6 | 56.0 | model |
 | Difference from the noise deck (row `model_noise`, at most 10 %) | 1.2 % | 1.4 % | 1.0 % | model |
 | R1, R2 (kohm) | 39.8, 424.4 | 43.6, 464.7 | 36.2, 386.3 | extracted, rc_network |
-| Cf, Cin (pF) | 1.35, 5.69 | 1.49, 5.61 | 1.22, 5.85 | extracted rc_network and OTA |
-| OTA A0, wu, second pole | 497, 12.6 MHz, 2.88 MHz | 888, 12.1 MHz, 3.11 MHz | 114, 11.4 MHz, 2.42 MHz | extracted, OTA open loop |
-| OTA input noise, white and at 1 Hz (nV/rtHz) | 74.6, 5640 | 71.0, 5565 | 82.0, 5807 | extracted, OTA .noise |
+| Cf, Cin (pF) | 1.35, 5.72 | 1.49, 5.65 | 1.22, 5.85 | extracted rc_network and OTA |
+| OTA A0, wu, second pole | 473, 12.2 MHz, 2.73 MHz | 822, 11.7 MHz, 2.95 MHz | 176, 11.8 MHz, 2.34 MHz | extracted, OTA open loop |
+| OTA input noise, white and at 1 Hz (nV/rtHz) | 77.6, 5561 | 74.0, 5477 | 84.9, 5703 | extracted, OTA .noise |
 
 ![Gain from the source at the three corners, transistors and model](plots/response.png)
 
@@ -81,9 +119,9 @@ way, plus the comparator's offset over 10.
 
 | Corner | Offset after calibration, 10 mismatch samples | Trim range at the source | Step, code 63 to 64 | Source |
 |---|---|---|---|---|
-| typical | -0.37 to 0.30 mV | -38.3 to +38.6 mV | 0.606 mV | extracted, calibration; model, `make model-trim` |
-| slow_cold | -0.18 to 0.33 mV | -35.3 to +35.6 mV | 0.558 mV | extracted, calibration; model, `make model-trim` |
-| fast_hot | -0.14 to 0.39 mV | -42.7 to +43.0 mV | 0.675 mV | extracted, calibration; model, `make model-trim` |
+| typical | -0.20 to 0.19 mV | -38.3 to +38.6 mV | 0.606 mV | extracted, calibration; model, `make model-trim` |
+| slow_cold | -0.33 to 0.32 mV | -35.3 to +35.6 mV | 0.558 mV | extracted, calibration; model, `make model-trim` |
+| fast_hot | -0.30 to 0.54 mV | -42.7 to +43.0 mV | 0.675 mV | extracted, calibration; model, `make model-trim` |
 
 The range and the step are the model's transfer over all 128 codes with the `dac` run's
 currents at each corner (doc/records/model-trim.md). The step follows the pair's gm_b, which
@@ -140,16 +178,18 @@ edges from the release:
 
 | Figure | Result | Source |
 |---|---|---|
-| Logic bench around the model, typical parameters | 169 checks, 0 failures | model, `logic` bench |
-| Outputs unknown during or after reset, every input unknown at start | 0 of 882 samples | `reset` bench, Icarus |
+| Logic bench around the model, typical parameters | 216 checks, 0 failures | model, `logic` bench |
+| Outputs unknown during or after reset, every input unknown at start | 0 of 886 samples | `reset` bench, Icarus |
 | Routing and antenna violations | 0 | stock ORFS flow, `flow` bench |
-| Worst slack, slow Liberty (1.08 V, 125 C), 5 % derate | 0.465 ns (hold; setup 99.19 ns) | OpenSTA on the routed result |
-| Worst slack, fast Liberty (1.32 V, -40 C), 5 % derate | 0.195 ns (hold; setup 99.66 ns) | OpenSTA on the routed result |
-| Cells, flip-flops | 98, 16 | stock ORFS flow |
-| Cell area, core, die | 1589 um2, 100.8 x 102.06 um, 145 x 145 um | stock ORFS flow |
+| Worst slack, slow Liberty (1.08 V, 125 C), 5 % derate | 0.439 ns (hold; setup 49.62 ns) | OpenSTA on the routed result |
+| Worst slack, fast Liberty (1.32 V, -40 C), 5 % derate | 0.186 ns (hold; setup 49.84 ns) | OpenSTA on the routed result |
+| Cells, flip-flops | 100, 16 | stock ORFS flow |
+| Cell area, core, die | 1593 um2, 100.8 x 102.06 um, 145 x 145 um | stock ORFS flow |
 
-The setup figures are set by the 100 ns bound on the asynchronous reset's release. Every clocked
-path has about 450 ns or more.
+The setup figures are set by the path from CSEN to CSEN_ON, which has a 100 ns bound like the
+asynchronous reset's release and meets the 50 ns output delay. Every clocked path has about 450 ns
+or more. CSEN_ON is the AND of CSEN and DONE, so it rises with DONE when CSEN is already high and
+follows CSEN in both directions after it, with or without the clock.
 
 ## Output common mode
 
@@ -158,13 +198,12 @@ stage that follows takes this level as its input common mode.
 
 | Corner | VDDA/2 | Output common mode | Source |
 |---|---|---|---|
-| typical | 0.400 V | 0.436 V | extracted, ac (`out_cm_v`) |
-| slow_cold | 0.375 V | 0.427 V | extracted, ac (`out_cm_v`) |
-| fast_hot | 0.450 V | 0.457 V | extracted, ac (`out_cm_v`) |
+| typical | 0.400 V | 0.418 V | extracted, ac (`out_cm_v`) |
+| slow_cold | 0.375 V | 0.413 V | extracted, ac (`out_cm_v`) |
+| fast_hot | 0.450 V | 0.448 V | extracted, ac (`out_cm_v`) |
 
 The level is not trimmed. Over ten mismatch samples at slow_cold, before calibration, it spreads
-from 0.35 to 0.47 V (`signoff sim signoff/giebra.toml ac --corner slow_cold --samples 10`, OTA on
-its schematic), because the error amplifier's small gm_b refers its own offset and the loads'
+from 0.37 to 0.42 V (the `ac` runs of row `gain_slow_samples`, every leaf extracted), because the error amplifier's small gm_b refers its own offset and the loads'
 current mismatch to the output.
 
 ## Blocks
@@ -172,7 +211,7 @@ current mismatch to the output.
 | Figure | Typical | Source |
 |---|---|---|
 | Input pair eta, gm_b/ID of one half device at 15 uA | 0.20, 2.38 per volt | schematic, `signoff sim signoff/giebra.toml pair` |
-| OTA open-loop wu, gain-bandwidth at 1 MHz, channel loads | 11.76 MHz (10.39 at fast_hot) | extracted, `signoff run signoff/ota.toml` |
+| OTA open-loop wu, gain-bandwidth at 1 MHz, channel loads | 11.69 MHz (11.06 at fast_hot) | extracted, `signoff run signoff/ota.toml` |
 | DAC unit current (w=1u, l=9.2u) | 19.7 nA (18.4 slow_cold, 21.0 fast_hot) | extracted, dac (`i_unit_na`) |
 | DAC half element, two units in series | 9.9 nA, 0.50 of a unit | extracted, dac (`i_half_na`) |
 | DAC step, code 63 to 64, output offset over 10 | 0.629 mV (0.585 slow_cold, 0.650 fast_hot) | extracted, dac_step (row `dac_step`, and the `model` bench at the other corners) |
@@ -199,17 +238,17 @@ extractions. `make kit-rules` measures LU.b and the wide-metal spacing rules on 
 
 | Leaf | Matching | Size | Area | Wiring capacitance |
 |---|---|---|---|---|
-| `ota` | input wells as a common-centroid quad, loads interdigitated, dummies at the ends of every load, mirror and tail row | 176.8 x 325.2 um | 57,488 um2 | 3,135 fF |
+| `ota` | input wells as a common-centroid quad, loads interdigitated, dummies at the ends of every load, mirror and tail row | 178.4 x 396.0 um | 70,646 um2 | 3,876 fF |
 | `rc_network` | R1 and R2 from one 51.35 um rppd segment, R1's three among R2's 32 about a shared centroid, dummy segments at the ends; Cf as four units a side, A B B A over B A A B, in a ring of 16 dummies | 161.9 x 152.2 um | 24,638 um2 | 951 fF |
 | `trim_dac` | each bit's units point-symmetric about the array's centre, bit 0 and the half element at the centre, a ring of dummy units | 251.4 x 136.6 um | 34,326 um2 | 2,088 fF |
 | `comparator` | mirror-symmetric halves, input pair A B B A / B A A B with dummies | 77.3 x 61.0 um | 4,714 um2 | 333 fF |
-| `bias` | mirror units A B B A with dummies, the VOCM strings as halves A B B A between dummy strings | 113.2 x 86.1 um | 9,745 um2 | 393 fF |
+| `bias` | mirror units A B B A with dummies and the channel-select copy at the row's end, the VOCM strings as halves A B B A between dummy strings | 132.2 x 96.5 um | 12,766 um2 | 477 fF |
 
-The five leaves take 130,911 um2, and the logic's core (100.8 x 102.06 um) another 10,288 um2, so
-the channel comes to about 0.141 mm2 before its top-level wiring, which is not drawn. Filling the
-OTA's short rows with its capacitors and Rz, and adding the row-end dummies, took its area from
-59,150 to 57,488 um2. The sizes are printed by `make layout`, the areas and wiring capacitances are the
-`area_um2` and `wiring_fF` figures of each leaf's configuration in the same `.ci/run`. Every N+ area lies within 10.6 um of a substrate tie.
+The five leaves take 147,090 um2, and the logic's core (100.8 x 102.06 um) another 10,288 um2, so
+the channel comes to about 0.157 mm2 before its top-level wiring, which is not drawn. The OTA grew
+from 57,488 um2 when its vbl loads were widened three times and its sense resistors doubled, each
+drawn as two 600 kohm halves, for the dc gain when hot (note on the OTA's dc gain when hot). The sizes are printed by `make layout`, the areas and wiring capacitances are the
+`area_um2` and `wiring_fF` figures of each leaf's configuration in the same `.ci/run`. Every N+ area lies within 13.6 um of a substrate tie.
 
 Mismatch survives the extraction. Magic extracts each finger as a device of its own, and the
 merge of the OTA's and the DAC's fingers keeps the whole area of the merged fingers in w and ng,

@@ -322,8 +322,9 @@ command, for example the chosen stage's chain at every corner:
 What was not run:
 
 - a Tow-Thomas stage, which needs two OTAs (about 414 uA in the mode against 300 uA);
-- the first stage with more tail current with CSEN high, which is being built apart. Target (a)
-  gives the noise that it must reach, and its current is estimated from DR33, not simulated;
+- the first stage with more tail current with CSEN high, which was built after this study. Target
+  (a) gives the noise that it must reach, and its current above is estimated from DR33. The
+  built mode's figures are in the note on the first stage's noise in the channel-select mode;
 - any run with a raised A0. Target (b) comes from the formula above, fitted to the runs;
 - the quarter-area OTA's layout and extraction. Its wells are estimated, and its figures carry
   the 3 % that the `ota` cell's schematic run read low;

@@ -1,0 +1,36 @@
+# OTA: first-stage noise too high for the channel-select mode
+
+Cause: the channel-select noise study puts the stage's own noise at 23.9 uVrms at the source at
+tt, 0.8 V, 85 C and 30.8 uVrms at ss, 0.75 V, 85 C with wcs passives. For a chain of 58 uVrms the
+first stage may then keep 52.8 and 49.1 uVrms there, against 56.0 and 56.9 in revision 2. The
+study's breakdown shows the first stage's hot noise is mostly the pair's and the loads' white
+noise, referred through gm_b, and about 82 % of its power goes as one over the tail current
+(design review, DR33). The resistors' 21 uVrms at the wcs row does not move with current.
+
+Fix: in the channel-select mode the first stage runs on more current. CSEN switches a third
+1 uA copy of VBN into the VBP diode of the bias block, so every vbp current (tail, load line,
+CMFB tail and DAC units) rises by half. The DAC's unit rises with the tail, so the step stays
+near 0.63 mV at the source and the trim found with CSEN low holds once CSEN rises. The switch
+sits at the copy's drain, so VBN and the second stage never see it, and `sar_cal` passes CSEN on
+only once DONE is high. The noise rows of the specification stay as they were, with CSEN low.
+
+## Attempts
+
+Noise from the `noise` deck with CSEN high. The extracted figures are from
+`signoff sim signoff/giebra.toml noise --corner typical,slow_cold --at temp=85 --at csen=1`; the
+others ran on schematic copies of the bias block and OTA, the last two with the cross-coupled
+pair still at 2 um.
+
+| Step | tt, 0.8 V, 85 C | ss, 0.75 V, 85 C, wcs | Kept |
+|---|---|---|---|
+| revision 2, no channel-select mode | 56.0 | 56.9 | |
+| the OTA's wider loads for dc gain (note on the dc gain when hot), CSEN low | 57.2 | 58.1 | |
+| vbp line up by half with CSEN high | 52.0 | 53.0 | yes |
+| vbp line doubled (two switched copies) | 48.9 | 50.0 | no, the loop bench's operating point at slow_cold did not converge in 15 minutes, and the mode draws about 75 uA more |
+| vbp line up by half and the CMFB shares at 12 um | 50.8 | 51.8 | no, common-mode margin 31 to 37 degrees |
+
+The kept step meets the row at tt, 0.8 V, 85 C and misses the one at ss, 0.75 V, 85 C, so
+`noise_hot_slow_select` stays in `signoff/pending`. The current is the other limit. With CSEN high
+the first stage draws 177 uA at typical (140 uA with CSEN low, both from the calibration bench),
+and the study's stage another 137 uA, so the mode would read about 314 uA against its 300 uA
+budget unless the stage's own OTA draws less.
