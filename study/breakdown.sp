@@ -13,7 +13,7 @@ Giebra channel-select study: each noise source's share of the chain's output noi
 .include ../benches/common/midscale.inc
 VIP sp 0 dc 0.4 ac 1
 VIN sn 0 dc 0.4
-XDUT vdda vddd 0 inp inn outp outn ibias strobe trim6 trim5 trim4 trim3 trim2 trim1 trim0 half rst_n cmp giebra_analog
+XDUT vdda vddd 0 inp inn outp outn ibias strobe trim6 trim5 trim4 trim3 trim2 trim1 trim0 half rst_n cmp csen giebra_analog
 
 * stage on supplies of its own, so that its current is read alone
 VDDS vdds 0 {vdd}

@@ -13,7 +13,7 @@ Giebra channel-select study: the chain with a candidate stage, noise, gain and o
 .include ../benches/common/midscale.inc
 VIP sp 0 dc 0.4 ac 1
 VIN sn 0 dc 0.4
-XDUT vdda vddd 0 inp inn outp outn ibias strobe trim6 trim5 trim4 trim3 trim2 trim1 trim0 half rst_n cmp giebra_analog
+XDUT vdda vddd 0 inp inn outp outn ibias strobe trim6 trim5 trim4 trim3 trim2 trim1 trim0 half rst_n cmp csen giebra_analog
 
 * stage on supplies of its own, so that its current is read alone
 VDDS vdds 0 {vdd}
@@ -30,7 +30,7 @@ RSPR sp inpr 200
 RSNR sn innr 200
 CLPR outpr 0 2p
 CLNR outnr 0 2p
-XREF vdda vddd 0 inpr innr outpr outnr ibiasr strobe trim6 trim5 trim4 trim3 trim2 trim1 trim0 half rst_n cmpr giebra_analog
+XREF vdda vddd 0 inpr innr outpr outnr ibiasr strobe trim6 trim5 trim4 trim3 trim2 trim1 trim0 half rst_n cmpr csen giebra_analog
 
 * stage capacitor area, top plates of C1 and both C2, and both Cc for the OTA's own
 .param cq = q*q*(ks + 1 + ks*kg)*(ks + 1 + ks*kg)/ks

@@ -23,7 +23,7 @@ RSP cm inp 200
 RSN cm inn 200
 CLP firstp 0 2p
 CLN firstn 0 2p
-XDUT vdda vddd 0 inp inn firstp firstn ibias strobe trim6 trim5 trim4 trim3 trim2 trim1 trim0 half rst_n cmp giebra_analog
+XDUT vdda vddd 0 inp inn firstp firstn ibias strobe trim6 trim5 trim4 trim3 trim2 trim1 trim0 half rst_n cmp csen giebra_analog
 IBIASS 0 ibiass 2u
 XSTAGE vdds vddb vddd 0 ibiass firstp firstn oap oan outp outn sump sumn sump sumn stage
 + rs={rs} ks={ks} kg={kg} q={q} f0={f0} quarter={quarter}

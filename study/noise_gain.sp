@@ -12,7 +12,7 @@ Giebra channel-select study: the stage's noise gain, from a source in series wit
 .include ../benches/common/midscale.inc
 VIP sp 0 dc 0.4
 VIN sn 0 dc 0.4
-XDUT vdda vddd 0 inp inn outp outn ibias strobe trim6 trim5 trim4 trim3 trim2 trim1 trim0 half rst_n cmp giebra_analog
+XDUT vdda vddd 0 inp inn outp outn ibias strobe trim6 trim5 trim4 trim3 trim2 trim1 trim0 half rst_n cmp csen giebra_analog
 
 * stage with 1 V differential between its summing nodes and its OTA's inputs
 VDDS vdds 0 {vdd}

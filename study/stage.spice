@@ -5,7 +5,7 @@
 * Bias lines come from a second bias cell on VDDB, in place of the stage's own copy of VBN, so that
 * its current is read apart. A deck joins OAP to OUTP and PINP to SUMP, or puts a probe or a source
 * between them.
-XBIAS VDDB VSS IBIAS VBN VBP VOCM bias
+XBIAS VDDB VSS IBIAS VBN VBP VOCM VSS bias
 
 XNET INP INN SUMP SUMN OUTP OUTN VSS rauch_network rs={rs} ks={ks} kg={kg} q={q} f0={f0}
 

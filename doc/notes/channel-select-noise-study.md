@@ -5,7 +5,10 @@ The channel-select stage is a second-order low-pass of unity gain that follows t
 low-pass. This note chooses its structure from ngspice runs and sets two targets for the first
 stage before the stage is built. Every figure below comes from `study/run.sh`, which runs the decks
 in `study/` through `signoff sim study/study.toml`, and each table names the run (the folder under
-`build/study/` and the command in `study/run.sh`) that made it.
+`build/study/` and the command in `study/run.sh`) that made it. The runs were made on revision 2's
+first stage, before its OTA was changed for the dc gain when hot, and "today's" below means that
+stage. The note on the first stage's noise in the channel-select mode gives the chosen chain on
+the changed first stage.
 
 ## What was simulated
 

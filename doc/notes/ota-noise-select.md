@@ -34,3 +34,20 @@ The kept step meets the row at tt, 0.8 V, 85 C and misses the one at ss, 0.75 V,
 the first stage draws 177 uA at typical (140 uA with CSEN low, both from the calibration bench),
 and the study's stage another 137 uA, so the mode would read about 314 uA against its 300 uA
 budget unless the stage's own OTA draws less.
+
+## The chain with the study's stage
+
+With the kept first stage in the channel-select mode and the study's chosen stage behind it (Rauch
+at 100 kohm on the quarter-area OTA, its OTA on the schematic, everything else extracted), the
+study's chain deck gives what the next step starts from:
+
+| Corner | First stage, uVrms | Stage's share, uVrms | Chain, uVrms | Chain gain, dB |
+|---|---|---|---|---|
+| typical | 48.3 | 19.9 | 52.2 | 19.92 |
+| fast_hot | 51.3 | 18.6 | 54.5 | 19.18 |
+| tt, 0.8 V, 85 C | 52.1 | 22.8 | 56.9 | 19.53 |
+| ss, 0.75 V, 85 C, wcs | 53.2 | 29.3 | 60.7 | 19.66 |
+
+These come from `signoff sim study/study.toml chain --corner typical,fast_hot,tt_85c,ss_85c_075_wcs
+--at quarter=1 --at rs=100e3 --at csen=1`. The chain misses 60 uVrms by 0.7 uVrms at the hot wcs
+row and 19.4 dB by 0.22 dB at fast_hot, where the first stage loses 0.41 dB to the stage's load.
