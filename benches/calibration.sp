@@ -1,4 +1,4 @@
-Giebra calibration: reset to 10 us after DONE, offset before and after, VDDA current and code, then CSEN
+Giebra calibration: reset to 18 us after DONE, offset before and after, VDDA current and code, then CSEN
 
 .include common/cells.inc
 .param vdd=0.8 vddd=1.2
@@ -12,35 +12,35 @@ VRST rst_src 0 pwl(0 0 10u 0 10.005u {vddd})
 .include common/logic_drive.inc
 * source, with an injected offset in series with INP and a 4 mV step once the offset is read,
 * which gives the run's own gain
-VINJECT injp cm pwl(0 {vinject} 58u {vinject} 58.1u {vinject + 4m} 64u {vinject + 4m} 64.1u {vinject})
+VINJECT injp cm pwl(0 {vinject} 52u {vinject} 52.1u {vinject + 4m} 58u {vinject + 4m} 58.1u {vinject})
 RSP injp inp 200
 RSN cm inn 200
 CLP outp 0 2p
 CLN outn 0 2p
 
-* channel-select mode from 64 us, once the default mode's figures are read
-VCSEN csen_src 0 pwl(0 0 64u 0 64.005u {vddd})
+* channel-select mode from 58 us, once the default mode's figures are read
+VCSEN csen_src 0 pwl(0 0 58u 0 58.005u {vddd})
 RCSEN csen_src csen 1k
 
 XDUT vdda vddd 0 inp inn outp outn ibias clk rst_n csen done trim6 trim5 trim4 trim3 trim2 trim1 trim0 giebra
 
-* DONE is due 36 us after the release, so the run ends about 15 us after it
+* DONE is due 36 us after the release, so the run ends about 18 us after it
 .control
-tran 20n 76u 0 50n
+tran 20n 64u 0 50n
 let out_diff = v(outp) - v(outn)
 let in_diff = v(injp) - v(cm)
 
 * DONE is due 36 us after the release; the settle window must close before the step
 meas tran done_s when v(done)=0.6 rise=1
 let settle_start = done_s + 3u
-let settle_stop = done_s + 10u
-if settle_stop gt 58u
+let settle_stop = done_s + 6u
+if settle_stop gt 52u
   echo "Error: DONE at $&done_s s leaves no settle window before the gain step"
 else
 
   * gain from the source, from the step
-  let stepped_from = 61u
-  let stepped_to = 64u
+  let stepped_from = 55u
+  let stepped_to = 58u
   .include measure/step_gain.inc
 
   * offsets at the source: the settle phase at code 1000000, the last 3 us before the first
@@ -64,8 +64,8 @@ else
 
   * The trim must hold once CSEN raises every vbp current by half. The mode's gain is within
   * 0.2 dB of the default's, so the default's gain refers its output offset to the source.
-  meas tran after_select avg out_diff from=70u to=76u
-  meas tran idda_select avg i(vdda) from=70u to=76u
+  meas tran after_select avg out_diff from=61u to=64u
+  meas tran idda_select avg i(vdda) from=61u to=64u
   let offset_select_mv = after_select/gain*1000
   let idd_select_ua = -idda_select*1e6
   print offset_mv offset_before_mv idd_ua code done_us step_gain_db offset_select_mv idd_select_ua

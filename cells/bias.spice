@@ -17,9 +17,10 @@ XMP1 VBP VBP VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2    $ PMOS unit, 1 uA of the 2
 XMP2 VBP VBP VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2    $ PMOS unit, 1 uA of the 2 uA diode
 
 * channel-select mode: a third copy raises every vbp current by half
-* The switch sits at the copy's drain, so VBN and the second stage never see it.
-XMN5 VBPS VBN VSS VSS sg13_lv_nmos w=4u l=16u ng=1    $ NMOS unit, 1 uA more with CSEN high
-XMS VBP CSEN VBPS VSS sg13_lv_nmos w=2u l=0.5u ng=1   $ switch, gate at VDDD levels, 1 uA drops a few mV
+* The switch sits at the copy's source, so VBN and the second stage never see it. At the drain
+* it made the calibration bench about 15 % slower in ngspice.
+XMN5 VBP VBN VBPS VSS sg13_lv_nmos w=4u l=16u ng=1    $ NMOS unit, 1 uA more with CSEN high
+XMS VBPS CSEN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1   $ switch, gate at VDDD levels, about 1 mV at 1 uA
 
 * line decoupling
 XCN VBN VSS cap_cmim w=7u l=7u                        $ 75 fF, minimum recommended side

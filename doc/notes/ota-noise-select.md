@@ -51,3 +51,8 @@ study's chain deck gives what the next step starts from:
 These come from `signoff sim study/study.toml chain --corner typical,fast_hot,tt_85c,ss_85c_075_wcs
 --at quarter=1 --at rs=100e3 --at csen=1`. The chain misses 60 uVrms by 0.7 uVrms at the hot wcs
 row and 19.4 dB by 0.22 dB at fast_hot, where the first stage loses 0.41 dB to the stage's load.
+
+The switch first sat at the copy's drain, between VBP and the copy. The calibration bench then
+took 167 s at typical against 142 s with the copy and switch removed. With the switch at the
+copy's source it takes 157 s against 180 s for the drain switch in the same side-by-side run, so
+the switch moved there.
