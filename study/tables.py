@@ -68,17 +68,18 @@ def get(table, corner, name):
     return table.get(corner, {}).get(name)
 
 
+def cells_at(table, corners, cell):
+    """One cell a corner, from cell(corner), or 'not run' where the run has no such corner."""
+    return [cell(corner) if corner in table else "not run" for corner in corners]
+
+
 def noise_tables(chain):
     print("### Chain noise at the source, uVrms, with the stage's share sqrt(chain^2 - first^2) in brackets\n")
     print("| Candidate (run) | " + " | ".join(NOISE_CORNERS) + " |")
     print("|---|" + "---|" * len(NOISE_CORNERS))
     for (run, name), table in sorted(chain.items(), key=lambda item: item[0][1]):
-        cells = []
-        for corner in NOISE_CORNERS:
-            if corner in table:
-                cells.append(f"{get(table, corner, 'chain_uvrms'):.1f} ({get(table, corner, 'stage_share_uvrms'):.1f})")
-            else:
-                cells.append("not run")
+        cells = cells_at(table, NOISE_CORNERS, lambda corner: f"{get(table, corner, 'chain_uvrms'):.1f} "
+                         f"({get(table, corner, 'stage_share_uvrms'):.1f})")
         print(f"| {name} ({run}) | " + " | ".join(cells) + " |")
     print()
 
@@ -99,12 +100,8 @@ def gain_table(chain):
     print("| Candidate (run) | " + " | ".join(GAIN_CORNERS) + " | chain corner, kHz, typical / slow_cold / fast_hot | rejection at 1 MHz, dB, worst corner run |")
     print("|---|" + "---|" * (len(GAIN_CORNERS) + 2))
     for (run, name), table in sorted(chain.items(), key=lambda item: item[0][1]):
-        cells = []
-        for corner in GAIN_CORNERS:
-            if corner in table:
-                cells.append(f"{get(table, corner, 'chain_gain_db'):.2f} (-{get(table, corner, 'first_loss_db'):.2f})")
-            else:
-                cells.append("not run")
+        cells = cells_at(table, GAIN_CORNERS, lambda corner: f"{get(table, corner, 'chain_gain_db'):.2f} "
+                         f"(-{get(table, corner, 'first_loss_db'):.2f})")
         corners = " / ".join(fmt(get(table, c, "chain_f3db_khz"), 0) if c in table else "-" for c in ["typical", "slow_cold", "fast_hot"])
         rejection = min(v["rejection_1meg_db"] for v in table.values())
         print(f"| {name} ({run}) | " + " | ".join(cells) + f" | {corners} | {rejection:.1f} |")
