@@ -7,24 +7,24 @@ corners do not reach, with every analog leaf drawn and extracted. Written by
 
 | Crossing | ss, 0.75 V, 0 C | ss, 0.75 V, 0 C, bcs passives | ss, 0.75 V, 85 C, wcs passives | ff, 0.75 V, 85 C | ff, 0.9 V, 85 C, wcs passives | ff, 0.75 V, 85 C, wcs passives | tt, 0.8 V, 0 C | tt, 0.8 V, 85 C |
 |---|---|---|---|---|---|---|---|---|
-| gain (dB) | 20.39 | 20.39 | 20.11 | 19.64 | 19.71 | 19.65 | 20.38 | 20.02 |
-| corner (kHz) | 247.8 | 304.3 | 203.9 | 249.6 | 208.4 | 208.2 | 248.7 | 246.4 |
-| thd (dB) | -84.73 | -84.5 | -74.58 | -69.86 | -74.3 | -70.13 | -86.11 | -75.15 |
-| noise (uVrms) | 49.35 | 48.69 | 56.87 | 56.5 | 56.99 | 57.34 | 49.29 | 55.95 |
-| phase_margin_dm (deg) | 63.33 | 63.57 | 65.34 | 70.92 | 69.18 | 70.04 | 63.14 | 66.44 |
-| phase_margin_cm (deg) | 54.65 | 52.15 | 54.84 | 60.29 | 62.11 | 62.09 | 54.92 | 53.98 |
-| function_typical (dB) | 20.39 | 20.39 | 20.11 | 19.63 | 19.7 | 19.65 | 20.38 | 20.02 |
-| function (dB) | 20.39 | 20.39 | 20.11 | 19.63 | 19.7 | 19.65 | 20.38 | 20.02 |
-| thd_swing (V) | 0.3999 | 0.3999 | 0.3998 | 0.3996 | 0.3998 | 0.3996 | 0.3999 | 0.3998 |
-| offset_supply_order (mV) | 0.14 | 0.1393 | 0.1496 | 0.1686 | 0.1708 | 0.1703 | 0.1501 | 0.1562 |
+| gain (dB) | 20.39 | 20.38 | 20.11 | 19.91 | 19.98 | 19.92 | 20.37 | 20.06 |
+| corner (kHz) | 248.1 | 304.8 | 204.1 | 247.4 | 206.3 | 206.1 | 249 | 246.2 |
+| thd (dB) | -85.39 | -85.2 | -75.48 | -73.28 | -77.32 | -73.49 | -86.83 | -76.79 |
+| noise (uVrms) | 50.62 | 49.95 | 58.3 | 57.73 | 58.22 | 58.58 | 50.56 | 57.33 |
+| phase_margin_dm (deg) | 62.84 | 63.05 | 64.95 | 67.49 | 65.84 | 66.85 | 62.67 | 65.55 |
+| phase_margin_cm (deg) | 61.42 | 59.45 | 61.02 | 60.46 | 61.67 | 62.12 | 61.69 | 59.42 |
+| function_typical (dB) | 20.39 | 20.38 | 20.1 | 19.91 | 19.97 | 19.92 | 20.37 | 20.06 |
+| function (dB) | 20.39 | 20.38 | 20.1 | 19.91 | 19.97 | 19.92 | 20.37 | 20.06 |
+| thd_swing (V) | 0.3999 | 0.3999 | 0.3998 | 0.3997 | 0.3998 | 0.3997 | 0.3999 | 0.3998 |
+| offset_supply_order (mV) | 0.1399 | 0.1393 | 0.1496 | 0.1689 | 0.171 | 0.1706 | 0.15 | 0.1562 |
 | comparator_decisions () | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | comparator_clear () | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | dac_monotonic (LSB) | 0.9997 | 0.9997 | 0.9999 | 0.9999 | 0.9999 | 0.9999 | 0.9999 | 0.9999 |
-| ota_unity_gain (MHz) | 12.19 | 13.19 | **not met** 9.48 | **not met** 9.38 | **not met** 9.018 | **not met** 8.763 | 12.44 | 10.2 |
+| ota_unity_gain (MHz) | 12.12 | 13.12 | **not met** 9.411 | **not met** 9.903 | **not met** 9.552 | **not met** 9.237 | 12.37 | 10.23 |
 
 ## Not met
 
-- ota_unity_gain at ss_85c_075_wcs (ss, 0.75 V, 85 C, wcs passives): missed, 9.4802982402 MHz
-- ota_unity_gain at ff_85c_075 (ff, 0.75 V, 85 C): missed, 9.3798739021 MHz
-- ota_unity_gain at ff_85c_09_wcs (ff, 0.9 V, 85 C, wcs passives): missed, 9.0178706166 MHz
-- ota_unity_gain at ff_85c_075_wcs (ff, 0.75 V, 85 C, wcs passives): missed, 8.7634880744 MHz
+- ota_unity_gain at ss_85c_075_wcs (ss, 0.75 V, 85 C, wcs passives): missed, 9.4107232089 MHz
+- ota_unity_gain at ff_85c_075 (ff, 0.75 V, 85 C): missed, 9.9027428128 MHz
+- ota_unity_gain at ff_85c_09_wcs (ff, 0.9 V, 85 C, wcs passives): missed, 9.5522680309 MHz
+- ota_unity_gain at ff_85c_075_wcs (ff, 0.75 V, 85 C, wcs passives): missed, 9.2374797636 MHz
