@@ -17,8 +17,10 @@ comparator, so the signal path never switches.
  INN ---/\/\/---+--------------/\/\/--------+                                 | cmp
            R1                 |   R2 || Cf                                    v
                           trim_dac <--------- TRIM[6:0], HALF ---------- sar_cal
-                              ^                                       CLK, RST_N, DONE
+                              ^                                  CLK, RST_N, CSEN, DONE
    IBIAS (2 uA) --> bias -----+----> tail, loads, second stage, CMFB
+                     ^
+                     +---------------------------- CSEN_ON ------------- sar_cal
 ```
 
 ## Results
@@ -78,20 +80,24 @@ one row on it alone, and each ends in SIGNOFF PASS in the same `.ci/run`:
 
 | Configuration | Row | Limit | Figure | Area |
 |---|---|---|---|---|
-| `signoff/ota.toml` | open-loop gain-bandwidth, channel loads | at least 10 MHz | 11.76, 11.33, 10.39 | 57,488 um2 |
+| `signoff/ota.toml` | open-loop gain-bandwidth, channel loads | at least 10 MHz | 11.69, 11.27, 11.06 | 70,646 um2 |
 | `signoff/rc_network.toml` | R2/(R1 + 200 ohm) at dc | 10.565 to 10.661, 0.5 % of the schematic's | 10.608 to 10.618 | 24,638 um2 |
 | `signoff/trim_dac.toml` | smallest step over 128 codes | above 0 | 0.9997 LSB | 34,326 um2 |
 | `signoff/comparator.toml` | wrong decisions at ±5 and ±1 mV | 0 | 0 | 4,714 um2 |
-| `signoff/bias.toml` | VOCM against VDDA/2 | within ±5 mV | -0.0003 mV | 9,745 um2 |
+| `signoff/bias.toml` | VOCM against VDDA/2 | within ±5 mV | -0.0003 mV | 12,766 um2 |
 
 The OTA's and rc_network's configurations carry the layout faults: the input array wired to one
 side (caught by LVS), and one R2 segment a side drawn 15.35 um long instead of 51.35 um (caught by
 LVS and by the ratio row). `make kit-rules` measures two kit rules on all five GDS files (LU.b,
-worst 10.6 um against 20 in the OTA, and the wide-metal spacing rules, no violation).
+worst 13.6 um against 20 in the OTA, and the wide-metal spacing rules, no violation).
 
-`signoff/pending`, which CI prints, keeps two rows of our own: the OTA's gain-bandwidth at the
-hot crossings, below the plan's 10 MHz though the channel's corner holds there, and a gap in the
-kit's DRC deck that `make kit-rules` covers. `doc/datasheet.md` gives every figure as min, typ
+`signoff/pending`, which CI prints, keeps five rows of our own, so `signoff run
+signoff/giebra.toml` ends in SIGNOFF OPEN. Three are the channel-select mode's targets from the
+noise study, each missed after three recorded attempts: the OTA's dc gain with CSEN high (141.4
+at fast_hot and 132.2 at ff, 0.75 V, 85 C, against 200 and 194) and the first stage's noise with
+CSEN high at ss, 0.75 V, 85 C, wcs (53.2 uVrms against 49.1). The other two are the OTA's
+gain-bandwidth at the hot crossings, 9.24 MHz at worst against the plan's 10 MHz though the
+channel's corner holds there, and a gap in the kit's DRC deck that `make kit-rules` covers. `doc/datasheet.md` gives every figure as min, typ
 and max with its source, and the model against the transistors; `doc/crossings.md` the benches
 at the crossings of the specification's ranges; `doc/records/` the long records on the model.
 
@@ -208,5 +214,6 @@ its reports in `build/flow`. The long records on the model run outside CI and wr
 samples at each corner for the spread before trim, then 30,000 calibrations, 57 minutes on 8 cores with the noise record beside it),
 `make model-trim` (the 128-code transfer on 33 DAC transfers, a few minutes) and
 `make model-noise` (three noise records of 0.1 s, 22 minutes on three cores).
-`make crossings` (outside CI, about 20 minutes on 8 cores) rewrites
-`doc/crossings.md`.
+`make crossings` (outside CI, about 20 minutes on 8 cores alone) rewrites
+`doc/crossings.md`. `make study` (outside CI, about an hour on 3 cores) reruns the channel-select
+noise study into `build/study`, and `python3 study/tables.py build/study` prints its tables.

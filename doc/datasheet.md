@@ -15,7 +15,7 @@ Every figure is marked with where it comes from:
   block runs at the same corner (doc/model.md).
 
 Unless a row names another run, the figures are from `signoff run signoff/giebra.toml`
-(SIGNOFF PASS) in `.ci/run` in a clean clone, which leaves them in `build/signoff/giebra/spec/table.md` and each run's log
+(SIGNOFF OPEN, with only the rows of `signoff/pending` open) in `.ci/run` in a clean clone, which leaves them in `build/signoff/giebra/spec/table.md` and each run's log
 under `build/signoff/giebra/spec/`. Min and Max span the typical (tt, 0.8 V, 27 C), slow_cold
 (ss, 0.75 V, 0 C, wcs passives) and fast_hot (ff, 0.9 V, 85 C, bcs passives) corners and, where a
 row has them, the mismatch samples. Typ is the typical corner. Offsets are at the source,
@@ -130,7 +130,10 @@ at code 0 or 127 with the rest left, and DONE still rises. On ten mismatch sampl
 DAC a corner the smallest step is 0.63 of the mean, the worst DNL 0.37 step and the worst INL 0.21
 step (`make model-trim` with every leaf extracted).
 
-The calibration and noise records below were run again with every leaf drawn and extracted. On
+The calibration and noise records below were run again with every leaf drawn and extracted. They
+predate the OTA's wider loads and the bias block's channel-select copy, and were not run again
+since, so they describe the previous OTA. The trim range and step in the table above come from
+the same `make model-trim` record. On
 the model, `make model-calibration` (doc/records/model-calibration.md) ran 10,000
 calibrations a corner on ten mismatch samples of the DAC, with the model's noise on and a
 comparator offset drawn with the 1.01 mV sigma of row `comparator_sigma` on the drawn comparator.
@@ -156,7 +159,7 @@ at the range's end at fast_hot that ended at code 126 with 0.44 mV left.
 ![Input noise density at typical, transistors and model](plots/noise.png)
 
 The model's noise record (`make model-noise`, doc/records/model-noise.md, with every leaf
-extracted) is three records of 0.1 s at typical, each sample the mean over 250 ns, referred to the source through the model's
+extracted, on the previous OTA and not run again since) is three records of 0.1 s at typical, each sample the mean over 250 ns, referred to the source through the model's
 gain at each frequency. From 31 Hz to 250 kHz it integrates to 49.7 uVrms against 49.7 uVrms
 from the transistors' .noise over the same band, and its density lies within 2 % of the
 transistors' from 3 to 200 kHz. Below 1 kHz the record's few long segments leave up to 11 % of
