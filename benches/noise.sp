@@ -2,7 +2,10 @@ Giebra noise: input-referred noise from 1 Hz to 250 kHz, and one rppd against 4k
 
 .include common/cells.inc
 .param vdd=0.8 vddd=1.2
-.options sparse
+* KLU breaks .noise, so the sparse solver. A 1 Tohm shunt at every node lets the operating point
+* converge at tt, 0.8 V, 27 C with CSEN high, where gmin and source stepping failed with either
+* solver. Its 0.13 fA/rtHz of current noise is far below R1's 640 fA/rtHz.
+.options sparse rshunt=1e12
 
 .include common/supplies.inc
 .include common/midscale.inc

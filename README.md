@@ -25,51 +25,62 @@ comparator, so the signal path never switches.
 
 ## Results
 
-`signoff run signoff/giebra.toml` ends in SIGNOFF PASS: every row of the specification is met,
-with the model, the logic's bench, its reset test, its stock flow and all three planted faults.
-The figures below come from that run in `.ci/run` in a clean clone (20 minutes on 8 cores), which
-leaves them in `build/signoff/giebra/spec/table.md`. The channel's rows are **extracted**: every
+`signoff run signoff/giebra.toml` ends in SIGNOFF OPEN: every row of the specification is met,
+with the model, the logic's bench, its reset test, its stock flow and all three planted faults,
+and the only rows open are three of our own that `signoff/pending` lists (below). The figures
+below come from that run in `.ci/run` in a clean clone with nothing beside it and an empty HOME
+(21 min 50 s for the whole of CI on 8 cores, 16 min of it for the channel's rows), which leaves
+them in `build/signoff/giebra/spec/table.md`. The channel's rows are **extracted**: every
 analog leaf is drawn (`layout/`) and every row simulates Magic's extraction of all five (the OTA's
 and the DAC's with their parallel fingers merged). What stays estimated is the wiring between
 the leaves, the kit's standard cells that buffer the logic, and the diodes of the n-wells on
 signal nodes, which Magic's IHP extraction does not give (note on the well diodes). signoff's
 table still calls these rows "met on the schematic", because the decks hold those parts. Offsets
-are at the source, referred through each run's own gain.
+are at the source, referred through each run's own gain. Every row of the specification is taken
+with CSEN low.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Gain at 10 kHz | 19.4 to 20.6 dB | 20.31 | 20.40 | 19.66 | ac |
-| -3 dB corner | 180 to 340 kHz | 247.7 | 206.2 | 306.0 | ac |
-| Offset after calibration, 10 mismatch samples | within ±2.0 mV | -0.37 to 0.30 | -0.18 to 0.33 | -0.14 to 0.39 | calibration |
-| THD at 400 mVppd out, 20 kHz | at most -40 dB | -82.8 | -84.9 | -73.6 | thd |
-| Input noise, 1 Hz to 250 kHz | at most 60 uVrms | 51.5 | 50.1 | 55.4 | noise |
-| VDDA current after calibration | at most 150 uA | 140.1 | | | calibration |
-| Differential phase margin | at least 55 deg | 63.7 | 63.2 | 70.9 | loop |
-| Common-mode phase margin | at least 45 deg | 54.2 | 56.8 | 58.3 | loop |
-| PSRR at 100 kHz, 10 mismatch samples (stretch) | at least 40 dB | 60.8 worst | | | psrr |
-| Whole channel from power-up, 10 kHz tone gain | 19.4 to 20.6 dB | 20.31 | 20.40 | 19.66 | channel |
-| Model's corner against the transistors' (model) | at most 5 % | 0.08 | 0.11 | 0.24 | model |
-| Failed checks of the logic bench around the model | 0 | 0 of 169 | | | logic |
+| Gain at 10 kHz | 19.4 to 20.6 dB | 20.30 | 20.39 | 19.95 | ac |
+| -3 dB corner | 180 to 340 kHz | 248.0 | 206.4 | 304.1 | ac |
+| Offset after calibration, 10 mismatch samples | within ±2.0 mV | -0.36 to 0.32 | -0.28 to 0.15 | -0.32 to 0.26 | calibration |
+| THD at 400 mVppd out, 20 kHz | at most -40 dB | -83.4 | -85.6 | -76.8 | thd |
+| Input noise, 1 Hz to 250 kHz | at most 60 uVrms | 52.9 | 51.3 | 56.6 | noise |
+| VDDA current after calibration | at most 150 uA | 140.2 | | | calibration |
+| Differential phase margin | at least 55 deg | 63.3 | 62.7 | 67.0 | loop |
+| Common-mode phase margin | at least 45 deg | 61.0 | 63.1 | 58.0 | loop |
+| PSRR at 100 kHz, 10 mismatch samples (stretch) | at least 40 dB | 60.1 worst | | | psrr |
+| Whole channel from power-up, 10 kHz tone gain | 19.4 to 20.6 dB | 20.30 | 20.39 | 19.95 | channel |
+| Model's corner against the transistors' (model) | at most 5 % | 0.08 | 0.11 | 0.19 | model |
+| Failed checks of the logic bench around the model | 0 | 0 of 216 | | | logic |
 | Unknown outputs during and after reset (Icarus) | 0 | 0 | | | reset |
 | Routing and antenna violations of the stock flow | 0 | 0 | | | flow |
-| Worst slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.465 and 0.195 (hold) | | | flow |
+| Worst slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.439 and 0.186 (hold) | | | flow |
 
 Rows of our own, in the same run:
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| Noise at tt, 0.8 V, 85 C | at most 60 uVrms | 56.0 | noise |
-| Noise at ss, 0.75 V, 85 C, wcs passives | at most 60 uVrms | 56.9 | noise |
-| Gain on 10 mismatch samples at slow_cold | 19.4 to 20.6 dB | 20.36 to 20.41 | ac |
-| Offset after calibration, ±30 mV injected, every corner | within ±2.0 mV | -0.31 to 0.26 | calibration |
-| DAC step, code 63 to 64, output offset over 10, typical | 0.57 to 0.69 mV | 0.629 | dac_step |
-| DAC smallest step, 30 mismatch samples | above 0 | 0.59 LSB | dac |
+| Noise at tt, 0.8 V, 85 C | at most 60 uVrms | 57.3 | noise |
+| Noise at ss, 0.75 V, 85 C, wcs passives | at most 60 uVrms | 58.3 | noise |
+| Gain on 10 mismatch samples at slow_cold | 19.4 to 20.6 dB | 20.36 to 20.40 | ac |
+| Offset after calibration, ±30 mV injected, every corner | within ±2.0 mV | -0.28 to 0.26 | calibration |
+| DAC step, code 63 to 64, output offset over 10, typical | 0.57 to 0.69 mV | 0.628 | dac_step |
+| DAC smallest step, 30 mismatch samples | above 0 | 0.51 LSB | dac |
 | Comparator offset, sigma of 30 samples | at most 3 mV | 1.01 | comparator_offset |
 | Comparator decisions at ±5 and ±1 mV, and the latch clear by RST_N | no error | 0 and 0 | comparator |
-| THD bench output swing | 396 to 404 mVppd | 399.7 to 399.9 | thd |
+| THD bench output swing | 396 to 404 mVppd | 399.8 to 399.9 | thd |
 | Offset, VDDD 90 us before VDDA | within ±2.0 mV | 0.15 | supply_order |
-| Model's noise against the noise deck's (model) | at most 10 % | 1.0 to 1.4 | model |
-| Model's gain at 10 kHz (model) | 19.4 to 20.6 dB | 19.67 to 20.40 | model |
+| Model's noise against the noise deck's (model) | at most 10 % | 0.97 to 1.45 | model |
+| Model's gain at 10 kHz (model) | 19.4 to 20.6 dB | 19.95 to 20.39 | model |
+| OTA dc gain, channel loads, CSEN high, fast_hot | at least 200 | 141.7, open | ota_open_loop |
+| The same at ff, 0.75 V, 85 C | at least 194 | 132.5, open | ota_open_loop |
+| Noise with CSEN high at tt, 0.8 V, 85 C | at most 52.8 uVrms | 52.1 | noise |
+| Noise with CSEN high at ss, 0.75 V, 85 C, wcs passives | at most 49.1 uVrms | 53.2, open | noise |
+| Offset 3 to 6 us after CSEN rises, 10 samples a corner, code found with CSEN low | within ±2.0 mV | -0.50 to 0.48 | calibration |
+
+The last five are the channel-select mode's targets from the noise study (note on the
+channel-select noise study): the three marked open are missed after three recorded attempts each.
 
 The three planted faults are caught: Cf drawn at the Miller capacitor's size fails the corner
 row, R1's segments drawn 10 um short fail `model_gain` (both redraw the layout from the patched
@@ -93,12 +104,12 @@ worst 13.6 um against 20 in the OTA, and the wide-metal spacing rules, no violat
 
 `signoff/pending`, which CI prints, keeps five rows of our own, so `signoff run
 signoff/giebra.toml` ends in SIGNOFF OPEN. Three are the channel-select mode's targets from the
-noise study, each missed after three recorded attempts: the OTA's dc gain with CSEN high (141.4
-at fast_hot and 132.2 at ff, 0.75 V, 85 C, against 200 and 194) and the first stage's noise with
+noise study, each missed after three recorded attempts: the OTA's dc gain with CSEN high (141.7
+at fast_hot and 132.5 at ff, 0.75 V, 85 C, against 200 and 194) and the first stage's noise with
 CSEN high at ss, 0.75 V, 85 C, wcs (53.2 uVrms against 49.1). The other two are the OTA's
 gain-bandwidth at the hot crossings, 9.24 MHz at worst against the plan's 10 MHz though the
-channel's corner holds there, and a gap in the kit's DRC deck that `make kit-rules` covers. `doc/datasheet.md` gives every figure as min, typ
-and max with its source, and the model against the transistors; `doc/crossings.md` the benches
+channel's corner holds there, and a gap in the kit's DRC deck that `make kit-rules` covers.
+`doc/datasheet.md` gives every figure as min, typ and max with its source, and the model against the transistors; `doc/crossings.md` the benches
 at the crossings of the specification's ranges; `doc/records/` the long records on the model.
 
 ## Ports

@@ -26,19 +26,19 @@ referred through each run's own gain.
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Gain from the source | 10 kHz | 19.95 | 20.30 | 20.39 | dB | extracted, ac |
-| -3 dB corner | | 206.8 | 248.5 | 304.8 | kHz | extracted, ac |
-| Offset before calibration | 10 mismatch samples a corner, reported only | -2.47 | | 1.63 | mV | extracted, calibration (`offset_before_mv`) |
-| Offset after calibration | 10 mismatch samples a corner | -0.33 | | 0.54 | mV | extracted, calibration |
-| Offset after calibration, ±30 mV injected at INP | no mismatch | -0.27 | | 0.26 | mV | extracted, calibration (row `offset_injected`) |
-| THD | 20 kHz, 400 mVppd out within 1 % | | -83.3 | -76.8 | dB | extracted, thd |
-| Input noise | 1 Hz to 250 kHz | 51.3 | 52.9 | 56.5 | uVrms | extracted, noise (.noise) |
+| -3 dB corner | | 206.4 | 248.0 | 304.1 | kHz | extracted, ac |
+| Offset before calibration | 10 mismatch samples a corner, reported only | -1.97 | | 2.01 | mV | extracted, calibration (`offset_before_mv`) |
+| Offset after calibration | 10 mismatch samples a corner | -0.36 | | 0.32 | mV | extracted, calibration |
+| Offset after calibration, ±30 mV injected at INP | no mismatch | -0.28 | | 0.26 | mV | extracted, calibration (row `offset_injected`) |
+| THD | 20 kHz, 400 mVppd out within 1 % | | -83.4 | -76.8 | dB | extracted, thd |
+| Input noise | 1 Hz to 250 kHz | 51.3 | 52.9 | 56.6 | uVrms | extracted, noise (.noise) |
 | Input noise, hot | 1 Hz to 250 kHz, 85 C, tt 0.8 V and ss 0.75 V wcs | | 57.3 | 58.3 | uVrms | extracted, noise (rows `noise_hot_typical`, `noise_hot_slow`) |
-| Input noise density | 9.95 kHz | 107.8 | 111.4 | 118.9 | nV/rtHz | extracted, noise |
+| Input noise density | 9.95 kHz | 107.8 | 111.4 | 119.0 | nV/rtHz | extracted, noise |
 | VDDA current after calibration | typical, 0.8 V, 27 C | | 140.2 | | uA | extracted, calibration |
-| VDDA current after calibration | slow_cold, fast_hot | 133.6 | | 148.6 | uA | extracted, calibration (injected runs) |
-| Differential phase margin | | 63.5 | 64.1 | 67.9 | deg | extracted, loop |
-| Common-mode phase margin | | 55.5 | 58.2 | 60.3 | deg | extracted, loop |
-| PSRR, differential | 100 kHz, 10 mismatch samples | 60.1 | | 65.9 | dB | extracted, psrr |
+| VDDA current after calibration | slow_cold, fast_hot | 133.6 | | 148.4 | uA | extracted, calibration (injected runs) |
+| Differential phase margin | | 62.7 | 63.3 | 67.0 | deg | extracted, loop |
+| Common-mode phase margin | | 58.0 | 61.0 | 63.1 | deg | extracted, loop |
+| PSRR, differential | 100 kHz, 10 mismatch samples | 60.1 | | 69.7 | dB | extracted, psrr |
 | Gain of a 10 kHz tone after power-up and own calibration | | 19.95 | 20.30 | 20.39 | dB | extracted, channel |
 | Time from reset release to DONE | 1 MHz clock | | 35.5 | | us | extracted, calibration |
 | Offset after calibration, VDDD 90 us before VDDA | typical | | 0.15 | | mV | extracted, supply_order |
@@ -60,16 +60,25 @@ specification is taken with CSEN low.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Offset, CSEN raised 6 to 12 us before | 10 mismatch samples a corner, code found with CSEN low | -0.74 | | 0.64 | mV | extracted, calibration (row `offset_select`) |
-| VDDA current | typical, CSEN high | | 177.2 | | uA | extracted, calibration (`idd_select_ua`) |
+| Offset, CSEN raised 3 to 6 us before | 10 mismatch samples a corner, code found with CSEN low | -0.50 | | 0.48 | mV | extracted, calibration (row `offset_select`) |
+| Offset, CSEN raised 3 to 6 us before | ±30 mV injected at INP, code found with CSEN low, reported only | -3.77 | | 3.62 | mV | extracted, calibration (`offset_select_mv` of the injected runs) |
+| VDDA current | typical, CSEN high | | 176.8 | | uA | extracted, calibration (`idd_select_ua`) |
+| VDDA current | 10 mismatch samples at slow_cold and at fast_hot, CSEN high | 166.0 | | 188.7 | uA | extracted, calibration (`idd_select_ua`) |
 | Input noise, hot | 1 Hz to 250 kHz, 85 C, tt 0.8 V and ss 0.75 V wcs | | 52.1 | 53.2 | uVrms | extracted, noise (rows `noise_hot_typical_select`, `noise_hot_slow_select`) |
-| Input noise | 1 Hz to 250 kHz | 47.2 | 48.3 | 51.3 | uVrms | extracted, `signoff sim signoff/giebra.toml loop ac noise thd --at csen=1` |
-| Gain from the source | 10 kHz | 19.82 | | 20.24 | dB | extracted, the same run |
-| -3 dB corner | | 214.3 | 257.9 | 316.4 | kHz | extracted, the same run |
+| Input noise | 1 Hz to 250 kHz | 47.2 | 48.3 | 51.3 | uVrms | extracted, `signoff sim signoff/giebra.toml loop ac noise thd --at csen=1` (typical: `noise --corner typical --at csen=1`) |
+| Gain from the source | 10 kHz | 19.82 | 20.16 | 20.25 | dB | extracted, the same run |
+| -3 dB corner | | 213.7 | 257.0 | 315.4 | kHz | extracted, the same run |
 | THD | 20 kHz, 400 mVppd out | | -82.5 | -76.8 | dB | extracted, the same run |
-| Differential phase margin | | 59.1 | 59.7 | 64.1 | deg | extracted, the same run |
-| Common-mode phase margin | | 56.3 | 56.7 | 58.4 | deg | extracted, the same run |
-| Output common mode | | 0.379 | 0.379 | 0.387 | V | extracted, the same run |
+| Differential phase margin | | 58.5 | 59.0 | 63.2 | deg | extracted, the same run |
+| Common-mode phase margin | | 58.8 | 59.6 | 61.4 | deg | extracted, the same run |
+| Output common mode | | 0.379 | 0.379 | 0.388 | V | extracted, the same run |
+
+The mode holds the trim because the DAC's unit rises with the tail, but not exactly. In the
+injected runs, a 30 mV offset trimmed with CSEN low reads 2.6 to 3.8 mV of the other sign once
+CSEN rises, so with CSEN high the code's correction, referred to the source, is 9 to 13 % larger
+than the offset it was found for. Over the mismatch samples, whose offset before trim lies within
+±2.0 mV (sigma 1.17 mV), this leaves at most 0.5 mV. The limit is not a row: an offset of more
+than about 16 mV before trim, some 14 sigma, would leave more than 2 mV in the mode.
 
 The noise study (doc/notes/channel-select-noise-study.md) chose a Rauch stage at 100 kohm with
 Q = 1 on a quarter-area copy of the OTA, and for a 58 uVrms chain it leaves the first stage 52.8
@@ -78,13 +87,16 @@ the study's target for the OTA's dc gain with CSEN high (both in `signoff/pendin
 
 | OTA open-loop dc gain, channel loads | typical | slow_cold | fast_hot | ff, 0.75 V, 85 C | Target | Source |
 |---|---|---|---|---|---|---|
-| CSEN low | 473 | 822 | 175.5 | 159.9 | | extracted, `ota_open_loop --at csen=0` |
-| CSEN high | 284 | 372 | 141.4 | 132.2 | 200 and 194 | extracted, rows `ota_dc_gain_select`, `ota_dc_gain_select_low_supply` |
+| CSEN low | 473 | 822 | 175.8 | 160.0 | | extracted, `signoff sim signoff/giebra.toml ota_open_loop --at csen=0,1` |
+| CSEN high | 285 | 374 | 141.7 | 132.5 | 200 and 194 | extracted, the same run, and rows `ota_dc_gain_select`, `ota_dc_gain_select_low_supply` |
 | before the loads were widened | 497 | 888 | 114 | 107 | | extracted, `ota_open_loop` on the OTA before this change |
 
 With CSEN high the loads carry half as much current again against the same cross-coupled
 cancellation, so the gain falls. The study's stage would draw about 137 uA beside the first
 stage's 177 uA, against the mode's budget of 300 uA.
+
+The output common mode falls with CSEN high, to 0.331 V at ff, 0.75 V, 85 C in the same
+`ota_open_loop` run (0.386 V with CSEN low), which the stage's input common mode will have to take.
 
 ## Model against transistors
 
@@ -95,15 +107,15 @@ comparison.
 
 | Figure | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
-| -3 dB corner, model | 247.0 | 205.6 | 303.5 | model |
-| -3 dB corner, transistors | 248.5 | 206.8 | 304.8 | extracted |
-| Difference (row `model_corner`, at most 5 %) | 0.59 % | 0.56 % | 0.43 % | model |
-| Gain at 10 kHz, model | 20.299 | 20.389 | 19.952 | model |
+| -3 dB corner, model | 247.8 | 206.2 | 304.7 | model |
+| -3 dB corner, transistors | 248.0 | 206.4 | 304.1 | extracted |
+| Difference (row `model_corner`, at most 5 %) | 0.08 % | 0.11 % | 0.19 % | model |
+| Gain at 10 kHz, model | 20.299 | 20.389 | 19.953 | model |
 | Input noise, 1 Hz to 250 kHz, model | 52.2 | 50.6 | 56.0 | model |
-| Difference from the noise deck (row `model_noise`, at most 10 %) | 1.2 % | 1.4 % | 1.0 % | model |
+| Difference from the noise deck (row `model_noise`, at most 10 %) | 1.2 % | 1.5 % | 1.0 % | model |
 | R1, R2 (kohm) | 39.8, 424.4 | 43.6, 464.7 | 36.2, 386.3 | extracted, rc_network |
-| Cf, Cin (pF) | 1.35, 5.72 | 1.49, 5.65 | 1.22, 5.85 | extracted rc_network and OTA |
-| OTA A0, wu, second pole | 473, 12.2 MHz, 2.73 MHz | 822, 11.7 MHz, 2.95 MHz | 176, 11.8 MHz, 2.34 MHz | extracted, OTA open loop |
+| Cf, Cin (pF) | 1.35, 5.69 | 1.49, 5.61 | 1.22, 5.87 | extracted rc_network and OTA |
+| OTA A0, wu, second pole | 473, 12.6 MHz, 2.80 MHz | 822, 12.0 MHz, 3.02 MHz | 176, 12.1 MHz, 2.39 MHz | extracted, OTA open loop |
 | OTA input noise, white and at 1 Hz (nV/rtHz) | 77.6, 5561 | 74.0, 5477 | 84.9, 5703 | extracted, OTA .noise |
 
 ![Gain from the source at the three corners, transistors and model](plots/response.png)

@@ -11,7 +11,7 @@ Fix: in the channel-select mode the first stage runs on more current. CSEN switc
 1 uA copy of VBN into the VBP diode of the bias block, so every vbp current (tail, load line,
 CMFB tail and DAC units) rises by half. The DAC's unit rises with the tail, so the step stays
 near 0.63 mV at the source and the trim found with CSEN low holds once CSEN rises. The switch
-sits at the copy's drain, so VBN and the second stage never see it, and `sar_cal` passes CSEN on
+sits at the copy's source (last section), so VBN and the second stage never see it, and `sar_cal` passes CSEN on
 only once DONE is high. The noise rows of the specification stay as they were, with CSEN low.
 
 ## Attempts
@@ -56,3 +56,11 @@ The switch first sat at the copy's drain, between VBP and the copy. The calibrat
 took 167 s at typical against 142 s with the copy and switch removed. With the switch at the
 copy's source it takes 157 s against 180 s for the drain switch in the same side-by-side run, so
 the switch moved there.
+
+With the switch at the source, the `noise` deck's operating point no longer converged at tt,
+0.8 V, 27 C with CSEN high: gmin and source stepping and the transient operating point failed
+with the sparse solver and with KLU, the matrix singular on the rppd segments' inner nodes
+(`signoff sim signoff/giebra.toml loop ac noise thd --at csen=1`, every other run of it
+converged). The `ac` deck, which differs only in its sources and the rppd check, converged at the
+same point. A 1 Tohm shunt at every node (`.options rshunt=1e12`), as in the `dac_step` deck, made
+it converge: 48.3 uVrms at typical with CSEN high, as before the move. The deck keeps the shunt.
