@@ -103,7 +103,7 @@ def gain_table(chain):
         cells = cells_at(table, GAIN_CORNERS, lambda corner: f"{get(table, corner, 'chain_gain_db'):.2f} "
                          f"(-{get(table, corner, 'first_loss_db'):.2f})")
         corners = " / ".join(fmt(get(table, c, "chain_f3db_khz"), 0) if c in table else "-" for c in ["typical", "slow_cold", "fast_hot"])
-        rejection = min(v["rejection_1meg_db"] for v in table.values())
+        rejection = worst_rejection(table)
         print(f"| {name} ({run}) | " + " | ".join(cells) + f" | {corners} | {rejection:.1f} |")
     print()
 
@@ -153,6 +153,19 @@ def offset_table(runs, chain):
     print()
 
 
+def worst_rejection(table):
+    """The lowest rejection at 1 MHz over a candidate's corners."""
+    return min(values["rejection_1meg_db"] for values in table.values())
+
+
+def first_allowed(share, aim=CHAIN_AIM):
+    """The first stage's noise that leaves a chain of aim beside the stage's share, both uVrms
+    and adding in power; None where the share alone reaches the aim."""
+    if share >= aim:
+        return None
+    return math.sqrt(aim ** 2 - share ** 2)
+
+
 def loss_db(gain):
     return 20 * math.log10(1 + FIRST_NOISE_GAIN / gain)
 
@@ -197,7 +210,11 @@ def targets(runs, chain):
         allowed = []
         for corner in HOT:
             share = get(table, corner, "stage_share_uvrms")
-            allowed.append(fmt(math.sqrt(CHAIN_AIM ** 2 - share ** 2)) if share is not None and share < CHAIN_AIM else ("none" if share else "not run"))
+            if share is None:
+                allowed.append("not run")
+            else:
+                left = first_allowed(share)
+                allowed.append(fmt(left) if left is not None else "none")
         both, first_only, centred = [], [], []
         cold = get(table, "slow_cold", "chain_gain_db")
         for corner in ["fast_hot", "ff_85c_075"]:

@@ -209,7 +209,7 @@ The main job, the whole channel at typical from power-up through its own calibra
 
 The tests (the logic's Icarus bench, the known answers of the logic command benches' checks, the
 search on a stand-in analog core in ngspice, the tests of the loop, THD, step-gain, rc ratio and
-crossing-table measurements, the comparator offset bench against known offsets, the kit-rule check, finger
+crossing-table measurements and of the noise study's target arithmetic, the comparator offset bench against known offsets, the kit-rule check, finger
 merge, the DAC's unit placement and the comparator's mirror plan on small drawn or typed cases, the flow's report reader on short reports, and the model's
 response bench, command and record measures against known answers and bad inputs):
 
