@@ -287,10 +287,12 @@ its schematic, unless a row says otherwise. Crossing figures are from ``make cro
        85 C. The vbl loads go to three times the width so that they stay saturated at 0.2 V of
        drain, the CMFB sense resistors to 1.2 Mohm and the cross-coupled pair to 2.2 um (note on
        the OTA's dc gain when hot). The first stage's gain at slow_cold stays below revision 2's.
-     - A0 with CSEN low 175.5 at fast_hot and 159.9 at ff, 0.75 V, 85 C (114 and 107 before),
-       822 at slow_cold (889 before). Rows ``ota_dc_gain_select`` 141.4 and
-       ``ota_dc_gain_select_low_supply`` 132.2 with CSEN high, open in ``signoff/pending`` with
-       three attempts. Row ``gain`` 19.95 to 20.39 dB, ``gain_slow_samples`` 20.37 to 20.42 dB.
+     - A0 with CSEN low 175.8 at fast_hot and 160.0 at ff, 0.75 V, 85 C (114 and 107 before),
+       822 at slow_cold (889 before), from ``signoff sim signoff/giebra.toml ota_open_loop --at
+       csen=0,1`` with every leaf extracted. Rows ``ota_dc_gain_select`` 141.7 and
+       ``ota_dc_gain_select_low_supply`` 132.5 with CSEN high, open in ``signoff/pending`` with
+       three attempts. Row ``gain`` 19.95 to 20.39 dB, ``gain_slow_samples`` 20.36 to 20.40 dB
+       (``.ci/run``, every leaf extracted).
    * - DR33
      - A stage's always-on bias copy and standing current take row 6 to 142 to 145 uA, and the
        margin cannot come from the tail, whose current sets about 82 % of the hot noise power.
@@ -299,5 +301,7 @@ its schematic, unless a row says otherwise. Crossing figures are from ``make cro
        with CSEN high, through a switch at the bias block's third copy, and ``sar_cal`` holds it
        off until DONE. The stage's parked current is counted when the stage is built.
      - Row ``supply_current`` 140.2 uA with CSEN low and the mode's switch present (limit 150);
-       177.2 uA with CSEN high (calibration bench, ``idd_select_ua``). Row ``offset_select``:
-       -0.29 to +0.48 mV on 10 samples at each corner after CSEN rises (limit ±2.0).
+       176.8 uA with CSEN high (calibration bench, ``idd_select_ua``). Row ``offset_select``:
+       -0.50 to +0.48 mV on 10 samples at each corner after CSEN rises (limit ±2.0), both from
+       ``.ci/run`` with every leaf extracted. A 30 mV offset trimmed with CSEN low reads 2.6 to
+       3.8 mV once CSEN rises (the calibration bench's injected runs, reported only).

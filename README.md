@@ -222,9 +222,10 @@ channel's sign-off; `.ci/run` runs `make test`, `make kit-rules` and `signoff ru
 configuration. `make flow` takes about a minute on two cores and leaves
 its reports in `build/flow`. The long records on the model run outside CI and write
 `doc/records/`, failures too: `make model-calibration` (the calibration bench's transistor
-samples at each corner for the spread before trim, then 30,000 calibrations, 57 minutes on 8 cores with the noise record beside it),
-`make model-trim` (the 128-code transfer on 33 DAC transfers, a few minutes) and
-`make model-noise` (three noise records of 0.1 s, 22 minutes on three cores).
+samples at each corner for the spread before trim, then 30,000 calibrations, 61 minutes with
+`RECORD_JOBS=5` and the noise record beside it for its first 18 minutes), `make model-trim` (the
+128-code transfer on 33 DAC transfers, 3 minutes) and `make model-noise` (three noise records of
+0.1 s, 18 minutes on three cores).
 `make crossings` (outside CI, about 20 minutes on 8 cores alone) rewrites
 `doc/crossings.md`. `make study` (outside CI, about an hour on 3 cores) reruns the channel-select
 noise study into `build/study`, and `python3 study/tables.py build/study` prints its tables.

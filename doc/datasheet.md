@@ -131,36 +131,37 @@ way, plus the comparator's offset over 10.
 
 | Corner | Offset after calibration, 10 mismatch samples | Trim range at the source | Step, code 63 to 64 | Source |
 |---|---|---|---|---|
-| typical | -0.20 to 0.19 mV | -38.3 to +38.6 mV | 0.606 mV | extracted, calibration; model, `make model-trim` |
-| slow_cold | -0.33 to 0.32 mV | -35.3 to +35.6 mV | 0.558 mV | extracted, calibration; model, `make model-trim` |
-| fast_hot | -0.30 to 0.54 mV | -42.7 to +43.0 mV | 0.675 mV | extracted, calibration; model, `make model-trim` |
+| typical | -0.36 to 0.32 mV | -38.3 to +38.6 mV | 0.606 mV | extracted, calibration; model, `make model-trim` |
+| slow_cold | -0.28 to 0.15 mV | -35.3 to +35.6 mV | 0.558 mV | extracted, calibration; model, `make model-trim` |
+| fast_hot | -0.32 to 0.26 mV | -42.7 to +43.1 mV | 0.676 mV | extracted, calibration; model, `make model-trim` |
 
 The range and the step are the model's transfer over all 128 codes with the `dac` run's
 currents at each corner (doc/records/model-trim.md). The step follows the pair's gm_b, which
 falls with temperature, so the range is narrowest at slow_cold. An offset beyond the range ends
 at code 0 or 127 with the rest left, and DONE still rises. On ten mismatch samples of the drawn
-DAC a corner the smallest step is 0.63 of the mean, the worst DNL 0.37 step and the worst INL 0.21
-step (`make model-trim` with every leaf extracted).
+DAC a corner the smallest step is 0.70 of the mean, the worst DNL 0.30 step and the worst INL 0.23
+step (`make model-trim` with every leaf extracted). The DAC did not change since the record
+before, which read 0.63, 0.37 and 0.21 on the bias block without its channel-select copy, so the
+difference lies in the draws of the mismatch samples.
 
-The calibration and noise records below were run again with every leaf drawn and extracted. They
-predate the OTA's wider loads and the bias block's channel-select copy, and were not run again
-since, so they describe the previous OTA. The trim range and step in the table above come from
-the same `make model-trim` record. On
-the model, `make model-calibration` (doc/records/model-calibration.md) ran 10,000
-calibrations a corner on ten mismatch samples of the DAC, with the model's noise on and a
-comparator offset drawn with the 1.01 mV sigma of row `comparator_sigma` on the drawn comparator.
-Of the 8,000 offsets a corner drawn from the transistors' spread before trim (1.20 to 1.24 mV
-sigma, over the calibration bench's ten mismatch samples at the corner, which the record runs
-first), every one ended within ±1 mV. The residual's sigma was 0.21 to 0.24 mV, the worst case
-+0.77 mV at fast_hot. The other 2,000 offsets a corner, spread evenly over ±50 mV, ended within
-±2 mV wherever they lay inside the trim range, and beyond it at code 0 or 127, except one case
-at the range's end at fast_hot that ended at code 126 with 0.44 mV left.
+The calibration and noise records below were run again on today's OTA and bias block, with every
+leaf drawn and extracted, as was the `make model-trim` record that gives the trim range and step
+in the table above. On the model, `make model-calibration` (doc/records/model-calibration.md)
+ran 10,000 calibrations a corner on ten mismatch samples of the DAC, with the model's noise on and
+a comparator offset drawn with the 1.01 mV sigma of row `comparator_sigma` on the drawn
+comparator. Of the 8,000 offsets a corner drawn from the transistors' spread before trim (1.18 to
+1.27 mV sigma, over the calibration bench's ten mismatch samples at the corner, which the record
+runs first), every one ended within ±1 mV. The residual's sigma was 0.21 to 0.25 mV, the worst
+case +0.77 mV at fast_hot. The other 2,000 offsets a corner, spread evenly over ±50 mV, ended
+within ±2 mV wherever they lay inside the trim range, and beyond it at code 0 or 127, except six
+cases at the range's end (two at typical, three at slow_cold, one at fast_hot) that ended at code
+126 with 0.29 to 0.51 mV left.
 
 | Corner | Within ±1 mV (spread before trim) | Residual sigma | Worst residual | Source |
 |---|---|---|---|---|
-| typical | 8000 of 8000 | 0.221 mV | +0.76 mV | model, `make model-calibration` |
-| slow_cold | 8000 of 8000 | 0.205 mV | +0.68 mV | model, `make model-calibration` |
-| fast_hot | 8000 of 8000 | 0.244 mV | +0.77 mV | model, `make model-calibration` |
+| typical | 8000 of 8000 | 0.223 mV | -0.75 mV | model, `make model-calibration` |
+| slow_cold | 8000 of 8000 | 0.207 mV | -0.67 mV | model, `make model-calibration` |
+| fast_hot | 8000 of 8000 | 0.245 mV | +0.77 mV | model, `make model-calibration` |
 
 ![Offset before and after calibration, transistors and model](plots/offset.png)
 
@@ -171,12 +172,13 @@ at the range's end at fast_hot that ended at code 126 with 0.44 mV left.
 ![Input noise density at typical, transistors and model](plots/noise.png)
 
 The model's noise record (`make model-noise`, doc/records/model-noise.md, with every leaf
-extracted, on the previous OTA and not run again since) is three records of 0.1 s at typical, each sample the mean over 250 ns, referred to the source through the model's
-gain at each frequency. From 31 Hz to 250 kHz it integrates to 49.7 uVrms against 49.7 uVrms
-from the transistors' .noise over the same band, and its density lies within 2 % of the
-transistors' from 3 to 200 kHz. Below 1 kHz the record's few long segments leave up to 11 % of
-scatter. The record does not reach 1 Hz. The model's own figure from 1 Hz to 250 kHz, computed
-from the same densities through its network, is 50.9 uVrms against the noise deck's 51.5.
+extracted) is three records of 0.1 s at typical, each sample the mean over 250 ns, referred to
+the source through the model's gain at each frequency. From 31 Hz to 250 kHz it integrates to
+51.1 uVrms against 51.1 uVrms from the transistors' .noise over the same band, and its density
+lies within 2 % of the transistors' from 3 to 200 kHz. Below 1 kHz the record's few long segments
+leave up to 11 % of scatter. The record does not reach 1 Hz. The model's own figure from 1 Hz to
+250 kHz, computed from the same densities through its network, is 52.2 uVrms against the noise
+deck's 52.9 (the `model` bench of the main figures' run).
 
 ## Logic
 
@@ -227,14 +229,14 @@ current mismatch to the output.
 |---|---|---|
 | Input pair eta, gm_b/ID of one half device at 15 uA | 0.20, 2.38 per volt | schematic, `signoff sim signoff/giebra.toml pair` |
 | OTA open-loop wu, gain-bandwidth at 1 MHz, channel loads | 11.69 MHz (11.06 at fast_hot) | extracted, `signoff run signoff/ota.toml` |
-| DAC unit current (w=1u, l=9.2u) | 19.7 nA (18.4 slow_cold, 21.0 fast_hot) | extracted, dac (`i_unit_na`) |
+| DAC unit current (w=1u, l=9.2u) | 19.7 nA (18.4 slow_cold, 21.1 fast_hot) | extracted, dac (`i_unit_na`) |
 | DAC half element, two units in series | 9.9 nA, 0.50 of a unit | extracted, dac (`i_half_na`) |
-| DAC step, code 63 to 64, output offset over 10 | 0.629 mV (0.585 slow_cold, 0.650 fast_hot) | extracted, dac_step (row `dac_step`, and the `model` bench at the other corners) |
-| DAC smallest step over 128 codes, 30 mismatch samples | 0.59 LSB | extracted, dac (row `dac_monotonic_samples`) |
+| DAC step, code 63 to 64, output offset over 10 | 0.628 mV (0.584 slow_cold, 0.672 fast_hot) | extracted, dac_step (row `dac_step`, and the `model` bench at the other corners) |
+| DAC smallest step over 128 codes, 30 mismatch samples | 0.51 LSB | extracted, dac (row `dac_monotonic_samples`) |
 | Comparator decision delay | 11.0 ns (16.6 ns at slow_cold) | extracted, comparator |
 | Comparator offset sigma, 30 mismatch samples | 1.01 mV (0.10 mV at the channel input) | extracted, comparator_offset (row `comparator_sigma`) |
 | Comparator latch clear by RST_N | Q low 1 us after RST_N falls | extracted, comparator (row `comparator_clear`) |
-| Bias block VDDA current | 3.0 uA | extracted, `signoff sim signoff/giebra.toml bias --corner typical` |
+| Bias block VDDA current | 3.0 uA (4.0 uA with CSEN high, the vbp unit 1.00 to 1.50 uA) | extracted, `signoff sim signoff/giebra.toml bias --corner typical --at csen=0,1` |
 | VOCM against VDDA/2 | -0.0003 mV | extracted, `signoff run signoff/bias.toml` (row `bias_vocm`) |
 | R2/(R1 + 200 ohm) | 10.613 (10.618 slow_cold, 10.608 fast_hot) | extracted, `signoff run signoff/rc_network.toml` (row `ratio`) |
 
@@ -278,7 +280,11 @@ matched one by one, because the extracted netlists draw their mismatch in anothe
 | Offset before calibration, the same samples | sigma 1.41 mV | sigma 1.18 mV |
 
 The left column is a `signoff run signoff/giebra.toml` with only the OTA and the bias block drawn
-and the other three leaves on their schematics, the right one the run of the main figures. The
+and the other three leaves on their schematics, the right one the same command with every leaf
+drawn. Both ran on the OTA and bias block before the wider loads and the channel-select copy. On
+today's leaves, the run of the main figures reads 1.01 mV, 0.51 LSB, -0.36 to 0.32 mV with a
+sigma of 0.19 mV, and 1.17 mV before calibration; its samples draw other values, since the bias
+block has two more devices. The
 drawn comparator's lower sigma is not explained by a run. Its decision nodes carry 32 to 38 fF of
 wiring each, so it decides more slowly (11.0 ns at typical, against 4.6 ns for its schematic without wire
 loads in `signoff sim signoff/giebra.toml comparator --schematic`) with more gain ahead of the
