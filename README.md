@@ -29,7 +29,7 @@ comparator, so the signal path never switches.
 with the model, the logic's bench, its reset test, its stock flow and all three planted faults,
 and the only rows open are three of our own that `signoff/pending` lists (below). The figures
 below come from that run in `.ci/run` in a clean clone with nothing beside it and an empty HOME
-(21 min 50 s for the whole of CI on 8 cores, 16 min of it for the channel's rows), which leaves
+(22 min 43 s for the whole of CI on 8 cores, 16 min of it for the channel's rows), which leaves
 them in `build/signoff/giebra/spec/table.md`. The channel's rows are **extracted**: every
 analog leaf is drawn (`layout/`) and every row simulates Magic's extraction of all five (the OTA's
 and the DAC's with their parallel fingers merged). What stays estimated is the wiring between
@@ -91,7 +91,7 @@ one row on it alone, and each ends in SIGNOFF PASS in the same `.ci/run`:
 
 | Configuration | Row | Limit | Figure | Area |
 |---|---|---|---|---|
-| `signoff/ota.toml` | open-loop gain-bandwidth, channel loads | at least 10 MHz | 11.69, 11.27, 11.06 | 70,646 um2 |
+| `signoff/ota.toml` | open-loop gain-bandwidth, channel loads | at least 10 MHz | 11.69, 11.27, 11.05 | 70,646 um2 |
 | `signoff/rc_network.toml` | R2/(R1 + 200 ohm) at dc | 10.565 to 10.661, 0.5 % of the schematic's | 10.608 to 10.618 | 24,638 um2 |
 | `signoff/trim_dac.toml` | smallest step over 128 codes | above 0 | 0.9997 LSB | 34,326 um2 |
 | `signoff/comparator.toml` | wrong decisions at ±5 and ±1 mV | 0 | 0 | 4,714 um2 |

@@ -228,7 +228,7 @@ current mismatch to the output.
 | Figure | Typical | Source |
 |---|---|---|
 | Input pair eta, gm_b/ID of one half device at 15 uA | 0.20, 2.38 per volt | schematic, `signoff sim signoff/giebra.toml pair` |
-| OTA open-loop wu, gain-bandwidth at 1 MHz, channel loads | 11.69 MHz (11.06 at fast_hot) | extracted, `signoff run signoff/ota.toml` |
+| OTA open-loop wu, gain-bandwidth at 1 MHz, channel loads | 11.69 MHz (11.05 at fast_hot) | extracted, `signoff run signoff/ota.toml` |
 | DAC unit current (w=1u, l=9.2u) | 19.7 nA (18.4 slow_cold, 21.1 fast_hot) | extracted, dac (`i_unit_na`) |
 | DAC half element, two units in series | 9.9 nA, 0.50 of a unit | extracted, dac (`i_half_na`) |
 | DAC step, code 63 to 64, output offset over 10 | 0.628 mV (0.584 slow_cold, 0.672 fast_hot) | extracted, dac_step (row `dac_step`, and the `model` bench at the other corners) |
@@ -259,7 +259,7 @@ extractions. `make kit-rules` measures LU.b and the wide-metal spacing rules on 
 | `rc_network` | R1 and R2 from one 51.35 um rppd segment, R1's three among R2's 32 about a shared centroid, dummy segments at the ends; Cf as four units a side, A B B A over B A A B, in a ring of 16 dummies | 161.9 x 152.2 um | 24,638 um2 | 951 fF |
 | `trim_dac` | each bit's units point-symmetric about the array's centre, bit 0 and the half element at the centre, a ring of dummy units | 251.4 x 136.6 um | 34,326 um2 | 2,088 fF |
 | `comparator` | mirror-symmetric halves, input pair A B B A / B A A B with dummies | 77.3 x 61.0 um | 4,714 um2 | 333 fF |
-| `bias` | mirror units A B B A with dummies and the channel-select copy at the row's end, the VOCM strings as halves A B B A between dummy strings | 132.2 x 96.5 um | 12,766 um2 | 477 fF |
+| `bias` | mirror units A B B A with dummies and the channel-select copy at the row's end, the VOCM strings as halves A B B A between dummy strings | 132.2 x 96.5 um | 12,766 um2 | 466 fF |
 
 The five leaves take 147,090 um2, and the logic's core (100.8 x 102.06 um) another 10,288 um2, so
 the channel comes to about 0.157 mm2 before its top-level wiring, which is not drawn. The OTA grew
