@@ -1,4 +1,4 @@
-Giebra calibration: reset to 18 us after DONE, offset before and after, VDDA current and code, then CSEN
+Giebra calibration: reset to 24 us after DONE, offset before and after, VDDA current and code, then CSEN
 
 .include common/cells.inc
 .param vdd=0.8 vddd=1.2
@@ -24,9 +24,9 @@ RCSEN csen_src csen 1k
 
 XDUT vdda vddd 0 inp inn outp outn ibias clk rst_n csen done trim6 trim5 trim4 trim3 trim2 trim1 trim0 giebra
 
-* DONE is due 36 us after the release, so the run ends about 18 us after it
+* DONE is due 36 us after the release, so the run ends about 24 us after it
 .control
-tran 20n 64u 0 50n
+tran 20n 70u 0 50n
 let out_diff = v(outp) - v(outn)
 let in_diff = v(injp) - v(cm)
 
@@ -64,8 +64,10 @@ else
 
   * The trim must hold once CSEN raises every vbp current by half. The mode's gain is within
   * 0.2 dB of the default's, so the default's gain refers its output offset to the source.
-  meas tran after_select avg out_diff from=61u to=64u
-  meas tran idda_select avg i(vdda) from=61u to=64u
+  * The output settles about 9 us after CSEN rises: from 3 to 6 us it read 0.045 mV short of the
+  * final value on the worst sample at fast_hot.
+  meas tran after_select avg out_diff from=67u to=70u
+  meas tran idda_select avg i(vdda) from=67u to=70u
   let offset_select_mv = after_select/gain*1000
   let idd_select_ua = -idda_select*1e6
   print offset_mv offset_before_mv idd_ua code done_us step_gain_db offset_select_mv idd_select_ua

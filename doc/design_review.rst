@@ -302,6 +302,6 @@ its schematic, unless a row says otherwise. Crossing figures are from ``make cro
        off until DONE. The stage's parked current is counted when the stage is built.
      - Row ``supply_current`` 140.2 uA with CSEN low and the mode's switch present (limit 150);
        176.8 uA with CSEN high (calibration bench, ``idd_select_ua``). Row ``offset_select``:
-       -0.50 to +0.48 mV on 10 samples at each corner after CSEN rises (limit ±2.0), both from
+       -0.55 to +0.45 mV on 10 samples at each corner 9 to 12 us after CSEN rises (limit ±2.0), both from
        ``.ci/run`` with every leaf extracted. A 30 mV offset trimmed with CSEN low reads 2.6 to
        3.8 mV once CSEN rises (the calibration bench's injected runs, reported only).

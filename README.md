@@ -77,7 +77,7 @@ Rows of our own, in the same run:
 | The same at ff, 0.75 V, 85 C | at least 194 | 132.5, open | ota_open_loop |
 | Noise with CSEN high at tt, 0.8 V, 85 C | at most 52.8 uVrms | 52.1 | noise |
 | Noise with CSEN high at ss, 0.75 V, 85 C, wcs passives | at most 49.1 uVrms | 53.2, open | noise |
-| Offset 3 to 6 us after CSEN rises, 10 samples a corner, code found with CSEN low | within ±2.0 mV | -0.50 to 0.48 | calibration |
+| Offset 9 to 12 us after CSEN rises, 10 samples a corner, code found with CSEN low | within ±2.0 mV | -0.55 to 0.45 | calibration |
 
 The last five are the channel-select mode's targets from the noise study (note on the
 channel-select noise study): the three marked open are missed after three recorded attempts each.

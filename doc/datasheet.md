@@ -60,8 +60,8 @@ specification is taken with CSEN low.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Offset, CSEN raised 3 to 6 us before | 10 mismatch samples a corner, code found with CSEN low | -0.50 | | 0.48 | mV | extracted, calibration (row `offset_select`) |
-| Offset, CSEN raised 3 to 6 us before | ±30 mV injected at INP, code found with CSEN low, reported only | -3.77 | | 3.62 | mV | extracted, calibration (`offset_select_mv` of the injected runs) |
+| Offset, CSEN raised 9 to 12 us before | 10 mismatch samples a corner, code found with CSEN low | -0.55 | | 0.45 | mV | extracted, calibration (row `offset_select`) |
+| Offset, CSEN raised 9 to 12 us before | ±30 mV injected at INP, code found with CSEN low, reported only | -3.84 | | 3.62 | mV | extracted, calibration (`offset_select_mv` of the injected runs) |
 | VDDA current | typical, CSEN high | | 176.8 | | uA | extracted, calibration (`idd_select_ua`) |
 | VDDA current | 10 mismatch samples at slow_cold and at fast_hot, CSEN high | 166.0 | | 188.7 | uA | extracted, calibration (`idd_select_ua`) |
 | Input noise, hot | 1 Hz to 250 kHz, 85 C, tt 0.8 V and ss 0.75 V wcs | | 52.1 | 53.2 | uVrms | extracted, noise (rows `noise_hot_typical_select`, `noise_hot_slow_select`) |
@@ -77,7 +77,7 @@ The mode holds the trim because the DAC's unit rises with the tail, but not exac
 injected runs, a 30 mV offset trimmed with CSEN low reads 2.6 to 3.8 mV of the other sign once
 CSEN rises, so with CSEN high the code's correction, referred to the source, is 9 to 13 % larger
 than the offset it was found for. Over the mismatch samples, whose offset before trim lies within
-±2.0 mV (sigma 1.17 mV), this leaves at most 0.5 mV. The limit is not a row: an offset of more
+±2.0 mV (sigma 1.17 mV), this leaves at most 0.55 mV. The limit is not a row: an offset of more
 than about 16 mV before trim, some 14 sigma, would leave more than 2 mV in the mode.
 
 The noise study (doc/notes/channel-select-noise-study.md) chose a Rauch stage at 100 kohm with

@@ -61,6 +61,17 @@ With the switch at the source, the `noise` deck's operating point no longer conv
 0.8 V, 27 C with CSEN high: gmin and source stepping and the transient operating point failed
 with the sparse solver and with KLU, the matrix singular on the rppd segments' inner nodes
 (`signoff sim signoff/giebra.toml loop ac noise thd --at csen=1`, every other run of it
-converged). The `ac` deck, which differs only in its sources and the rppd check, converged at the
+converged). The `ac` deck, which differs only in its solver, its sources and the rppd check, converged at the
 same point. A 1 Tohm shunt at every node (`.options rshunt=1e12`), as in the `dac_step` deck, made
-it converge: 48.3 uVrms at typical with CSEN high, as before the move. The deck keeps the shunt.
+it converge: 48.3 uVrms at typical with CSEN high (`signoff sim signoff/giebra.toml noise
+--corner typical --at csen=1`), as before the move. The same command without `--at` gave every
+CSEN-low and hot row within 1e-5 of the run without the shunt. The deck keeps the shunt. The
+switch's drop is 0.83 to 0.99 mV at the three corners (`bias` bench with CSEN high, VBPS printed
+from a copy of its deck).
+
+The calibration bench first read the channel-select mode from 3 to 6 us after CSEN rose, to keep
+the run short. On the worst sample of row `offset_select` (fast_hot, sample 9) a copy of the deck
+run to 130 us read -0.502 mV in that window, -0.543 from 6 to 9 us, -0.547 from 9 to 12 us and
+-0.547 from 12 to 72 us: the first window caught the offset 0.045 mV before it had settled. The
+default mode's window, 3 to 6 us after DONE, had settled there within 0.001 mV. The bench now reads
+the mode from 9 to 12 us after CSEN rises and runs to 70 us.
