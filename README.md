@@ -29,7 +29,7 @@ comparator, so the signal path never switches.
 with the model, the logic's bench, its reset test, its stock flow and all three planted faults,
 and the only rows open are three of our own that `signoff/pending` lists (below). The figures
 below come from that run in `.ci/run` in a clean clone with nothing beside it and an empty HOME
-(22 min 43 s for the whole of CI on 8 cores, 16 min of it for the channel's rows), which leaves
+(24 min 10 s for the whole of CI on 8 cores, 18 min of it for the channel's rows), which leaves
 them in `build/signoff/giebra/spec/table.md`. The channel's rows are **extracted**: every
 analog leaf is drawn (`layout/`) and every row simulates Magic's extraction of all five (the OTA's
 and the DAC's with their parallel fingers merged). What stays estimated is the wiring between
