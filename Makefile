@@ -141,8 +141,3 @@ model-trim: extracted
 
 model-noise: extracted
 	python3 scripts/model_records.py noise -j $(RECORD_JOBS)
-
-# the channel-select noise study, outside CI; about an hour on 3 cores, logs in build/study
-.PHONY: study
-study: extracted
-	study/run.sh

@@ -1,8 +1,8 @@
-Giebra calibration: reset to 24 us after DONE, offset before and after, VDDA current and code, then CSEN
+Giebra calibration: reset to 33 us after DONE, offset before and after, VDDA current and code, then CSEN and the stage
 
 .include common/cells.inc
 .param vdd=0.8 vddd=1.2
-.param vinject=0
+.param vinject=0 csen_rise=58u
 
 VDDA vdda 0 pwl(0 0 2u {vdd})
 VDDD vddd 0 pwl(0 0 2u {vddd})
@@ -10,23 +10,28 @@ IBIAS 0 ibias pwl(0 0 2u 2u)
 VCM cm 0 pwl(0 0 2u 0.4)
 VRST rst_src 0 pwl(0 0 10u 0 10.005u {vddd})
 .include common/logic_drive.inc
-* source, with an injected offset in series with INP and a 4 mV step once the offset is read,
-* which gives the run's own gain
-VINJECT injp cm pwl(0 {vinject} 52u {vinject} 52.1u {vinject + 4m} 58u {vinject + 4m} 58.1u {vinject})
+* source, with an injected offset in series with INP and a 4 mV step once each mode's offset is
+* read, which gives the run's own gain to OUT and then to OUTS
+VINJECT injp cm pwl(0 {vinject} 52u {vinject} 52.1u {vinject + 4m} 58u {vinject + 4m} 58.1u {vinject}
++ 70u {vinject} 70.1u {vinject + 4m})
 RSP injp inp 200
 RSN cm inn 200
 CLP outp 0 2p
 CLN outn 0 2p
+CLSP outsp 0 2p
+CLSN outsn 0 2p
 
-* channel-select mode from 58 us, once the default mode's figures are read
-VCSEN csen_src 0 pwl(0 0 58u 0 58.005u {vddd})
+* channel-select mode from 58 us, once the default mode's figures are read; csen_rise moves it
+* before the release (the mode from reset) or into the search
+VCSEN csen_src 0 pwl(0 0 {csen_rise} 0 {csen_rise + 5n} {vddd})
 RCSEN csen_src csen 1k
 
-XDUT vdda vddd 0 inp inn outp outn ibias clk rst_n csen done trim6 trim5 trim4 trim3 trim2 trim1 trim0 giebra
+XDUT vdda vddd 0 inp inn outp outn outsp outsn ibias clk rst_n csen done trim6 trim5 trim4 trim3 trim2 trim1 trim0
++ giebra
 
-* DONE is due 36 us after the release, so the run ends about 24 us after it
+* DONE is due 36 us after the release, so the run ends about 33 us after it
 .control
-tran 20n 70u 0 50n
+tran 20n 79u 0 50n
 let out_diff = v(outp) - v(outn)
 let in_diff = v(injp) - v(cm)
 
@@ -67,10 +72,41 @@ else
   * The output settles about 9 us after CSEN rises: from 3 to 6 us it read 0.045 mV short of the
   * final value on the worst sample at fast_hot.
   meas tran after_select avg out_diff from=67u to=70u
-  meas tran idda_select avg i(vdda) from=67u to=70u
   let offset_select_mv = after_select/gain*1000
-  let idd_select_ua = -idda_select*1e6
-  print offset_mv offset_before_mv idd_ua code done_us step_gain_db offset_select_mv idd_select_ua
+
+  * The stage's output in the same window, 9 to 12 us after CSEN rises, so its offset row also
+  * holds the wake within 20 us. The second 4 mV step gives the chain's own gain, read 6 to 9 us
+  * after the step because the stage's Q of 1 overshoots by about 11 % and rings for 5 us.
+  let outs_diff = v(outsp) - v(outsn)
+  let outs_cm_wave = (v(outsp) + v(outsn) - v(vdda))/2
+  meas tran outs_settled avg outs_diff from=67u to=70u
+  meas tran outs_stepped avg outs_diff from=76u to=79u
+  meas tran in_settled avg in_diff from=67u to=70u
+  meas tran in_stepped_select avg in_diff from=76u to=79u
+  meas tran outs_cm avg outs_cm_wave from=67u to=70u
+  meas tran idda_select avg i(vdda) from=67u to=70u
+  let chain_gain = (outs_stepped - outs_settled)/(in_stepped_select - in_settled)
+  if chain_gain le 0
+    echo "Error: the chain's step gain is $&chain_gain, the stage did not follow the step"
+  else
+    let chain_step_gain_db = 20*log10(chain_gain)
+    let offset_outs_mv = outs_settled/chain_gain*1000
+    let outs_cm_mv = outs_cm*1000
+    let idd_select_ua = -idda_select*1e6
+
+    * the code at 70 us against the code at DONE
+    meas tran late6 find v(trim6) at=70u
+    meas tran late5 find v(trim5) at=70u
+    meas tran late4 find v(trim4) at=70u
+    meas tran late3 find v(trim3) at=70u
+    meas tran late2 find v(trim2) at=70u
+    meas tran late1 find v(trim1) at=70u
+    meas tran late0 find v(trim0) at=70u
+    let code_late = 64*(late6 gt high) + 32*(late5 gt high) + 16*(late4 gt high) + 8*(late3 gt high) + 4*(late2 gt high) + 2*(late1 gt high) + (late0 gt high)
+    let code_change = abs(code_late - code)
+    print offset_mv offset_before_mv idd_ua code done_us step_gain_db offset_select_mv
+    print offset_outs_mv chain_step_gain_db outs_cm_mv idd_select_ua code_change
+  end
 end
 .endc
 .end

@@ -23,10 +23,13 @@ RSP sp inp 200
 RSN sn inn 200
 CLP outp 0 2p
 CLN outn 0 2p
+CLSP outsp 0 2p
+CLSN outsn 0 2p
 
 * channel-select mode off
 RCSEN 0 csen 1k
-XDUT vdda vddd 0 inp inn outp outn ibias clk rst_n csen done trim6 trim5 trim4 trim3 trim2 trim1 trim0 giebra
+XDUT vdda vddd 0 inp inn outp outn outsp outsn ibias clk rst_n csen done trim6 trim5 trim4 trim3 trim2 trim1 trim0
++ giebra
 
 .control
 tran 20n 320u 0 50n

@@ -34,7 +34,8 @@ RSTB 0 strobe 1k
 RRST vddd rst_n 1k
 .include common/select.inc
 
-XDUT vdda vddd 0 inp inn outp outn ibias strobe trim6 trim5 trim4 trim3 trim2 trim1 trim0 half rst_n cmp csen giebra_analog
+XDUT vdda vddd 0 inp inn outp outn outsp outsn ibias strobe trim6 trim5 trim4 trim3 trim2 trim1 trim0 half rst_n cmp
++ csen csen giebra_analog
 
 .control
 * Each op starts a plot of its own, so the readings are carried across in variables.

@@ -18,7 +18,11 @@ RELEASE_PHASES = [130.0, 370.0, 620.0, 880.0]
 
 
 def read_cases(text, channel):
-    """(name, offset in mV, abort edges) of each line of the case table."""
+    """(name, source offset in mV, abort edges, CSEN level, CSEN toggle edges) of each case.
+
+    The table's offsets are those that the search sees, with the boost at the level that CSEN
+    has at the release, and the source offset takes the boost's stand-in off again.
+    """
     cases = []
     for number, line in enumerate(text.splitlines(), 1):
         line = line.split("#", 1)[0].strip()
@@ -27,19 +31,27 @@ def read_cases(text, channel):
         fields = line.split()
         try:
             name, kind, values = fields[0], fields[1], [float(value) for value in fields[2:]]
+            level, toggles = 1, ()
             if kind == "offset" and len(values) == 1:
-                cases.append((name, values[0], 0))
+                offset, edges = values[0], 0
             elif kind == "threshold" and len(values) == 2:
                 code = int(values[0])
                 margin = values[1] * channel.step_mv(code)
                 offset = (margin - 10.0 * channel.trim_mv[code]
                           + channel.comparator_offset_mv) / channel.gain
-                cases.append((name, offset, 0))
+                edges = 0
             elif kind == "abort" and len(values) == 2:
-                cases.append((name, values[0], int(values[1])))
+                offset, edges = values[0], int(values[1])
+            elif kind == "csen" and len(values) >= 3 and fields[3] in ("0", "1"):
+                offset, edges, level = values[0], 0, int(fields[3])
+                toggles = tuple(int(field) for field in fields[4:])
+                if list(toggles) != sorted(set(toggles)):
+                    raise ValueError
+                logic_check.toggle_mask(toggles)
             else:
                 raise ValueError
-        except (ValueError, IndexError):
+            cases.append((name, offset - logic_check.BOOST_SHIFT_MV * level, edges, level, toggles))
+        except (ValueError, IndexError, logic_check.CheckError):
             raise logic_check.CheckError(f"case line {number} unreadable: {line}") from None
     if not cases:
         raise logic_check.CheckError("the case table is empty")
@@ -57,14 +69,16 @@ def main():
 
         table = work / "cases.txt"
         table.write_text("".join(
-            f"{index} {offset:.6f} {edges} {RELEASE_PHASES[index % len(RELEASE_PHASES)]}\n"
-            for index, (_, offset, edges) in enumerate(cases)))
+            f"{index} {offset:.6f} {edges} {RELEASE_PHASES[index % len(RELEASE_PHASES)]} {level} "
+            f"{logic_check.toggle_mask(toggles):x}\n"
+            for index, (_, offset, edges, level, toggles) in enumerate(cases)))
         trace = work / "trace.txt"
         trace.unlink(missing_ok=True)
 
         compiled = work / "logic_tb.vvp"
         icarus.compile_bench(SOURCES, "logic_tb", compiled, work / "iverilog.log")
         output = icarus.simulate(compiled, [f"+model_params={Path(PARAMETERS).resolve()}",
+                                            f"+boost_shift_mv={logic_check.BOOST_SHIFT_MV}",
                                             f"+cases={table}", f"+trace={trace}"],
                                  work / "vvp.log")
         # The model prints its own integrated noise once; any other line of its own voids the run.
@@ -75,14 +89,14 @@ def main():
             raise icarus.BenchError("the bench wrote no trace")
         result = logic_check.check_trace(
             channel, logic_check.read_trace(trace.read_text()),
-            [(round(offset, 6), edges) for _, offset, edges in cases])
+            [(round(offset, 6), edges, level, toggles) for _, offset, edges, level, toggles in cases])
     except (icarus.BenchError, logic_check.CheckError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
 
     for line in model_lines:
         print(f"note: {line}")
-    for (name, _, _), note in zip(cases, result.notes):
+    for (name, *_), note in zip(cases, result.notes):
         print(f"note: {name}, {note}")
     for message in result.messages:
         print(f"check: {message}")

@@ -16,8 +16,17 @@ EDGE_TOLERANCE_NS = 1.0
 
 BOLTZMANN = 1.380649e-23
 
+# The model has no boost, so the bench stands in for it with this source offset while the
+# boost is high. It is about the offset left at the source when a 30 mV offset trimmed with the
+# boost off meets the boost on, and it moves a search by about five codes.
+BOOST_SHIFT_MV = 3.0
+
+# CSEN may toggle after these rising edges, counted from the release, which is up to the
+# bit-0 strobe.
+TOGGLE_EDGES = range(1, DONE_EDGE)
+
 TRACE_KINDS = {"case", "clk", "reset", "cmp", "trim", "done", "half", "strobe", "csen", "csen_on",
-               "residual", "end"}
+               "boost", "residual", "end"}
 
 
 class CheckError(Exception):
@@ -195,9 +204,16 @@ class Network:
 
 @dataclass
 class Case:
+    """One search of the trace.
+
+    offset_mv is the source offset with the boost off, csen_level the level of CSEN at the
+    release, and toggles the rising edges after which CSEN toggles before DONE.
+    """
     index: int
     offset_mv: float
     abort_edges: int
+    csen_level: int
+    toggles: tuple
     start_ns: float
     events: list = field(default_factory=list)
     residual_v: float = None
@@ -216,9 +232,10 @@ def read_trace(text):
         try:
             time = float(fields[1])
             if kind == "case":
-                if len(fields) != 5:
+                if len(fields) != 7 or fields[5] not in ("0", "1"):
                     raise ValueError
-                cases.append(Case(int(fields[2]), float(fields[3]), int(fields[4]), time))
+                cases.append(Case(int(fields[2]), float(fields[3]), int(fields[4]),
+                                  int(fields[5]), toggle_edges(int(fields[6], 16)), time))
                 continue
             if not cases:
                 raise CheckError(f"trace line {number} comes before the first case: {line}")
@@ -249,6 +266,23 @@ def _level(text):
     if text in ("x", "z"):
         return None
     raise ValueError(text)
+
+
+def toggle_mask(edges):
+    """Bit k set for a toggle after rising edge k, as the bench reads it."""
+    mask = 0
+    for edge in edges:
+        if edge not in TOGGLE_EDGES:
+            raise CheckError(f"CSEN cannot toggle after edge {edge}, only after 1 to {DONE_EDGE - 1}")
+        mask |= 1 << edge
+    return mask
+
+
+def toggle_edges(mask):
+    edges = tuple(edge for edge in range(mask.bit_length()) if mask >> edge & 1)
+    if any(edge not in TOGGLE_EDGES for edge in edges):
+        raise ValueError(f"toggle mask {mask:x}")
+    return edges
 
 
 # Expected code
@@ -407,41 +441,65 @@ def check_case(channel, case, previous_offset_mv, previous_code, result, previou
                      f"{label}: strobe {step} from {rise} to {fall} ns, its half cycle is "
                      f"{strobe_times[-1]:.3f} to {rising[11 + 4 * step]:.3f} ns")
 
-    # Code against the model's transfer
+    def initial(kind):
+        """Level at the end of the previous case, where this case writes none of its own."""
+        return _level_at(previous_case.events, kind, math.inf) if previous_case else None
+
+    # CSEN as the table gives it, read on the first edge after the release
+    read_level = _level_at(events, "csen", rising[0])
+    csen_moves = [time for time, _ in _changes(events, "csen", _level_at(events, "csen", release),
+                                               release)
+                  if done_time is None or time < done_time]
+    program = (read_level == case.csen_level and len(csen_moves) == len(case.toggles)
+               and all(rising[edge - 1] < time < rising[edge]
+                       for time, edge in zip(csen_moves, case.toggles)))
+    result.check(program, f"{label}: CSEN {read_level} at the first edge and changing at "
+                 f"{[round(time, 3) for time in csen_moves]} ns before DONE, the table gives "
+                 f"{case.csen_level} and toggles after edges {list(case.toggles)}")
+
+    # Code against the model's transfer, with the boost at the level read
+    search_offset = case.offset_mv + BOOST_SHIFT_MV * (read_level or 0)
     history = [(case.start_ns, channel.gain * (case.offset_mv - previous_offset_mv))]
     code = previous_code
+    boost = initial("boost")
     for time, kind, value, _ in events:
         if kind == "trim" and time <= release:
             history.append((time, 10.0 * (channel.trim_mv[value] - channel.trim_mv[code])))
             code = value
+        if kind == "boost" and time < strobe_times[0]:
+            history.append((time, channel.gain * BOOST_SHIFT_MV * ((value or 0) - (boost or 0))))
+            boost = value
     step_times = [rising[7 + 4 * step] for step in range(1, STEPS)]
-    allowed = expected_codes(channel, case.offset_mv, history, step_times, strobe_times)
+    allowed = expected_codes(channel, search_offset, history, step_times, strobe_times)
     final = None
     for time, kind, value, _ in events:
         if kind == "trim" and (done_time is None or time <= done_time):
             final = value
     result.check(final in allowed, f"{label}: code {final}, the model's transfer allows "
-                 f"{sorted(allowed)}")
+                 f"{sorted(allowed)} with the boost at {read_level}")
 
     # Residual, in range or beyond it
+    # The boost at the end of the case may differ from the search's, which moves the residual.
     window = SIGMAS * channel.sigma_mv + max(
-        decision_windows(channel, history + _nominal_changes(channel, case.offset_mv, step_times),
+        decision_windows(channel, history + _nominal_changes(channel, search_offset, step_times),
                          strobe_times))
+    end_boost = _level_at(events, "boost", math.inf)
+    end_shift = channel.gain * BOOST_SHIFT_MV * ((end_boost or 0) - (read_level or 0))
     # Offsets and residuals are reported at the source as the output over 10.
     residual = case.residual_v * 1e3
-    top = channel.margin_mv(case.offset_mv, CODES - 1)
-    bottom = channel.margin_mv(case.offset_mv, 0)
+    top = channel.margin_mv(search_offset, CODES - 1)
+    bottom = channel.margin_mv(search_offset, 0)
     if top > window or bottom < -window:
         end_code = CODES - 1 if top > window else 0
-        left = channel.output_mv(case.offset_mv, end_code) + channel.half_mv
+        left = channel.output_mv(search_offset, end_code) + channel.half_mv + end_shift
         result.check(final == end_code and abs(residual - left) <= window,
                      f"{label}: beyond the range, code {final} with {residual / 10:.3f} mV left, "
                      f"expected code {end_code} with {left / 10:.3f} mV within {window / 10:.3f} mV")
         kind = "beyond"
     else:
         step = channel.step_mv(min(final if final is not None else 0, CODES - 2))
-        low = channel.comparator_offset_mv + channel.half_mv - window
-        high = channel.comparator_offset_mv + step + channel.half_mv + window
+        low = channel.comparator_offset_mv + channel.half_mv + end_shift - window
+        high = channel.comparator_offset_mv + step + channel.half_mv + end_shift + window
         result.check(low <= residual <= high,
                      f"{label}: residual {residual / 10:.3f} mV outside {low / 10:.3f} to "
                      f"{high / 10:.3f} mV")
@@ -461,49 +519,79 @@ def check_case(channel, case, previous_offset_mv, previous_code, result, previou
     result.check(done_time is not None and not moved,
                  f"{label}: code or strobe moves after DONE at {moved[:3]} ns")
 
-    # CSEN_ON low with CSEN high through reset and the search
-    held = {"csen": 1, "csen_on": 0}
-    state = {"csen": None, "csen_on": None}
-    wrong = None
+    # CSEN_ON and the boost low in reset, and CSEN_ON low until DONE
+    state = {"reset": initial("reset"), "csen_on": initial("csen_on"), "boost": initial("boost")}
+    on_wrong = None
+    boost_wrong = None
     for group in _groups(events):
-        if done_time is not None and group[0][0] >= done_time:
-            break
+        time = group[0][0]
         for _, name, value, _ in group:
             if name in state:
                 state[name] = value
-        if wrong is None and state != held:
-            wrong = (group[0][0], dict(state))
-    if wrong is None and state != held:
-        wrong = (case.start_ns, state)
-    time, seen = wrong or (None, state)
-    result.check(wrong is None, f"{label}: CSEN {seen['csen']} and CSEN_ON {seen['csen_on']} at "
-                 f"{time} ns, before DONE")
+        if on_wrong is None and (done_time is None or time < done_time) and state["csen_on"] != 0:
+            on_wrong = (time, state["csen_on"])
+        if boost_wrong is None and state["boost"] != 0 and (
+                state["reset"] == 0 or release <= time < rising[0]):
+            boost_wrong = (time, state["boost"])
+    time, level = on_wrong or (None, None)
+    result.check(on_wrong is None, f"{label}: CSEN_ON {level} at {time} ns, before DONE")
+    time, level = boost_wrong or (None, None)
+    result.check(boost_wrong is None,
+                 f"{label}: boost {level} at {time} ns, in reset or before the first edge")
 
-    # CSEN_ON up with DONE, then following CSEN
+    # Boost at the level read from the first edge to DONE
+    boost_steps = [(time, level) for time, level
+                   in _changes(events, "boost", _level_at(events, "boost", release), release)
+                   if done_time is None or time < done_time]
+    expected = [(rising[0], 1)] if read_level == 1 else []
+    held = (read_level is not None and len(boost_steps) == len(expected)
+            and all(level == expected_level and _near(time, edge)
+                    for (time, level), (edge, expected_level) in zip(boost_steps, expected)))
+    result.check(held, f"{label}: boost changes to {_steps_text(boost_steps)} ns before DONE, "
+                 f"CSEN {read_level} at the first edge at {rising[0]:.3f} ns")
+
+    # CSEN_ON and the boost take CSEN's level with DONE, then follow it
+    csen_at_done = _level_at(events, "csen", done_time) if done_time is not None else None
     on_rises = _times(events, "csen_on", 1, release)
     on_rise = on_rises[0] if on_rises else None
-    result.check(done_time is not None and _near(on_rise, done_time),
-                 f"{label}: CSEN_ON rises at {on_rise} ns, DONE at {done_time} ns")
-    csen_steps = []
-    on_steps = []
+    if csen_at_done == 1:
+        on_with_done = _near(on_rise, done_time)
+    else:
+        on_with_done = csen_at_done == 0 and (on_rise is None or on_rise > done_time + EDGE_TOLERANCE_NS)
+    result.check(on_with_done, f"{label}: CSEN_ON rises at {on_rise} ns, DONE at {done_time} ns "
+                 f"with CSEN {csen_at_done}")
+    boost_at_done = []
     if done_time is not None:
-        start = max(done_time + EDGE_TOLERANCE_NS, on_rise if on_rise is not None else -math.inf)
-        csen_steps = _changes(events, "csen", _level_at(events, "csen", start), start)
-        on_steps = _changes(events, "csen_on", _level_at(events, "csen_on", start), start)
-    follows = (len(csen_steps) == len(on_steps) and {level for _, level in csen_steps} == {0, 1}
-               and all(level == on_level and _near(on_time, time)
-                       for (time, level), (on_time, on_level) in zip(csen_steps, on_steps)))
-    result.check(follows, f"{label}: after DONE, CSEN changes to {_steps_text(csen_steps)} ns and "
-                 f"CSEN_ON to {_steps_text(on_steps)} ns")
+        boost_at_done = [value for time, name, value, _ in events
+                         if name == "boost" and done_time <= time <= done_time + EDGE_TOLERANCE_NS]
+    moves = 1 if csen_at_done is not None and csen_at_done != read_level else 0
+    result.check(csen_at_done is not None and boost_at_done == [csen_at_done] * moves,
+                 f"{label}: boost changes to {boost_at_done} with DONE, CSEN {csen_at_done} there "
+                 f"and {read_level} at the first edge")
+
+    for signal, name, after_done in (("csen_on", "CSEN_ON", on_rise if csen_at_done == 1 else None),
+                                     ("boost", "the boost", None)):
+        csen_steps = []
+        steps = []
+        if done_time is not None:
+            start = max(done_time + EDGE_TOLERANCE_NS,
+                        after_done if after_done is not None else -math.inf)
+            csen_steps = _changes(events, "csen", _level_at(events, "csen", start), start)
+            steps = _changes(events, signal, _level_at(events, signal, start), start)
+        follows = (len(csen_steps) == len(steps) and {level for _, level in csen_steps} == {0, 1}
+                   and all(level == own_level and _near(own_time, time)
+                           for (time, level), (own_time, own_level) in zip(csen_steps, steps)))
+        result.check(follows, f"{label}: after DONE, CSEN changes to {_steps_text(csen_steps)} ns "
+                     f"and {name} to {_steps_text(steps)} ns")
 
     # CSEN_ON down with the reset that starts the case
     if previous_case is not None:
-        before = _level_at(previous_case.events, "csen_on", math.inf)
+        before = initial("csen_on")
         resets = _times(events, "reset", 0, -math.inf)
         on_falls = _times(events, "csen_on", 0, -math.inf)
         reset_time = resets[0] if resets else None
         fall = on_falls[0] if on_falls else None
-        result.check(before == 1 and reset_time is not None and _near(fall, reset_time),
+        result.check(reset_time is not None and (before == 0 or (before == 1 and _near(fall, reset_time))),
                      f"{label}: CSEN_ON {before} before the reset at {reset_time} ns, falls at {fall} ns")
 
     # Reset during the search
@@ -512,7 +600,7 @@ def check_case(channel, case, previous_offset_mv, previous_code, result, previou
         cleared = False
         strobe_high = False
         if aborted:
-            state = {"trim": None, "strobe": None, "done": None, "half": None}
+            state = {"trim": None, "strobe": None, "done": None, "half": None, "boost": None}
             for group in _groups(events):
                 if group[0][0] == aborted[0]:
                     strobe_high = state["strobe"] == 1
@@ -520,12 +608,13 @@ def check_case(channel, case, previous_offset_mv, previous_code, result, previou
                     if name in state:
                         state[name] = value
                 if group[0][0] == aborted[0]:
-                    cleared = state == {"trim": 64, "strobe": 0, "done": 0, "half": 0}
+                    cleared = state == {"trim": 64, "strobe": 0, "done": 0, "half": 0, "boost": 0}
         result.check(strobe_high and cleared,
                      f"{label}: reset during a strobe, strobe high before it {strobe_high}, "
                      f"outputs cleared at once {cleared}")
 
-    result.notes.append(f"case {case.index}: {case.offset_mv:+.3f} mV, {kind}, code {final} "
+    result.notes.append(f"case {case.index}: {search_offset:+.3f} mV with CSEN {read_level} at the "
+                        f"release, {kind}, code {final} "
                         f"(transfer allows {sorted(allowed)}), residual {residual / 10:+.3f} mV, "
                         f"window {window / 10:.3f} mV")
     return final if final is not None else previous_code
@@ -547,9 +636,12 @@ def _nominal_changes(channel, offset_mv, step_times):
 
 
 def check_trace(channel, cases, table):
-    """Checks of every case; table holds the (offset, abort edges) that the bench was given."""
-    if [(case.offset_mv, case.abort_edges) for case in cases] != [
-            (round(offset, 6), edges) for offset, edges in table]:
+    """Checks of every case.
+
+    table holds the (offset, abort edges, CSEN level, CSEN toggle edges) that the bench was given.
+    """
+    if [(case.offset_mv, case.abort_edges, case.csen_level, case.toggles) for case in cases] != [
+            (round(offset, 6), edges, level, tuple(toggles)) for offset, edges, level, toggles in table]:
         raise CheckError("the trace's cases differ from the table that was run")
     result = Result()
     previous_offset = 0.0

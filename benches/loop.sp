@@ -16,7 +16,10 @@ RSP cm inp 200
 RSN cm inn 200
 CLP outp 0 2p
 CLN outn 0 2p
-XCORE vdda vddd 0 inp inn oap oan outp outn ibias strobe trim6 trim5 trim4 trim3 trim2 trim1 trim0 half rst_n cmp csen giebra_core
+CLSP outsp 0 2p
+CLSN outsn 0 2p
+XCORE vdda vddd 0 inp inn oap oan outp outn outsp outsn outsp outsn ibias strobe trim6 trim5 trim4 trim3 trim2
++ trim1 trim0 half rst_n cmp csen csen giebra_core
 .ends loop_copy
 X1 vdda vddd cm oap1 oan1 outp1 outn1 trim6 trim5 trim4 trim3 trim2 trim1 trim0 half strobe rst_n csen loop_copy
 X2 vdda vddd cm oap2 oan2 outp2 outn2 trim6 trim5 trim4 trim3 trim2 trim1 trim0 half strobe rst_n csen loop_copy

@@ -1,4 +1,4 @@
-Giebra noise: input-referred noise from 1 Hz to 250 kHz, and one rppd against 4kTR
+Giebra noise: input-referred noise from 1 Hz to 250 kHz, to OUT and with CSEN high to OUTS, and one rppd against 4kTR
 
 .include common/cells.inc
 .param vdd=0.8 vddd=1.2
@@ -11,7 +11,8 @@ Giebra noise: input-referred noise from 1 Hz to 250 kHz, and one rppd against 4k
 .include common/midscale.inc
 VIP sp 0 dc 0.4 ac 1
 VIN sn 0 dc 0.4
-XDUT vdda vddd 0 inp inn outp outn ibias strobe trim6 trim5 trim4 trim3 trim2 trim1 trim0 half rst_n cmp csen giebra_analog
+XDUT vdda vddd 0 inp inn outp outn outsp outsn ibias strobe trim6 trim5 trim4 trim3 trim2 trim1 trim0 half rst_n cmp
++ csen csen giebra_analog
 
 * poly resistor check: R1's rppd alone, fed by 1 uA
 XRCHECK rcheck 0 0 rppd w=1u l=37.7u b=3
@@ -23,6 +24,11 @@ RKELVIN kelvin 0 1meg
 op
 let r_check_ohm = v(rcheck)/1u
 let kelvin = v(kelvin)
+if v(csen_level) gt 0.1
+  set select = 1
+else
+  set select = 0
+end
 
 * channel, differential output referred to the source
 * The sweep starts at 250 kHz over 10^5.4, so that its last point is 250 kHz itself; from 1 Hz
@@ -37,6 +43,13 @@ wrdata noise_density.txt inoise_spectrum
 let vn_in_10k_nv = inoise_spectrum[80]*1e9
 let check_hz = frequency[80]
 print vn_in_10k_nv check_hz
+
+* channel-select mode: the chain to OUTS, referred to the source
+if $select eq 1
+  noise v(outsp, outsn) vip dec 20 0.9952679264 250.01k
+  let vn_chain_uvrms = inoise_total*1e6
+  print vn_chain_uvrms
+end
 
 * rppd output density over the thermal noise of its dc resistance
 noise v(rcheck) ircheck dec 1 10k 100k

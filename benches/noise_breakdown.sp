@@ -8,7 +8,8 @@ Giebra noise breakdown: each noise source's share of the input-referred total, 1
 .include common/midscale.inc
 VIP sp 0 dc 0.4 ac 1
 VIN sn 0 dc 0.4
-XDUT vdda vddd 0 inp inn outp outn ibias strobe trim6 trim5 trim4 trim3 trim2 trim1 trim0 half rst_n cmp csen giebra_analog
+XDUT vdda vddd 0 inp inn outp outn outsp outsn ibias strobe trim6 trim5 trim4 trim3 trim2 trim1 trim0 half rst_n cmp
++ csen csen giebra_analog
 
 .control
 op

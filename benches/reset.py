@@ -8,8 +8,8 @@ import icarus  # noqa: E402
 
 SOURCES = ["rtl/sar_cal.sv", "benches/reset_tb.sv"]
 
-# csen_on, done, strobe, half and the 7 trim bits
-OUTPUTS = 11
+# boost, csen_on, done, strobe, half and the 7 trim bits
+OUTPUTS = 12
 
 
 def main():

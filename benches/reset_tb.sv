@@ -15,10 +15,11 @@ module reset_tb;
   logic half;
   logic [6:0] trim;
   logic csen_on;
+  logic boost;
 
   logic clock_running = 1'b0;
   logic watching = 1'b0;
-  logic [10:0] unknown = '0;
+  logic [11:0] unknown = '0;
   int samples = 0;
   int strobes = 0;
 
@@ -31,7 +32,8 @@ module reset_tb;
       .strobe(strobe),
       .half(half),
       .trim(trim),
-      .csen_on(csen_on)
+      .csen_on(csen_on),
+      .boost(boost)
   );
 
   // Clock
@@ -55,14 +57,14 @@ module reset_tb;
 
   // Output sampling
   task automatic sample;
-    logic [10:0] outputs;
-    outputs = {csen_on, done, strobe, half, trim};
+    logic [11:0] outputs;
+    outputs = {boost, csen_on, done, strobe, half, trim};
     samples++;
-    for (int index = 0; index < 11; index++)
+    for (int index = 0; index < 12; index++)
       if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) unknown[index] = 1'b1;
   endtask
 
-  always @(csen_on or done or strobe or half or trim) if (watching) sample();
+  always @(boost or csen_on or done or strobe or half or trim) if (watching) sample();
 
   always @(clk) if (watching) #1 sample();
 
@@ -82,18 +84,21 @@ module reset_tb;
     #(10 * Period);
 
     // Reset with the clock running
+    // CSEN is unknown until it is driven high before the release, which the boost then holds.
     clock_running = 1'b1;
-    #(10 * Period + 300);
-
-    // Release, then past DONE
-    // CSEN stays unknown until the middle of the search and toggles after DONE.
-    rst_n = 1'b1;
-    #(20 * Period + 250);
-    csen = 1'b1;
-    #(25 * Period);
-    csen = 1'b0;
     #(5 * Period);
     csen = 1'b1;
+    #(5 * Period + 300);
+
+    // Release, then past DONE
+    // CSEN falls in the middle of the search and toggles after DONE.
+    rst_n = 1'b1;
+    #(20 * Period + 250);
+    csen = 1'b0;
+    #(25 * Period);
+    csen = 1'b1;
+    #(5 * Period);
+    csen = 1'b0;
     #(10 * Period - 250);
 
     // Reset again with the clock stopped low
@@ -105,9 +110,9 @@ module reset_tb;
     #(5 * Period);
     watching = 1'b0;
 
-    for (int index = 0; index < 11; index++)
+    for (int index = 0; index < 12; index++)
       if (unknown[index])
-        $display("note: unknown output bit %0d of {csen_on, done, strobe, half, trim}", index);
+        $display("note: unknown output bit %0d of {boost, csen_on, done, strobe, half, trim}", index);
     $display("watched_outputs = %0d", $bits(unknown));
     $display("reset_samples = %0d", samples);
     $display("unknown_outputs = %0d", $countones(unknown));

@@ -1,17 +1,18 @@
-* Giebra analog top: bias, OTA, RC network, trim DAC, comparator and their logic buffers
-.subckt giebra_analog VDDA VDDD VSS INP INN OUTP OUTN IBIAS STROBE_IN TRIM_IN6 TRIM_IN5 TRIM_IN4 TRIM_IN3
-+ TRIM_IN2 TRIM_IN1 TRIM_IN0 HALF_IN RST_N CMP CSEN_IN
-XCORE VDDA VDDD VSS INP INN OUTP OUTN OUTP OUTN IBIAS STROBE_IN TRIM_IN6 TRIM_IN5 TRIM_IN4 TRIM_IN3
-+ TRIM_IN2 TRIM_IN1 TRIM_IN0 HALF_IN RST_N CMP CSEN_IN giebra_core
+* Giebra analog top: bias, OTA, RC network, trim DAC, comparator, the channel-select stage and
+* their logic buffers
+.subckt giebra_analog VDDA VDDD VSS INP INN OUTP OUTN OUTSP OUTSN IBIAS STROBE_IN TRIM_IN6 TRIM_IN5
++ TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 HALF_IN RST_N CMP BOOST_IN CSEN_IN
+XCORE VDDA VDDD VSS INP INN OUTP OUTN OUTP OUTN OUTSP OUTSN OUTSP OUTSN IBIAS STROBE_IN TRIM_IN6
++ TRIM_IN5 TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 HALF_IN RST_N CMP BOOST_IN CSEN_IN giebra_core
 .ends giebra_analog
 
-* The OTA's outputs (OAP, OAN) join the loads, the feedback and the CMFB sense (OUTP, OUTN)
-* only in giebra_analog, so that the loop bench can break both loops there.
-.subckt giebra_core VDDA VDDD VSS INP INN OAP OAN OUTP OUTN IBIAS STROBE_IN TRIM_IN6 TRIM_IN5 TRIM_IN4
-+ TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 HALF_IN RST_N CMP CSEN_IN
+* Each OTA's outputs (OAP, OAN and OASP, OASN) join their loads, feedback and CMFB sense (OUTP,
+* OUTN and OUTSP, OUTSN) only in giebra_analog, so that the loop benches can break the loops there.
+.subckt giebra_core VDDA VDDD VSS INP INN OAP OAN OUTP OUTN OASP OASN OUTSP OUTSN IBIAS STROBE_IN
++ TRIM_IN6 TRIM_IN5 TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 HALF_IN RST_N CMP BOOST_IN CSEN_IN
 
 * signal path
-XBIAS VDDA VSS IBIAS VBN VBP VOCM CSEN bias
+XBIAS VDDA VSS IBIAS VBN VBP VOCM BOOST bias
 XRC INP INN SUMP SUMN OUTP OUTN VSS rc_network
 XOTA VDDA VSS SUMP SUMN OAP OAN OUTP OUTN SENC VBN VBP VOCM XP XN ota
 
@@ -42,8 +43,23 @@ XID1 D1B TRIM_IN1 VDDD VSS sg13g2_inv_1                      $ smallest inverter
 XID0 D0B TRIM_IN0 VDDD VSS sg13g2_inv_1                      $ smallest inverter, the other switch gate
 XIDH HALFB HALF_IN VDDD VSS sg13g2_inv_1                     $ smallest inverter, the other switch gate
 
-* channel-select bias switch
-XBCS CSEN CSEN_IN VDDD VSS sg13g2_buf_1                      $ smallest buffer, one switch gate
+* channel-select mode: the first stage's boost, and the stage, which is parked until CSEN_IN
+XBCS BOOST BOOST_IN VDDD VSS sg13g2_buf_1                    $ smallest buffer, one switch gate
+XBSE STAGE_EN CSEN_IN VDDD VSS sg13g2_buf_1                  $ smallest buffer, two switch gates
+
+* channel-select stage, its input network on OUTP and OUTN whether parked or not
+XCSN OUTP OUTN SUMSP SUMSN OUTSP OUTSN VSS cs_network
+XOTAS VDDA VSS SUMSP SUMSN OASP OASN OUTSP OUTSN SENSC VBNS VBPS VOCM XSP XSN ota_cs
+XBIASS VDDA VSS VBN STAGE_EN VBPS VBNS XSP XSN bias_cs
+
+* n-wells of the stage OTA's bulk-driven devices, estimated from the ota cell's drawn ones with the
+* same margin round a quarter of the device
+XDWS1A SUMSP VSS ddnwpsub w=27.9u l=23.8u                    $ XM1A's well, INP side
+XDWS1B SUMSP VSS ddnwpsub w=27.9u l=23.8u                    $ XM1B's well, INP side
+XDWS2A SUMSN VSS ddnwpsub w=27.9u l=23.8u                    $ XM2A's well, INN side
+XDWS2B SUMSN VSS ddnwpsub w=27.9u l=23.8u                    $ XM2B's well, INN side
+XDWS3 SENSC VSS ddnwpsub w=7.56u l=24.4u                     $ XME1's well, sense side, six finger pitches of 2.62 um longer
+XDWS4 VOCM VSS ddnwpsub w=7.56u l=24.4u                      $ XME2's well, reference side, as XDWS3
 
 * comparator, strobe driver and output buffers
 XCMP VDDD VSS OUTP OUTN STROBE RST_N Q QB comparator
@@ -61,4 +77,8 @@ CW6 VBN VSS 20f                                              $ wire
 CW7 OUTP VSS 15f                                             $ wire
 CW8 OUTN VSS 15f                                             $ wire
 CW9 QBLOAD VSS 2f                                            $ wire
+CW10 OUTSP VSS 15f                                           $ wire
+CW11 OUTSN VSS 15f                                           $ wire
+CW12 VBPS VSS 10f                                            $ wire
+CW13 STAGE_EN VSS 5f                                         $ wire
 .ends giebra_core

@@ -8,7 +8,8 @@ revision 2 and its review, DR8 to DR13. The review of the model, the logic's ben
 flow added DR14 to DR19, and runs of revision 2 outside CI (13 crossings, 150 calibration samples
 on a seed that CI does not use) added DR20 to DR22, and a reading of the benches added DR28. The
 review of the plan for the channel-select stage added DR29 to DR33, which the first stage's
-preparation and the noise study cover (DR23 to DR27 come with the stage itself). R8 came up while the model's noise record
+preparation and the noise study cover, and the stage's build covers DR23 to DR27, DR34 and
+DR35. R8 came up while the model's noise record
 was set against the transistors' .noise. Each finding is kept here with the case that breaks the
 plan, its severity, the fix and the run that covers it. Figures are from
 ``signoff run signoff/giebra.toml`` with the drawn OTA core extracted and every other block on
@@ -231,6 +232,57 @@ its schematic, unless a row says otherwise. Crossing figures are from ``make cro
        band edge).
      - Row ``noise``: 51.5, 50.0 and 55.3 uVrms; ``noise_hot_typical`` 55.9 and
        ``noise_hot_slow`` 56.8 (limit 60). Met.
+   * - DR23
+     - A unity-gain Rauch stage on the ``ota`` cell at 430 kohm adds 32 to 44 uVrms at the source,
+       because the network's noise gain rises near f0 against the OTA's 5.7 pF of input
+       capacitance, so the chain reads 61 to 72 uVrms.
+     - serious
+     - The noise study chose the structure before sizing (DR29): a Rauch stage with Q = 1 on a
+       quarter-area copy of the OTA. As built, R1s = R2s = 68.2 kohm and f0 near 256 kHz take the
+       chain at ss, 0.75 V, 85 C, wcs from 61.1 to 59.6 uVrms (note on the chain's noise with
+       CSEN high).
+     - Rows ``chain_noise``, ``chain_noise_hot_typical`` and ``chain_noise_hot_slow`` (limit 60):
+       @CHAIN_NOISE@.
+   * - DR24
+     - Waking a stage on the shared lines steps VBP by 61 mV and VBN by 51 mV, rails the first
+       stage for about 4 us and flips a decision taken in that time.
+     - serious
+     - ``bias_cs`` copies VBN with 1 uA that is always on, and its CSEN switches and the DAC's
+       standing-current copy sit on the stage's side. ``sar_cal`` powers the stage with CSEN_ON,
+       so it waits for DONE.
+     - Rows ``offset_outs`` (9 to 12 us after CSEN rises, 10 samples a corner) @OFFSET_OUTS@,
+       ``select_code_held`` (the code 12 us after CSEN rises) @CODE_HELD@, and ``offset_select``
+       (the first stage 9 to 12 us after CSEN rises) @OFFSET_SELECT@. With CSEN rising before the
+       bit-6 or the bit-0 strobe the stage stays parked until DONE, and the code is the same at
+       both times (one calibration run at typical outside CI, note on CSEN rising during the
+       search; row ``offset_csen_in_search`` keeps the bit-0 case, DR34).
+   * - DR25
+     - Without the DAC's standing current the stage OTA's outputs sit 140 to 190 mV above VDDA/2,
+       and THD at OUTS falls to -47 dB at slow_cold.
+     - moderate
+     - ``bias_cs`` feeds the stage OTA's XP and XN with 64 PMOS units of the DAC's unit length
+       a side. ``ota_cs`` has a common-mode loop of its own (note on ``ota_cs``).
+     - Rows ``outs_common_mode`` (10 samples a corner, limit ±50 mV) @OUTS_CM@ and ``thd_select``
+       @THD_SELECT@ at the three corners. THD at OUTS on ten samples at slow_cold and at the
+       0.75 V hot crossings was not run.
+   * - DR26
+     - With the stage on, the VDDA current is about 274 uA against row 6's 150 uA.
+     - moderate
+     - Row 6 is taken with CSEN low and the stage present and parked, as every row of the
+       specification. The mode has a row of its own at 300 uA, and the stage takes its share
+       from its own second stage (22 uA a side).
+     - Row ``supply_current`` @IDD@ with the stage parked (1.0 uA at typical with CSEN low,
+       from an operating point of the ac bench's circuit), row ``idd_select`` @IDD_SELECT@.
+   * - DR27
+     - The plan's unit counts did not divide its ratios (R3s = R/3 of twenty legs, C1s/2 to C2s
+       of 3.8 to 0.9 pF).
+     - minor
+     - ``cs_network`` takes one rppd segment of 4.545 kohm for all three resistors (15, 15 and
+       16 units, a stage gain of 1.067) and one cap_cmim unit of 1.47 pF for both capacitors
+       (9 units of C1s across the A nodes, 2 of C2s a side), written by
+       ``cells/gen_cs_network.py``.
+     - The planted fault ``c1_at_c2_size`` (C1s at one unit) fails ``chain_rejection`` and
+       ``chain_corner``.
    * - DR28
      - The OTA's open-loop deck set its inputs' common mode through 398 Mohm and 4.2 Gohm. At
        85 C the bulk-source junctions and wells leak enough to pull it to 0.358 V at fast_hot,
@@ -273,12 +325,15 @@ its schematic, unless a row says otherwise. Crossing figures are from ``make cro
      - The ``ota`` cell's outputs sit 9 to 54 mV above VDDA/2 and spread with about 37 mV of
        sigma, so an OUTS row of 50 mV fails at slow_cold.
      - serious
-     - Open. The planned common-mode sizing (error amplifier and CMFB shares at 14 times the
-       area) takes the stage's common-mode margin to 9 and 10 degrees, because the CMFB line's
-       capacitance grows against the same diode. The stage's common-mode loop is designed with
-       the stage.
+     - The planned common-mode sizing (error amplifier and CMFB shares at 14 times the area)
+       takes the stage's common-mode margin to 9 and 10 degrees, because the CMFB line's
+       capacitance grows against the same diode. ``ota_cs`` instead hangs half of each load on
+       a CMFB share of 3.67 times the diode and widens the error amplifier four times. Most of
+       the spread came from the vbl line's two PMOS copies, not the error amplifier (note on
+       ``ota_cs``).
      - ``make study``, runs ``loop`` and ``loop_cm``: OUTS at 0.438, 0.428 and 0.458 V with the
-       ``ota`` cell's sizing, 0.421 to 0.453 V over 5 samples at typical.
+       ``ota`` cell's sizing. Row ``outs_common_mode`` @OUTS_CM@; rows ``pm_dm_select``
+       @PM_DM@ and ``pm_cm_select`` @PM_CM@.
    * - DR32
      - A stage's input resistors on OUTP and OUTN cost the first stage 0.11 dB at fast_hot at
        430 kohm (0.49 dB at the chosen 100 kohm), so the chain's gain falls below 19.4 dB when hot.
@@ -305,3 +360,27 @@ its schematic, unless a row says otherwise. Crossing figures are from ``make cro
        -0.55 to +0.45 mV on 10 samples at each corner 9 to 12 us after CSEN rises (limit ±2.0), both from
        ``.ci/run`` with every leaf extracted. A 30 mV offset trimmed with CSEN low reads 2.6 to
        3.8 mV once CSEN rises (the calibration bench's injected runs, reported only).
+   * - DR34
+     - With the first stage's boost following CSEN during the search, a CSEN edge in mid-search
+       changes each code's correction by 9 to 13 % under upper bits already decided, which
+       leaves 1.9 to 4.2 mV at the source with ±30 mV injected.
+     - serious
+     - ``sar_cal`` reads CSEN at the first clock edge after the release and holds the boost at
+       that level until DONE, then lets it follow CSEN. The boost is a flop that resets low.
+     - ``make logic-bench`` and the ``logic`` bench (cases that toggle CSEN in the settle window
+       and in the search, @LOGIC@), the ``reset`` bench watching 12 outputs, the flow. The search
+       now finds the same code whichever strobe CSEN precedes, but a code found with the boost
+       off is served boosted, so row ``offset_csen_in_search`` reads @IN_SEARCH@ against ±2 mV,
+       as CSEN rising after DONE does. It is open in ``signoff/pending``; a search that restarts
+       when CSEN changes before DONE read +0.28 to +0.31 mV in one trial (note on CSEN rising
+       during the search).
+   * - DR35
+     - The chain's gain spreads by about 1 dB over the corners, because the first stage loses
+       up to 0.5 dB under the stage's load when hot, so it falls below 19.4 dB at fast_hot.
+     - moderate
+     - The stage's own gain first: R3s one unit above R1s (1.067). XM5 of the first OTA and its
+       pair are unchanged. R was lowered to 68.2 kohm for the chain's noise (DR23). The first
+       stage then loses about 0.15 dB more when hot, which the gain of 16/15 against 23/22
+       makes up.
+     - Rows ``chain_gain`` @CHAIN_GAIN@ and ``chain_gain_low_supply`` @CHAIN_GAIN_LOW@ (19.4 to
+       20.6 dB). Row 7 (``pm_dm``, ``pm_cm``) is unchanged, since the first OTA was not touched.

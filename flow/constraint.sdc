@@ -20,15 +20,16 @@ set_input_delay -clock clk -clock_fall -min 0.0 [get_ports cmp]
 set_output_delay -clock clk -max 50.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
-# rst_n is released asynchronously. Every flop but count[0] holds its reset value on the first
-# edge after release, so the release gets a bound on its delay and no removal check. The zero
+# rst_n is released asynchronously. Every flop but count[0] and boost_held holds its reset value
+# on the first edge after release, so the release gets a bound on its delay and no removal check. The zero
 # input delay only gives it an arrival, since set_max_delay replaces the clock's requirement.
 set_input_delay -clock clk 0.0 [get_ports rst_n]
 set_max_delay 100.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
-# CSEN is asynchronous and only passes the AND with done to csen_on, so like rst_n it gets a
-# bound on its delay and no hold check.
+# CSEN is asynchronous. It passes gates to csen_on and boost, and boost_held samples it only on
+# the first edge after release, where a change near the edge gives either level. Like rst_n it
+# gets a bound on its delay and no hold check.
 set_input_delay -clock clk 0.0 [get_ports csen]
 set_max_delay 100.0 -ignore_clock_latency -from [get_ports csen]
 set_false_path -hold -from [get_ports csen]

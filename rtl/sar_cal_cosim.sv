@@ -2,7 +2,7 @@
 
 module sar_cal_cosim (
     input  logic [ 3:0] din,   // {csen, cmp, rst_n, clk}
-    output logic [10:0] dout   // {csen_on, done, strobe, half, trim[6:0]}
+    output logic [11:0] dout   // {boost, csen_on, done, strobe, half, trim[6:0]}
 );
 
   sar_cal core (
@@ -14,7 +14,8 @@ module sar_cal_cosim (
       .strobe (dout[8]),
       .half   (dout[7]),
       .trim   (dout[6:0]),
-      .csen_on(dout[10])
+      .csen_on(dout[10]),
+      .boost  (dout[11])
   );
 
 endmodule

@@ -6,3 +6,5 @@ RSP sp inp 200
 RSN sn inn 200
 CLP outp 0 2p
 CLN outn 0 2p
+CLSP outsp 0 2p
+CLSN outsn 0 2p

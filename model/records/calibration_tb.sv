@@ -37,7 +37,8 @@ module calibration_tb;
       .strobe(strobe),
       .half(half),
       .trim(trim),
-      .csen_on()
+      .csen_on(),
+      .boost()
   );
 
   always #(Period / 2) clk = ~clk;

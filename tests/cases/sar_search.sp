@@ -9,9 +9,10 @@ Giebra SAR search through d_cosim with a behavioural stand-in for the analog cor
 * The input difference plays the offset. The comparator tracks while STROBE_IN is high and
 * holds afterwards, like the StrongARM with its NOR latch, so a late read is still caught.
 * The half element is worth one lsb of difference, half a step, and is on XN while HALF_IN is low.
-* CSEN_IN only has its level copied to an internal node for the checks.
-.subckt giebra_analog VDDA VDDD VSS INP INN OUTP OUTN IBIAS STROBE_IN TRIM_IN6 TRIM_IN5 TRIM_IN4
-+ TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 HALF_IN RST_N CMP CSEN_IN
+* BOOST_IN and CSEN_IN only have their levels copied to internal nodes for the checks, and the
+* channel-select outputs rest at VDDA/2.
+.subckt giebra_analog VDDA VDDD VSS INP INN OUTP OUTN OUTSP OUTSN IBIAS STROBE_IN TRIM_IN6 TRIM_IN5
++ TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0 HALF_IN RST_N CMP BOOST_IN CSEN_IN
 Bcode code VSS V = 64*(V(TRIM_IN6,VSS) > vddd/2) + 32*(V(TRIM_IN5,VSS) > vddd/2)
 + + 16*(V(TRIM_IN4,VSS) > vddd/2) + 8*(V(TRIM_IN3,VSS) > vddd/2) + 4*(V(TRIM_IN2,VSS) > vddd/2)
 + + 2*(V(TRIM_IN1,VSS) > vddd/2) + (V(TRIM_IN0,VSS) > vddd/2)
@@ -26,6 +27,9 @@ Rhold hold VSS 1G
 Bcmp CMP VSS V = V(hold,VSS)
 Ribias IBIAS VSS 1G
 Bcsen csen_seen VSS V = V(CSEN_IN,VSS)
+Bboost boost_seen VSS V = V(BOOST_IN,VSS)
+Boutsp OUTSP VSS V = V(VDDA,VSS)/2
+Boutsn OUTSN VSS V = V(VDDA,VSS)/2
 .ends
 
 * bench
@@ -37,12 +41,18 @@ Vclk clk_source 0 PULSE(0 {vddd} 0.5u 5n 5n 495n 1u)
 Rclk clk_source clk 1k
 Vrst rst_source 0 PWL(0 0 3.2u 0 3.205u {vddd})
 Rrst rst_source rst_n 1k
-Vcsen csen_source 0 {vddd}
+* CSEN is high from time zero with Vlate at 0. With Vlate at 1 it is low at the release and
+* rises at 20 us, in the search.
+Vlate late 0 0
+Vrise rise 0 PWL(0 0 20u 0 20.005u 1)
+Bcsen csen_source 0 V = {vddd}*(1 - V(late)*(1 - V(rise)))
 Rcsen csen_source csen 1k
-Xchannel vdda vddd 0 inp inn outp outn ibias clk rst_n csen done trim6 trim5 trim4 trim3 trim2 trim1
-+ trim0 giebra
+Xchannel vdda vddd 0 inp inn outp outn outsp outsn ibias clk rst_n csen done trim6 trim5 trim4 trim3
++ trim2 trim1 trim0 giebra
 Rload_p outp 0 1G
 Rload_n outn 0 1G
+Rload_sp outsp 0 1G
+Rload_sn outsn 0 1G
 
 .options method=gear reltol=1e-4
 
@@ -50,13 +60,15 @@ Rload_n outn 0 1G
 set noaskquit
 let failures = 0
 
-* offsets in volts, expected codes from the stand-in's threshold
-compose offsets values 10m (-7m) 60m (-60m) 0.1m
-compose expected_codes values 79 52 127 0 63
-compose in_range values 1 1 0 0 1
+* offsets in volts, expected codes from the stand-in's threshold, and CSEN rising late or not
+compose offsets values 10m (-7m) 60m (-60m) 0.1m 10m
+compose expected_codes values 79 52 127 0 63 79
+compose in_range values 1 1 0 0 1 1
+compose late_csen values 0 0 0 0 0 1
 let index = 0
 while index lt length(offsets)
   alter Voffset dc = offsets[index]
+  alter Vlate dc = late_csen[index]
   tran 10n 46u 0 20n
 
   * A failed measure leaves its -1, or 1000 for the residual, which fails the checks below.
@@ -71,6 +83,10 @@ while index lt length(offsets)
   let half_after = -1
   let csen_before = -1
   let csen_after = -1
+  let boost_reset = -1
+  let boost_search_min = -1
+  let boost_search_max = -1
+  let boost_after = -1
   meas tran supply find v(vddd) at=1u
   meas tran release when v(rst_n)=0.6 rise=1
   meas tran first_edge when v(clk)=0.6 rise=1 td=3.2u
@@ -81,12 +97,18 @@ while index lt length(offsets)
   meas tran half_after min v(xchannel.half_in) from=40u to=46u
   meas tran csen_before max v(xchannel.xanalog.csen_seen) from=0.1u to=38u
   meas tran csen_after min v(xchannel.xanalog.csen_seen) from=40u to=46u
+  meas tran boost_reset max v(xchannel.xanalog.boost_seen) from=0.1u to=3.4u
+  meas tran boost_search_min min v(xchannel.xanalog.boost_seen) from=3.6u to=38.4u
+  meas tran boost_search_max max v(xchannel.xanalog.boost_seen) from=3.6u to=38.4u
+  meas tran boost_after min v(xchannel.xanalog.boost_seen) from=40u to=46u
   meas tran residual_lsb avg v(xchannel.xanalog.residual) from=44u to=45u
   let half = supply/2
   let valid = (supply gt 0) and (release gt 0) and (first_edge gt 0) and (done_time gt 0)
   let valid = valid and (strobe_after gt -1) and (done_before gt -1)
   let valid = valid and (half_before gt -1) and (half_after gt -1)
   let valid = valid and (csen_before gt -1) and (csen_after gt -1)
+  let valid = valid and (boost_reset gt -1) and (boost_search_min gt -1)
+  let valid = valid and (boost_search_max gt -1) and (boost_after gt -1)
 
   * code read from the TRIM pins, during reset and after DONE
   let code = 0
@@ -116,6 +138,10 @@ while index lt length(offsets)
   echo "residual_lsb_$&index = $&residual_lsb"
   echo "csen_in_search_max_$&index = $&csen_before"
   echo "csen_in_after_done_min_$&index = $&csen_after"
+  echo "boost_in_reset_max_$&index = $&boost_reset"
+  echo "boost_in_search_min_$&index = $&boost_search_min"
+  echo "boost_in_search_max_$&index = $&boost_search_max"
+  echo "boost_in_after_done_min_$&index = $&boost_after"
   let failed = (valid eq 0) or (code ne expected) or (reset_code ne 64)
   let failed = failed or (done_us lt 35) or (done_us gt 36) or (done_edge lt 36) or (done_edge gt 36.01)
   let failed = failed or (strobe_after gt 0.1) or (done_before gt 0.1)
@@ -124,8 +150,16 @@ while index lt length(offsets)
   let failed = failed or (half_before gt 0.1) or (half_after lt supply - 0.1)
   let failed = failed or (in_range[index] and (abs(residual_lsb) gt 1))
 
-  * CSEN is high from time zero, so CSEN_IN stays low through reset and the search and rises with DONE
+  * CSEN_IN stays low through reset and the search and rises with DONE, as CSEN is high by then
   let failed = failed or (csen_before gt 0.1) or (csen_after lt supply - 0.1)
+
+  * BOOST_IN low in reset, at CSEN's level at the first edge through the search, high after DONE
+  let failed = failed or (boost_reset gt 0.1) or (boost_after lt supply - 0.1)
+  if late_csen[index] eq 0
+    let failed = failed or (boost_search_min lt supply - 0.1)
+  else
+    let failed = failed or (boost_search_max gt 0.1)
+  end
   let failures = failures + failed
   let index = index + 1
 end

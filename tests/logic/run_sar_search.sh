@@ -61,12 +61,15 @@ figure() {
   sed -n "s/^$1 = \([-+.0-9eE]*\)\$/\1/p" "$log" | tail -n 1
 }
 
-for index in 0 1 2 3 4; do
+for index in 0 1 2 3 4 5; do
   code=$(figure "code_$index")
   expected=$(figure "expected_code_$index")
   [ -n "$code" ] && [ -n "$expected" ] || fail "no code figure for case $index"
   [ "$code" = "$expected" ] || fail "case $index ends on code $code, expected $expected"
-  [ -n "$(figure "residual_lsb_$index")" ] || fail "no residual figure for case $index"
+  for name in residual_lsb boost_in_reset_max boost_in_search_min boost_in_search_max \
+              boost_in_after_done_min; do
+    [ -n "$(figure "${name}_$index")" ] || fail "no $name figure for case $index"
+  done
 done
 
 failures=$(figure search_failures)

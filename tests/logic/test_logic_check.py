@@ -33,27 +33,68 @@ def linear_channel(noise_mv=0.5, tau_s=0.65e-6):
 
 def search_trace(channel, offset_mv, done_edge=36, strobe_shift=0.0, swap_strobe_edges=False,
                  flip_bit=None, release=20_130.0, csen_on_edge=None, csen_on_stuck=False,
-                 start=0.0, index=0, start_code=64):
-    """Trace text of one ideal search from start, with an optional slip.
+                 start=0.0, index=0, start_code=64, csen_level=1, toggles=(), boost_edge=1,
+                 boost_follows=False, boost_stuck=False, csen_before=1):
+    """Trace text of one ideal search from start, as the bench writes it, with an optional slip.
 
-    CSEN is high from the start and low for two cycles after DONE, and CSEN_ON rises on
-    csen_on_edge (DONE's edge unless given) and then follows CSEN unless it is stuck.
+    CSEN takes csen_level a cycle into the reset and toggles a quarter cycle after the rising
+    edges in toggles and twice after DONE. CSEN_ON rises on csen_on_edge (DONE's edge unless
+    given) if CSEN is high there, and then follows CSEN unless it is stuck. The boost takes
+    CSEN's level on boost_edge (None for never) and follows CSEN from DONE on, or from the
+    start with boost_follows, or never with boost_stuck. The code is found with the boost that
+    the trace shows, as the bench's stand-in would find it.
     """
+    shift = logic_check.BOOST_SHIFT_MV
     release += start
-    lines = [f"case {start:.3f} {index} {offset_mv:.6f} 0", f"reset {start:.3f} 0",
-             f"done {start:.3f} 0", f"half {start:.3f} 0", f"strobe {start:.3f} 0 0.0",
-             f"csen {start:.3f} 1", f"csen_on {start:.3f} 0"]
+    mask = logic_check.toggle_mask(toggles)
+    lines = [f"case {start:.3f} {index} {offset_mv:.6f} 0 {csen_level} {mask:x}",
+             f"csen {start:.3f} {csen_before}", f"reset {start:.3f} 0", f"done {start:.3f} 0",
+             f"half {start:.3f} 0", f"strobe {start:.3f} 0 0.0", f"csen_on {start:.3f} 0",
+             f"boost {start:.3f} 0"]
     if start_code != 64:
         lines.append(f"trim {start:.3f} 64")
     elif start == 0.0:
-        lines.insert(2, "trim 0.000 64")
+        lines.insert(3, "trim 0.000 64")
     events = []
-    rising = [start + PERIOD * (edge + 1) for edge in range(int((release - start) // PERIOD) + 60)]
+    rising = [start + PERIOD * (edge + 1) for edge in range(int((release - start) // PERIOD) + 70)]
     for edge in rising:
         events.append((edge, f"clk {edge:.3f} 1"))
         events.append((edge + PERIOD / 2, f"clk {edge + PERIOD / 2:.3f} 0"))
     events.append((release, f"reset {release:.3f} 1"))
     after = [edge for edge in rising if edge > release]
+
+    # CSEN, as (time, level) changes
+    csen = [(start, csen_before)]
+    if csen_level != csen_before:
+        csen.append((start + PERIOD, csen_level))
+    for edge in toggles:
+        csen.append((after[edge - 1] + PERIOD / 4, 1 - csen[-1][1]))
+    done = after[done_edge - 1]
+    for edge in (45, 47):
+        csen.append((after[edge] + PERIOD / 4, 1 - csen[-1][1]))
+
+    def csen_at(time):
+        return [level for when, level in csen if when <= time][-1]
+
+    # Boost, as (time, level) changes
+    if boost_follows:
+        boost = [(time, level) for time, level in csen if time > start]
+    elif boost_stuck:
+        boost = []
+        if boost_edge is not None and csen_at(after[boost_edge - 1]):
+            boost.append((after[boost_edge - 1], 1))
+    else:
+        boost = []
+        if boost_edge is not None and csen_at(after[boost_edge - 1]):
+            boost.append((after[boost_edge - 1], 1))
+        held = boost[-1][1] if boost else 0
+        if csen_at(done) != held:
+            boost.append((done, csen_at(done)))
+        boost += [(time, level) for time, level in csen if time > done]
+
+    def boost_at(time):
+        levels = [level for when, level in boost if when <= time]
+        return levels[-1] if levels else 0
 
     code = 64
     for step in range(7):
@@ -64,7 +105,7 @@ def search_trace(channel, offset_mv, done_edge=36, strobe_shift=0.0, swap_strobe
             rise, fall = rise - PERIOD / 2, fall + PERIOD / 2
         events.append((rise, f"strobe {rise:.3f} 1 0.0"))
         events.append((fall, f"strobe {fall:.3f} 0 0.0"))
-        keep = channel.margin_mv(offset_mv, code) > 0
+        keep = channel.margin_mv(offset_mv + shift * boost_at(rise), code) > 0
         if step == flip_bit:
             keep = not keep
         if not keep:
@@ -72,27 +113,27 @@ def search_trace(channel, offset_mv, done_edge=36, strobe_shift=0.0, swap_strobe
         if bit > 0:
             code |= 1 << (bit - 1)
         events.append((after[11 + 4 * step], f"trim {after[11 + 4 * step]:.3f} {code}"))
-    done = after[done_edge - 1]
     events.append((done, f"done {done:.3f} 1"))
     events.append((done, f"half {done:.3f} 1"))
-    csen_on_rise = after[(csen_on_edge or done_edge) - 1]
-    events.append((csen_on_rise, f"csen_on {csen_on_rise:.3f} 1"))
-    for edge, level in ((45, 0), (47, 1)):
-        time = after[edge] + PERIOD / 4
-        events.append((time, f"csen {time:.3f} {level}"))
-        if not csen_on_stuck:
-            events.append((time, f"csen_on {time:.3f} {level}"))
-    residual = (channel.output_mv(offset_mv, code) + channel.half_mv) * 1e-3
-    end = after[55]
+
+    on_edge = after[(csen_on_edge or done_edge) - 1]
+    on = [(on_edge, csen_at(on_edge))] if csen_at(on_edge) else []
+    if not csen_on_stuck:
+        on += [(time, level) for time, level in csen if time > max(on_edge, done)]
+    for name, changes in (("csen", csen[1:]), ("csen_on", on), ("boost", boost)):
+        events += [(time, f"{name} {time:.3f} {level}") for time, level in changes]
+
+    end = after[65]
+    residual = (channel.output_mv(offset_mv + shift * boost_at(end), code) + channel.half_mv) * 1e-3
     events.append((end, f"residual {end:.3f} {residual:.9e}"))
     events.append((end, f"end {end:.3f} {index}"))
     events.sort(key=lambda event: event[0])
     return "\n".join(lines + [text for _, text in events]) + "\n"
 
 
-def failures(channel, text, offset_mv):
+def failures(channel, text, offset_mv, csen_level=1, toggles=()):
     cases = logic_check.read_trace(text)
-    return logic_check.check_trace(channel, cases, [(offset_mv, 0)])
+    return logic_check.check_trace(channel, cases, [(offset_mv, 0, csen_level, toggles)])
 
 
 class Checks(unittest.TestCase):
@@ -102,7 +143,7 @@ class Checks(unittest.TestCase):
         for offset in (0.0, 12.3, -17.9, 39.0, -39.0):
             result = failures(channel, search_trace(channel, offset), offset)
             self.assertEqual(result.failures, 0, result.messages)
-            self.assertEqual(result.checks, 17)
+            self.assertEqual(result.checks, 22)
 
     def test_beyond_the_range_passes(self):
         channel = linear_channel()
@@ -156,8 +197,8 @@ class Checks(unittest.TestCase):
         channel = linear_channel()
         text = search_trace(channel, 5.0).replace("csen 0.000 1\n", "")
         result = failures(channel, text, 5.0)
-        self.assertEqual(result.failures, 1, result.messages)
-        self.assertIn("CSEN None", result.messages[0])
+        self.assertGreaterEqual(result.failures, 1, result.messages)
+        self.assertIn("CSEN None at the first edge", result.messages[0])
 
     def test_csen_on_rise_missing(self):
         channel = linear_channel()
@@ -182,9 +223,9 @@ class Checks(unittest.TestCase):
         code = logic_check.nominal_code(channel, 5.0)
         second = search_trace(channel, -12.0, start=100_000.0, index=1, start_code=code)
         cases = logic_check.read_trace(first + second)
-        result = logic_check.check_trace(channel, cases, [(5.0, 0), (-12.0, 0)])
+        result = logic_check.check_trace(channel, cases, [(5.0, 0, 1, ()), (-12.0, 0, 1, ())])
         self.assertEqual(result.failures, 0, result.messages)
-        self.assertEqual(result.checks, 2 * 17 + 1)
+        self.assertEqual(result.checks, 2 * 22 + 1)
 
     def test_csen_on_held_through_the_next_reset(self):
         channel = linear_channel()
@@ -193,10 +234,149 @@ class Checks(unittest.TestCase):
         second = search_trace(channel, -12.0, start=100_000.0, index=1, start_code=code)
         second = second.replace("csen_on 100000.000 0\n", "csen_on 100000.000 1\n")
         cases = logic_check.read_trace(first + second)
-        result = logic_check.check_trace(channel, cases, [(5.0, 0), (-12.0, 0)])
+        result = logic_check.check_trace(channel, cases, [(5.0, 0, 1, ()), (-12.0, 0, 1, ())])
         self.assertEqual(result.failures, 2, result.messages)
         self.assertTrue(any("before DONE" in text for text in result.messages))
         self.assertTrue(any("before the reset" in text for text in result.messages))
+
+    # CSEN before DONE and the boost
+
+    def test_csen_toggles_before_done_pass(self):
+        channel = linear_channel()
+        for level, toggles in ((0, (34,)), (1, (22,)), (0, (2, 3, 6)), (1, (5, 6, 17, 18, 29, 30)),
+                               (0, ()), (1, (35,))):
+            text = search_trace(channel, 7.3, csen_level=level, toggles=toggles)
+            result = failures(channel, text, 7.3, level, toggles)
+            self.assertEqual(result.failures, 0, (level, toggles, result.messages))
+            self.assertEqual(result.checks, 22)
+
+    def test_boost_moves_the_code(self):
+        # 3 mV at the source is 30 mV at the output, about 4.8 steps of this channel.
+        channel = linear_channel()
+        low = logic_check.nominal_code(channel, 7.3)
+        high = logic_check.nominal_code(channel, 7.3 + logic_check.BOOST_SHIFT_MV)
+        self.assertEqual(high - low, 5)
+
+    def test_boost_on_the_second_edge(self):
+        channel = linear_channel()
+        result = failures(channel, search_trace(channel, 7.3, boost_edge=2), 7.3)
+        self.assertEqual(result.failures, 1, result.messages)
+        self.assertIn("boost changes to 1 at 22000.000 ns before DONE", result.messages[0])
+
+    def test_boost_on_the_second_edge_with_csen_rising_after_the_first(self):
+        # The second edge reads the other level, so the code moves with it.
+        channel = linear_channel()
+        text = search_trace(channel, 7.3, csen_level=0, toggles=(1,), boost_edge=2)
+        result = failures(channel, text, 7.3, 0, (1,))
+        self.assertTrue(any("boost changes to 1 at 22000.000 ns" in text for text in result.messages))
+        self.assertTrue(any("the model's transfer allows" in text for text in result.messages))
+
+    def test_boost_never_takes_the_level(self):
+        channel = linear_channel()
+        result = failures(channel, search_trace(channel, 7.3, boost_edge=None), 7.3)
+        messages = "\n".join(result.messages)
+        self.assertIn("boost changes to none ns before DONE, CSEN 1", messages)
+        self.assertIn("the model's transfer allows", messages)
+
+    def test_boost_takes_the_other_level(self):
+        channel = linear_channel()
+        text = search_trace(channel, 7.3, csen_level=0)
+        text = text.replace("reset 20130.000 1\n", "reset 20130.000 1\nboost 21000.000 1\n")
+        result = failures(channel, text, 7.3, 0, ())
+        self.assertIn("boost changes to 1 at 21000.000 ns before DONE, CSEN 0", "\n".join(result.messages))
+
+    def test_boost_follows_csen_in_the_search(self):
+        channel = linear_channel(noise_mv=0.1)
+        for level, toggles, offset in ((0, (34,), 7.0), (1, (22,), -12.0)):
+            text = search_trace(channel, offset, csen_level=level, toggles=toggles,
+                                boost_follows=True)
+            result = failures(channel, text, offset, level, toggles)
+            messages = "\n".join(result.messages)
+            self.assertIn("before DONE, CSEN", messages, (level, toggles))
+            self.assertIn("the model's transfer allows", messages, (level, toggles))
+
+    def test_boost_stuck_after_done(self):
+        channel = linear_channel()
+        result = failures(channel, search_trace(channel, 7.3, boost_stuck=True), 7.3)
+        self.assertEqual(result.failures, 1, result.messages)
+        self.assertIn("the boost to none", result.messages[0])
+
+    def test_boost_misses_csen_at_done(self):
+        channel = linear_channel()
+        text = search_trace(channel, 7.3, csen_level=0, toggles=(30,), boost_stuck=True)
+        result = failures(channel, text, 7.3, 0, (30,))
+        self.assertTrue(any("boost changes to [] with DONE, CSEN 1" in text
+                            for text in result.messages), result.messages)
+
+    def test_boost_glitch_at_done(self):
+        channel = linear_channel()
+        text = search_trace(channel, 7.3)
+        done = next(line.split()[1] for line in text.splitlines() if line.startswith("done ")
+                    and line.endswith(" 1"))
+        text = text.replace(f"done {done} 1\n", f"done {done} 1\nboost {done} 0\nboost {done} 1\n")
+        result = failures(channel, text, 7.3)
+        self.assertEqual(result.failures, 1, result.messages)
+        self.assertIn("boost changes to [0, 1] with DONE", result.messages[0])
+
+    def test_boost_held_through_the_next_reset(self):
+        channel = linear_channel()
+        first = search_trace(channel, 5.0)
+        code = logic_check.nominal_code(channel, 5.0 + logic_check.BOOST_SHIFT_MV)
+        second = search_trace(channel, -12.0, start=100_000.0, index=1, start_code=code)
+        second = "".join(line for line in second.splitlines(keepends=True)
+                         if not line.startswith("boost 100000.000 "))
+        cases = logic_check.read_trace(first + second)
+        result = logic_check.check_trace(channel, cases, [(5.0, 0, 1, ()), (-12.0, 0, 1, ())])
+        self.assertGreaterEqual(result.failures, 1, result.messages)
+        self.assertIn("case 1 (-12.000 mV): boost 1 at 100000.0 ns, in reset", result.messages[0])
+
+    def test_boost_lines_missing(self):
+        channel = linear_channel()
+        text = "".join(line for line in search_trace(channel, 7.3).splitlines(keepends=True)
+                       if not line.startswith("boost "))
+        result = failures(channel, text, 7.3)
+        self.assertGreaterEqual(result.failures, 3, result.messages)
+        self.assertTrue(any("boost None at 0.0 ns, in reset" in text for text in result.messages))
+
+    def test_garbled_boost_line_is_an_error(self):
+        channel = linear_channel()
+        for old, new in (("boost 0.000 0", "boost 0.000 2"), ("boost 0.000 0", "boost 0.000"),
+                         ("boost ", "boost? ")):
+            text = search_trace(channel, 7.3).replace(old, new, 1)
+            with self.assertRaises(logic_check.CheckError, msg=new):
+                failures(channel, text, 7.3)
+
+    def test_csen_toggle_missing(self):
+        channel = linear_channel()
+        text = search_trace(channel, 7.3).replace(
+            " 1 0\n", f" 1 {logic_check.toggle_mask((22,)):x}\n", 1)
+        result = failures(channel, text, 7.3, 1, (22,))
+        self.assertEqual(result.failures, 1, result.messages)
+        self.assertIn("the table gives 1 and toggles after edges [22]", result.messages[0])
+
+    def test_csen_toggle_one_edge_late(self):
+        channel = linear_channel()
+        text = search_trace(channel, 7.3, csen_level=1, toggles=(23,))
+        text = text.replace(f" 1 {logic_check.toggle_mask((23,)):x}\n",
+                            f" 1 {logic_check.toggle_mask((22,)):x}\n")
+        result = failures(channel, text, 7.3, 1, (22,))
+        self.assertEqual(result.failures, 1, result.messages)
+        self.assertIn("toggles after edges [22]", result.messages[0])
+
+    def test_csen_level_other_than_the_table(self):
+        channel = linear_channel()
+        text = search_trace(channel, 7.3, csen_level=0)
+        with self.assertRaises(logic_check.CheckError):
+            failures(channel, text, 7.3, 1, ())
+
+    def test_toggle_outside_the_search_is_refused(self):
+        for edges in ((0,), (36,), (40,)):
+            with self.assertRaises(logic_check.CheckError, msg=edges):
+                logic_check.toggle_mask(edges)
+        text = search_trace(linear_channel(), 7.3).replace("case 0.000 0 7.300000 0 1 0",
+                                                           "case 0.000 0 7.300000 0 1 1000000000")
+        with self.assertRaises(logic_check.CheckError):
+            logic_check.read_trace(text)
 
     def test_unfinished_case_is_an_error(self):
         channel = linear_channel()

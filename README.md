@@ -10,17 +10,18 @@ comparator, so the signal path never switches.
            R1                     R2 || Cf
  INP ---/\/\/---+--------------/\/\/--------+
                 |     +---------------+     |
-                +-----| -           + |-----+--------------- OUTN ---+
-                      |  ota + CMFB   |                              |
-                +-----| +           - |-----+--------------- OUTP ---+--> comparator
-                |     +-------^-------+     |                                 |
- INN ---/\/\/---+--------------/\/\/--------+                                 | cmp
-           R1                 |   R2 || Cf                                    v
-                          trim_dac <--------- TRIM[6:0], HALF ---------- sar_cal
-                              ^                                  CLK, RST_N, CSEN, DONE
-   IBIAS (2 uA) --> bias -----+----> tail, loads, second stage, CMFB
-                     ^
-                     +---------------------------- CSEN_ON ------------- sar_cal
+                +-----| -           + |-----+------- OUTN --+----> cs_network --> ota_cs ---> OUTSP
+                      |  ota + CMFB   |                     |      (Rauch, Q = 1)   ^         OUTSN
+                +-----| +           - |-----+------- OUTP --+                       |
+                |     +-------^-------+     |               |                    bias_cs
+ INN ---/\/\/---+--------------/\/\/--------+               v                       ^
+           R1                 |   R2 || Cf              comparator                  |
+                              |                             | cmp                   | CSEN_ON
+                          trim_dac <--- TRIM[6:0], HALF --- sar_cal ----------------+
+                              ^                             |   ^
+   IBIAS (2 uA) --> bias -----+--> tail, loads, CMFB        |   CLK, RST_N, CSEN -> DONE
+                     ^                                      |
+                     +-------------- BOOST -----------------+
 ```
 
 ## Results
@@ -119,10 +120,11 @@ at the crossings of the specification's ranges; `doc/records/` the long records 
 | VDDA, VDDD, VSS | supply | | 0.75 to 0.9 V, 1.08 to 1.32 V, ground and substrate |
 | INP, INN | input | VDDA | signal, 0.4 V common mode from a 200 ohm source each |
 | OUTP, OUTN | output | VDDA | 400 mVpp differential full scale, common mode VDDA/2, 2 pF each |
+| OUTSP, OUTSN | output | VDDA | the channel-select stage's outputs, valid while CSEN and DONE are high, 2 pF each |
 | IBIAS | input | VDDA | 2 uA into a diode-connected NMOS |
 | CLK | input | VDDD | 1 MHz calibration clock, running during reset |
 | RST_N | input | VDDD | asynchronous reset; calibration starts on its release |
-| CSEN | input | VDDD | channel-select mode: high raises the first stage's bias by half once DONE is high |
+| CSEN | input | VDDD | channel-select mode: raises the first stage's bias by half and powers the stage; read at the release, followed from DONE on |
 | DONE | output | VDDD | high once the trim code is final |
 | TRIM6 to TRIM0 | output | VDDD | final trim code, for test (the half element follows DONE and has no pin) |
 
@@ -152,8 +154,8 @@ half a step, so the final residual lies within half a step either way. One step 
 `make model-trim`). DONE
 rises even when the offset is out of range, so a final code of 0 or 127 may mean an offset only
 partly trimmed (the datasheet, section Calibration, gives the range). In ngspice the logic's d_cosim
-input vector is {csen, cmp, rst_n, clk} and its output vector eleven bits wide,
-{csen_on, done, strobe, half, trim[6:0]}.
+input vector is {csen, cmp, rst_n, clk} and its output vector twelve bits wide,
+{boost, csen_on, done, strobe, half, trim[6:0]}.
 
 The OTA's input pair is bulk-driven, with gates at VSS. Each side is two halves in n-wells of
 their own, drawn as a common-centroid quad. Its first-stage loads are split between a line copied
@@ -164,14 +166,20 @@ cancels most of the first stage's output conductance, so the OTA's open-loop gai
 at fast_hot and 822 at slow_cold, and the channel's loop gain 15 and 71. The NMOS common-source
 second stage has PMOS loads on a bias line of their own.
 
-The specification announces a second-order channel-select stage after this one. It is not built
-yet, and the first stage has been made ready for it. CSEN switches a third copy of VBN into the
-VBP diode of the bias block, so every vbp current (tail, load line, CMFB tail and DAC units)
-rises by half. The first stage's noise at the hot rows falls from 57 and 58 to 52 and 53 uVrms, and the
-trim found with CSEN low still holds, because the DAC's unit rises with the tail. `sar_cal` passes
-CSEN on only while DONE is high, so the mode never starts during calibration. Every row of the
-specification is taken with CSEN low. `doc/notes/channel-select-noise-study.md` chose the stage
-(a Rauch stage at 100 kohm on a quarter-area copy of the OTA) and set the first stage's targets.
+The channel-select mode adds a second-order low-pass behind the first stage. CSEN switches a
+third copy of VBN into the VBP diode of the bias block, so every vbp current of the first stage
+(tail, load line, CMFB tail and DAC units) rises by half, which takes its noise at the hot rows
+from 57 and 58 to 52 and 53 uVrms. `sar_cal` reads CSEN at the first clock edge after the
+release and holds this boost at that level through the search, so the trim is found at the
+current that the first stage will run on, and from DONE on the boost follows CSEN. The stage
+is a Rauch (multiple-feedback) low-pass with Q = 1 and f0 = 250 kHz: R1s = R2s = 100 kohm and
+R3s = 104.5 kohm of one rppd segment (22, 22 and 23 units, a gain of 1.045 that centres the
+chain's gain over the corners), C1s of 9.54 pF across the two A nodes and C2s of 2.12 pF a side,
+around `ota_cs`, a copy of the OTA with a quarter of its input area, a 1.2 pF Cc and a
+common-mode loop of its own. Its bias `bias_cs` copies VBN with 1 uA that is always on and
+switches the rest on with CSEN_ON (CSEN once DONE is high), so the stage waits for DONE. Parked,
+its input network stays on OUTP and OUTN, and every row of the specification is taken with it
+there and CSEN low. `doc/notes/channel-select-noise-study.md` chose the stage.
 
 `doc/design_review.rst` keeps the review findings and the runs that cover them, and `doc/notes/`
 one note per design failure.
@@ -180,9 +188,8 @@ one note per design failure.
 
 | Path | Contents |
 |---|---|
-| `cells/` | one subcircuit a file: `bias`, `ota`, `trim_dac` (generated by `cells/gen_trim_dac.py`), `comparator`, `rc_network` (generated by `cells/gen_rc_network.py`); `giebra_analog` and the channel top `giebra` |
+| `cells/` | one subcircuit a file: `bias`, `ota`, `trim_dac` (generated by `cells/gen_trim_dac.py`), `comparator`, `rc_network` (generated by `cells/gen_rc_network.py`), the channel-select stage's `ota_cs`, `cs_network` (generated by `cells/gen_cs_network.py`) and `bias_cs`; `giebra_analog` and the channel top `giebra` |
 | `rtl/` | `sar_cal.sv` and its d_cosim wrapper |
-| `study/` | the channel-select noise study's decks, configuration and table script (`make study`, outside CI) |
 | `model/` | `giebra_model.sv`, the real-number model of the channel and comparator, its response bench, and the record benches under `records/` (doc/model.md) |
 | `layout/` | one script a leaf (`ota.py`, `rc_network.py`, `trim_dac.py`, `comparator.py`, `bias.py`), each drawing from the sizes in its netlist, and `draw.py`, the drawing helpers that they share |
 | `benches/` | one plain ngspice deck per row, `thd.py`, the hand-run `pair` and `noise_breakdown` decks, and the logic's command benches `reset.py` and `logic.py` with their Icarus testbenches |
@@ -209,7 +216,7 @@ The main job, the whole channel at typical from power-up through its own calibra
 
 The tests (the logic's Icarus bench, the known answers of the logic command benches' checks, the
 search on a stand-in analog core in ngspice, the tests of the loop, THD, step-gain, rc ratio and
-crossing-table measurements and of the noise study's target arithmetic, the comparator offset bench against known offsets, the kit-rule check, finger
+crossing-table measurements, the comparator offset bench against known offsets, the kit-rule check, finger
 merge, the DAC's unit placement and the comparator's mirror plan on small drawn or typed cases, the flow's report reader on short reports, and the model's
 response bench, command and record measures against known answers and bad inputs):
 
@@ -227,5 +234,6 @@ samples at each corner for the spread before trim, then 30,000 calibrations, 61 
 128-code transfer on 33 DAC transfers, 3 minutes) and `make model-noise` (three noise records of
 0.1 s, 18 minutes on three cores).
 `make crossings` (outside CI, about 20 minutes on 8 cores alone) rewrites
-`doc/crossings.md`. `make study` (outside CI, about an hour on 3 cores) reruns the channel-select
-noise study into `build/study`, and `python3 study/tables.py build/study` prints its tables.
+`doc/crossings.md`. The channel-select noise study's decks were removed once `ota_cs` and
+`cs_network` existed, so that the stage has one netlist. Its note keeps its figures and names
+the commit whose `study/run.sh` made them.

@@ -50,28 +50,28 @@ specification's ranges.
 
 ## Channel-select mode
 
-The specification announces a second-order channel-select stage after the first. It is not built
-yet, but the first stage already has the mode that the stage will run in. CSEN high switches a
-third copy of VBN into the VBP diode of the bias block, so every vbp current (tail, load line,
-CMFB tail and DAC units) rises by half. `sar_cal` passes CSEN on only while DONE is high, so
-calibration always runs with CSEN low and the mode's offset comes from the trim found there. The
-DAC's unit rises with the tail, which keeps the step and so the trim. Every row of the
-specification is taken with CSEN low.
+With CSEN high the channel drives a second-order low-pass behind the first stage, and OUTSP and
+OUTSN carry the third-order chain. CSEN switches a third copy of VBN into the VBP diode of the
+bias block, so every vbp current of the first stage (tail, load line, CMFB tail and DAC units)
+rises by half, and it powers the stage once DONE is high (CSEN_ON). The stage is a Rauch
+low-pass with Q = 1: R1s = R2s = 68.2 kohm and R3s = 72.7 kohm (15, 15 and 16 units of one rppd
+segment, a gain of 1.067), C1s of 13.2 pF across the two A nodes and C2s of 2.94 pF a side, f0
+near 256 kHz, around `ota_cs`, the OTA with a quarter of its input area, 1.5 pF of Cc, a second
+stage of 22 uA a side and a common-mode loop of its own. Its bias `bias_cs` copies VBN with 1 uA
+that is always on. Parked, the stage's input network stays on OUTP and OUTN, and every row of
+the specification is taken that way, with CSEN low.
 
-| Parameter | Condition | Min | Typ | Max | Unit | Source |
-|---|---|---|---|---|---|---|
-| Offset, CSEN raised 9 to 12 us before | 10 mismatch samples a corner, code found with CSEN low | -0.55 | | 0.45 | mV | extracted, calibration (row `offset_select`) |
-| Offset, CSEN raised 9 to 12 us before | ±30 mV injected at INP, code found with CSEN low, reported only | -3.84 | | 3.62 | mV | extracted, calibration (`offset_select_mv` of the injected runs) |
-| VDDA current | typical, CSEN high | | 176.8 | | uA | extracted, calibration (`idd_select_ua`) |
-| VDDA current | 10 mismatch samples at slow_cold and at fast_hot, CSEN high | 166.0 | | 188.7 | uA | extracted, calibration (`idd_select_ua`) |
-| Input noise, hot | 1 Hz to 250 kHz, 85 C, tt 0.8 V and ss 0.75 V wcs | | 52.1 | 53.2 | uVrms | extracted, noise (rows `noise_hot_typical_select`, `noise_hot_slow_select`) |
-| Input noise | 1 Hz to 250 kHz | 47.2 | 48.3 | 51.3 | uVrms | extracted, `signoff sim signoff/giebra.toml loop ac noise thd --at csen=1` (typical: `noise --corner typical --at csen=1`) |
-| Gain from the source | 10 kHz | 19.82 | 20.16 | 20.25 | dB | extracted, the same run |
-| -3 dB corner | | 213.7 | 257.0 | 315.4 | kHz | extracted, the same run |
-| THD | 20 kHz, 400 mVppd out | | -82.5 | -76.8 | dB | extracted, the same run |
-| Differential phase margin | | 58.5 | 59.0 | 63.2 | deg | extracted, the same run |
-| Common-mode phase margin | | 58.8 | 59.6 | 61.4 | deg | extracted, the same run |
-| Output common mode | | 0.379 | 0.379 | 0.388 | V | extracted, the same run |
+`sar_cal` reads CSEN at the first clock edge after the release of RST_N and holds the first
+stage's boost at that level until DONE, so a reset with CSEN high trims at the current that the
+mode runs on. From DONE on the boost follows CSEN. A code found at one level is served at the
+other with 9 to 13 % more or less correction, so a large offset wants a new reset after a change
+of CSEN, whether the change comes during the search or after DONE.
+
+The stage's leaves are not drawn yet, so the stage's figures below are **schematic**: `ota_cs`,
+`cs_network` and `bias_cs` on their schematics with their input wells estimated, the first
+stage's leaves extracted as everywhere else.
+
+@SELECT_TABLE@
 
 The mode holds the trim because the DAC's unit rises with the tail, but not exactly. In the
 injected runs, a 30 mV offset trimmed with CSEN low reads 2.6 to 3.8 mV of the other sign once
@@ -83,7 +83,9 @@ than about 16 mV before trim, some 14 sigma, would leave more than 2 mV in the m
 The noise study (doc/notes/channel-select-noise-study.md) chose a Rauch stage at 100 kohm with
 Q = 1 on a quarter-area copy of the OTA, and for a 58 uVrms chain it leaves the first stage 52.8
 uVrms at tt, 0.8 V, 85 C and 49.1 uVrms at ss, 0.75 V, 85 C, wcs. The second is missed, and so is
-the study's target for the OTA's dc gain with CSEN high (both in `signoff/pending`):
+the study's target for the OTA's dc gain with CSEN high (both in `signoff/pending`). The stage
+was built at 68.2 kohm with f0 about 5 % up, so that the chain holds 60 uVrms at the hot wcs row
+(note on the chain's noise with CSEN high).
 
 | OTA open-loop dc gain, channel loads | typical | slow_cold | fast_hot | ff, 0.75 V, 85 C | Target | Source |
 |---|---|---|---|---|---|---|
@@ -92,11 +94,9 @@ the study's target for the OTA's dc gain with CSEN high (both in `signoff/pendin
 | before the loads were widened | 497 | 888 | 114 | 107 | | extracted, `ota_open_loop` on the OTA before this change |
 
 With CSEN high the loads carry half as much current again against the same cross-coupled
-cancellation, so the gain falls. The study's stage would draw about 137 uA beside the first
-stage's 177 uA, against the mode's budget of 300 uA.
-
-The output common mode falls with CSEN high, to 0.331 V at ff, 0.75 V, 85 C in the same
-`ota_open_loop` run (0.386 V with CSEN low), which the stage's input common mode will have to take.
+cancellation, so the gain falls. The first stage's output common mode falls with CSEN high, to
+0.331 V at ff, 0.75 V, 85 C in the same `ota_open_loop` run (0.386 V with CSEN low), and the
+stage's network takes it to the stage OTA's inputs.
 
 ## Model against transistors
 

@@ -3,8 +3,9 @@
 The channel-select stage is a second-order low-pass of unity gain that follows today's first stage
 (gain 10, 250 kHz) on a second OTA, so that the chain from the source to OUTS is a third-order
 low-pass. This note chooses its structure from ngspice runs and sets two targets for the first
-stage before the stage is built. Every figure below comes from `study/run.sh`, which runs the decks
-in `study/` through `signoff sim study/study.toml`, and each table names the run (the folder under
+stage before the stage is built. Every figure below comes from `study/run.sh` at commit 4e629b4,
+which ran the decks in `study/` through `signoff sim study/study.toml` (the decks are no longer in
+the tree, see Runs), and each table names the run (the folder under
 `build/study/` and the command in `study/run.sh`) that made it. The runs were made on revision 2's
 first stage, before its OTA was changed for the dc gain when hot, and "today's" below means that
 stage. The note on the first stage's noise in the channel-select mode gives the chosen chain on
@@ -315,10 +316,13 @@ made.
 
 ## Runs
 
-`make study` (or `study/run.sh`) makes every run above, three ngspice runs at a time, into
-`build/study/NAME` with its log in `build/study/NAME.log`, in about an hour. `python3 study/tables.py build/study` prints the tables
-of this note from those logs. Each line of `study/run.sh` is one `signoff sim study/study.toml`
-command, for example the chosen stage's chain at every corner:
+Every figure above was made at commit 4e629b4 by `make study` (`study/run.sh`), three ngspice
+runs at a time, into `build/study/NAME` with its log in `build/study/NAME.log`, in about an hour,
+and `python3 study/tables.py build/study` printed the tables from those logs. The study's decks,
+its configuration and its table script were removed once the stage was built as `ota_cs`,
+`cs_network` and `bias_cs`, so that no netlist of the stage lives twice; `git show
+4e629b4:study/run.sh` gives them back. Each line of `study/run.sh` was one `signoff sim
+study/study.toml` command, for example the chosen stage's chain at every corner:
 
     signoff sim study/study.toml chain --corner typical,slow_cold,fast_hot,tt_85c,ss_85c_075_wcs,ff_85c_075_wcs,ff_85c_075 --at quarter=1 --at rs=100e3,150e3,200e3 --out build/study/quarter -j 3
 
