@@ -32,7 +32,7 @@ XDUT vdda vddd 0 inp inn outp outn outsp outsn ibias clk rst_n csen done trim6 t
 + giebra
 
 .control
-tran 20n 320u 0 50n
+tran 20n 290u 0 50n
 let out_diff = v(outp) - v(outn)
 let in_diff = v(sp) - v(sn)
 meas tran done_s when v(done)=0.6 rise=1

@@ -5,8 +5,13 @@ Giebra model OTA: open-loop gain, input capacitance and input noise, loaded as i
 .include ../cells/ota.spice
 .include ../cells/rc_network.spice
 .include ../cells/comparator.spice
+.include ../cells/cs_network.spice
+.include ../cells/ota_cs.spice
+.include ../cells/bias_cs.spice
 .param vdd=0.8 vddd=1.2
-.options sparse
+* A 1 Tohm shunt at every node lets the operating point converge at slow_cold with the parked
+* stage's floating nodes, where gmin stepping failed, as in the noise deck.
+.options sparse rshunt=1e12
 
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}
@@ -36,8 +41,8 @@ CBN inn sn 1
 VIP sp 0 dc 0 ac 0.5
 VIN sn 0 dc 0 ac 0.5 180
 
-* output loads of the channel: the bench's 2 pF, the wire, the comparator, and the rc_network
-* cell with its summing nodes held still, so that R2 and Cf load each output
+* output loads of the channel: the bench's 2 pF, the wire, the comparator, the rc_network
+* cell with its summing nodes held still, so that R2 and Cf load each output, and the parked stage
 CLP outp 0 2p
 CLN outn 0 2p
 CWP outp 0 15f
@@ -45,6 +50,13 @@ CWN outn 0 15f
 XCMP vddd 0 outp outn 0 vddd q qb comparator
 VSUM sum 0 0.4
 XRC sum sum sum sum outp outn 0 rc_network
+
+* the channel-select stage, parked as in every row of the specification, its network on the outputs
+XCSN outp outn sumsp sumsn outsp outsn 0 cs_network
+XOTAS vdda 0 sumsp sumsn outsp outsn outsp outsn sensc vbns vbps vocm xsp xsn ota_cs
+XBIASS vdda 0 vbn 0 vbps vbns xsp xsn bias_cs
+CLSP outsp 0 2p
+CLSN outsn 0 2p
 
 .control
 op

@@ -5,24 +5,23 @@ import argparse
 import pathlib
 
 # One rppd segment for R1s, R2s and R3s, so that the stage's gain R3s/R1s holds over process
-# and temperature. 17.42 um gives 4.545 kohm with both heads at typical (69.9 ohm of heads,
-# 256.9 ohm a um). 15 of them, 68.2 kohm rather than the study's 100, and f0 about 5 % up
-# (below) take the chain's noise at ss, 0.75 V, 85 C, wcs from 61.1 to 59.6 uVrms.
-UNIT_LENGTH_UM = 17.42
-UNIT_KOHM = 4.545
-R1_UNITS = 15
-R2_UNITS = 15
-# One unit more than R1s: the stage gains 1.067, which centres the chain between the first
+# and temperature. 21.35 um gives 5.556 kohm with both heads at typical (69.9 ohm of heads,
+# 256.9 ohm a um), 18 of them 100 kohm. The network then has 110 segments, against 134 for the
+# 22 and 23 units of a 1.045 gain, which every transient bench simulates.
+UNIT_LENGTH_UM = 21.35
+UNIT_KOHM = 5.556
+R1_UNITS = 18
+R2_UNITS = 18
+# One unit more than R1s: the stage gains 1.056, which centres the chain between the first
 # stage's loss under the stage's load when hot and its full gain when cold.
-R3_UNITS = 16
-UNIT_REASON = "4.545 kohm, the segment that R1s, R2s and R3s share"
+R3_UNITS = 19
+UNIT_REASON = "5.556 kohm, the segment that R1s, R2s and R3s share"
 
-# C1s and C2s in parallel cap_cmim units: 1.5 fF/um2 and 0.04 fF/um of edge give 1.47 pF a unit,
-# which puts f0 near 256 kHz with R2s and R3s. A higher f0 would lower the stage's noise at the
-# band edge further, but the chain's rejection at 1 MHz is only 0.6 dB above 30 at fast_hot.
+# C1s and C2s in parallel cap_cmim units: 1.5 fF/um2 and 0.04 fF/um of edge give 1.06 pF a unit,
+# which puts f0 near 244 kHz with R2s and R3s.
 # C1s/C2s = 9 sets Q = 1 with equal resistors; C1s sits across the two A nodes at half its value.
-C_SIDE_UM = 31.21
-UNIT_PF = 1.47
+C_SIDE_UM = 26.53
+UNIT_PF = 1.06
 C1_UNITS = 9
 C2_UNITS = 2
 

@@ -238,9 +238,9 @@ its schematic, unless a row says otherwise. Crossing figures are from ``make cro
        capacitance, so the chain reads 61 to 72 uVrms.
      - serious
      - The noise study chose the structure before sizing (DR29): a Rauch stage with Q = 1 on a
-       quarter-area copy of the OTA. As built, R1s = R2s = 68.2 kohm and f0 near 256 kHz take the
-       chain at ss, 0.75 V, 85 C, wcs from 61.1 to 59.6 uVrms (note on the chain's noise with
-       CSEN high).
+       quarter-area copy of the OTA, built as chosen at 100 kohm. A network at 68.2 kohm with f0
+       5 % up met 60 uVrms at ss, 0.75 V, 85 C, wcs (59.6), but parked it pulled the first
+       stage's corner 9 % down at fast_hot (note on the chain's noise with CSEN high).
      - Rows ``chain_noise``, ``chain_noise_hot_typical`` and ``chain_noise_hot_slow`` (limit 60):
        @CHAIN_NOISE@.
    * - DR24
@@ -277,8 +277,8 @@ its schematic, unless a row says otherwise. Crossing figures are from ``make cro
      - The plan's unit counts did not divide its ratios (R3s = R/3 of twenty legs, C1s/2 to C2s
        of 3.8 to 0.9 pF).
      - minor
-     - ``cs_network`` takes one rppd segment of 4.545 kohm for all three resistors (15, 15 and
-       16 units, a stage gain of 1.067) and one cap_cmim unit of 1.47 pF for both capacitors
+     - ``cs_network`` takes one rppd segment of 5.556 kohm for all three resistors (18, 18 and
+       19 units, a stage gain of 1.056) and one cap_cmim unit of 1.06 pF for both capacitors
        (9 units of C1s across the A nodes, 2 of C2s a side), written by
        ``cells/gen_cs_network.py``.
      - The planted fault ``c1_at_c2_size`` (C1s at one unit) fails ``chain_rejection`` and
@@ -378,9 +378,9 @@ its schematic, unless a row says otherwise. Crossing figures are from ``make cro
      - The chain's gain spreads by about 1 dB over the corners, because the first stage loses
        up to 0.5 dB under the stage's load when hot, so it falls below 19.4 dB at fast_hot.
      - moderate
-     - The stage's own gain first: R3s one unit above R1s (1.067). XM5 of the first OTA and its
-       pair are unchanged. R was lowered to 68.2 kohm for the chain's noise (DR23). The first
-       stage then loses about 0.15 dB more when hot, which the gain of 16/15 against 23/22
-       makes up.
+     - The stage's own gain first: R3s one unit above R1s, 19 against 18 units (1.056), where
+       the review's arithmetic asked for about 1.045 (23 against 22); the longer unit keeps the
+       network at 110 segments. XM5 of the first OTA and its pair are unchanged, and R stays at
+       100 kohm.
      - Rows ``chain_gain`` @CHAIN_GAIN@ and ``chain_gain_low_supply`` @CHAIN_GAIN_LOW@ (19.4 to
        20.6 dB). Row 7 (``pm_dm``, ``pm_cm``) is unchanged, since the first OTA was not touched.

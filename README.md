@@ -172,11 +172,11 @@ third copy of VBN into the VBP diode of the bias block, so every vbp current of 
 from 57 and 58 to 52 and 53 uVrms. `sar_cal` reads CSEN at the first clock edge after the
 release and holds this boost at that level through the search, so the trim is found at the
 current that the first stage will run on, and from DONE on the boost follows CSEN. The stage
-is a Rauch (multiple-feedback) low-pass with Q = 1 and f0 = 250 kHz: R1s = R2s = 100 kohm and
-R3s = 104.5 kohm of one rppd segment (22, 22 and 23 units, a gain of 1.045 that centres the
+is a Rauch (multiple-feedback) low-pass with Q = 1 and f0 near 244 kHz: R1s = R2s = 100 kohm
+and R3s = 105.6 kohm of one rppd segment (18, 18 and 19 units, a gain of 1.056 that centres the
 chain's gain over the corners), C1s of 9.54 pF across the two A nodes and C2s of 2.12 pF a side,
-around `ota_cs`, a copy of the OTA with a quarter of its input area, a 1.2 pF Cc and a
-common-mode loop of its own. Its bias `bias_cs` copies VBN with 1 uA that is always on and
+around `ota_cs`, a copy of the OTA with a quarter of its input area, a 1.5 pF Cc, a second stage
+of 22 uA a side and a common-mode loop of its own. Its bias `bias_cs` copies VBN with 1 uA that is always on and
 switches the rest on with CSEN_ON (CSEN once DONE is high), so the stage waits for DONE. Parked,
 its input network stays on OUTP and OUTN, and every row of the specification is taken with it
 there and CSEN low. `doc/notes/channel-select-noise-study.md` chose the stage.

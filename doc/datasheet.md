@@ -54,9 +54,9 @@ With CSEN high the channel drives a second-order low-pass behind the first stage
 OUTSN carry the third-order chain. CSEN switches a third copy of VBN into the VBP diode of the
 bias block, so every vbp current of the first stage (tail, load line, CMFB tail and DAC units)
 rises by half, and it powers the stage once DONE is high (CSEN_ON). The stage is a Rauch
-low-pass with Q = 1: R1s = R2s = 68.2 kohm and R3s = 72.7 kohm (15, 15 and 16 units of one rppd
-segment, a gain of 1.067), C1s of 13.2 pF across the two A nodes and C2s of 2.94 pF a side, f0
-near 256 kHz, around `ota_cs`, the OTA with a quarter of its input area, 1.5 pF of Cc, a second
+low-pass with Q = 1: R1s = R2s = 100 kohm and R3s = 105.6 kohm (18, 18 and 19 units of one rppd
+segment, a gain of 1.056), C1s of 9.54 pF across the two A nodes and C2s of 2.12 pF a side, f0
+near 244 kHz, around `ota_cs`, the OTA with a quarter of its input area, 1.5 pF of Cc, a second
 stage of 22 uA a side and a common-mode loop of its own. Its bias `bias_cs` copies VBN with 1 uA
 that is always on. Parked, the stage's input network stays on OUTP and OUTN, and every row of
 the specification is taken that way, with CSEN low.
@@ -83,9 +83,9 @@ than about 16 mV before trim, some 14 sigma, would leave more than 2 mV in the m
 The noise study (doc/notes/channel-select-noise-study.md) chose a Rauch stage at 100 kohm with
 Q = 1 on a quarter-area copy of the OTA, and for a 58 uVrms chain it leaves the first stage 52.8
 uVrms at tt, 0.8 V, 85 C and 49.1 uVrms at ss, 0.75 V, 85 C, wcs. The second is missed, and so is
-the study's target for the OTA's dc gain with CSEN high (both in `signoff/pending`). The stage
-was built at 68.2 kohm with f0 about 5 % up, so that the chain holds 60 uVrms at the hot wcs row
-(note on the chain's noise with CSEN high).
+the study's target for the OTA's dc gain with CSEN high (both in `signoff/pending`). With the stage built as
+chosen, the chain reads @CHAIN_NOISE_SLOW@ uVrms at that row against 60, also open (note on the chain's noise
+with CSEN high).
 
 | OTA open-loop dc gain, channel loads | typical | slow_cold | fast_hot | ff, 0.75 V, 85 C | Target | Source |
 |---|---|---|---|---|---|---|

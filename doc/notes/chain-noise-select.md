@@ -29,9 +29,19 @@ and at ff, 0.75 V, 85 C (the ac runs at `vdd=0.75`).
 | 81.8 kohm, f0 about 6 % up | 59.84 | 30.50 | 19.53 |
 | 68.2 kohm (15, 15 and 16 units), units 31.21 um | 59.59 | 30.60 | 19.50 |
 
-Fix: the last network is kept. It meets the three rows with little to spare, 0.4 uVrms of noise,
-0.6 dB of rejection and 0.1 dB of gain at their worst, and the stage's differential margin falls
-by about 1.5 degrees (62.8 to 64.4 against 64.4 to 65.9, `loop_select` at the three corners on
-the same cut). Going further down in impedance loads the first stage more when hot, and going
-further up in f0 costs the rejection, so more margin has to come from the first stage's own hot
-noise.
+The 68.2 kohm network met the three rows with little to spare (0.4 uVrms of noise, 0.6 dB of
+rejection and 0.1 dB of gain at their worst) and was kept at first. The clean-clone CI run on it
+then showed what it costs parked: with CSEN low its input network loads the first stage so much
+that the channel's corner at fast_hot falls from 304.1 kHz without the stage to 276.3 kHz, and
+row `model_corner` fails at 10.25 %. The study's 100 kohm network pulls it to 285.3 kHz, which
+the model follows within 4.4 % once the model's OTA bench carries the parked stage as a load
+(note on the model and the parked stage). So the network went back to 100 kohm, as the noise
+study chose it, with 18, 18 and 19 units of 5.556 kohm (a gain of 1.056).
+
+Result: row `chain_noise_hot_slow` reads 61.10 uVrms on the kept stage (`signoff sim
+signoff/giebra.toml ac noise loop_select --corner typical,slow_cold,fast_hot --at csen=1
+--samples 0`, with the final `ota_cs`), 57.15 at tt, 0.8 V, 85 C and 52.5 to 54.7 at the three
+corners. It stays in `signoff/pending`. Closing it needs the first stage's own hot noise with
+CSEN high down from 53.2 towards its 49.1 uVrms target (row `noise_hot_slow_select`, open),
+since every network that takes the stage's share down loads the parked first stage or costs the
+rejection.

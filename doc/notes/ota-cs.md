@@ -10,7 +10,9 @@ unchanged.
 
 ## Results
 
-All with CSEN high on the 68.2 kohm network, with the extracted `ota` and `trim_dac` as in CI.
+All with CSEN high on a 68.2 kohm network that was later dropped (note on the chain's noise with
+CSEN high), with the extracted `ota` and `trim_dac` as in CI. The stage as kept, on the 100 kohm
+network, is in the design review's runs.
 
 | Corner | OUTS CM, mV | CM over 10 samples, mV | Chain gain, dB | Chain corner, kHz | Rejection, dB | PM dm, deg | PM cm, deg |
 |---|---|---|---|---|---|---|---|
