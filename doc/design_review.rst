@@ -242,7 +242,7 @@ its schematic, unless a row says otherwise. Crossing figures are from ``make cro
        5 % up met 60 uVrms at ss, 0.75 V, 85 C, wcs (59.6), but parked it pulled the first
        stage's corner 9 % down at fast_hot (note on the chain's noise with CSEN high).
      - Rows ``chain_noise``, ``chain_noise_hot_typical`` and ``chain_noise_hot_slow`` (limit 60):
-       @CHAIN_NOISE@.
+       52.5 to 54.7 uVrms at the three corners and 57.2 at tt, 0.8 V, 85 C, met; 61.1 at ss, 0.75 V, 85 C, wcs, open in ``signoff/pending`` with its attempts.
    * - DR24
      - Waking a stage on the shared lines steps VBP by 61 mV and VBN by 51 mV, rails the first
        stage for about 4 us and flips a decision taken in that time.
@@ -250,9 +250,9 @@ its schematic, unless a row says otherwise. Crossing figures are from ``make cro
      - ``bias_cs`` copies VBN with 1 uA that is always on, and its CSEN switches and the DAC's
        standing-current copy sit on the stage's side. ``sar_cal`` powers the stage with CSEN_ON,
        so it waits for DONE.
-     - Rows ``offset_outs`` (9 to 12 us after CSEN rises, 10 samples a corner) @OFFSET_OUTS@,
-       ``select_code_held`` (the code 12 us after CSEN rises) @CODE_HELD@, and ``offset_select``
-       (the first stage 9 to 12 us after CSEN rises) @OFFSET_SELECT@. With CSEN rising before the
+     - Rows ``offset_outs`` (9 to 12 us after CSEN rises, 10 samples a corner) -0.56 to +1.03 mV,
+       ``select_code_held`` (the code 12 us after CSEN rises) 0 on all 30 samples, and ``offset_select``
+       (the first stage 9 to 12 us after CSEN rises) -0.52 to +0.48 mV. With CSEN rising before the
        bit-6 or the bit-0 strobe the stage stays parked until DONE, and the code is the same at
        both times (one calibration run at typical outside CI, note on CSEN rising during the
        search; row ``offset_csen_in_search`` keeps the bit-0 case, DR34).
@@ -262,8 +262,8 @@ its schematic, unless a row says otherwise. Crossing figures are from ``make cro
      - moderate
      - ``bias_cs`` feeds the stage OTA's XP and XN with 64 PMOS units of the DAC's unit length
        a side. ``ota_cs`` has a common-mode loop of its own (note on ``ota_cs``).
-     - Rows ``outs_common_mode`` (10 samples a corner, limit ±50 mV) @OUTS_CM@ and ``thd_select``
-       @THD_SELECT@ at the three corners. THD at OUTS on ten samples at slow_cold and at the
+     - Rows ``outs_common_mode`` (10 samples a corner, limit ±50 mV) -22.7 to +7.8 mV and ``thd_select``
+       -78.9 to -69.0 dB at the three corners. THD at OUTS on ten samples at slow_cold and at the
        0.75 V hot crossings was not run.
    * - DR26
      - With the stage on, the VDDA current is about 274 uA against row 6's 150 uA.
@@ -271,8 +271,8 @@ its schematic, unless a row says otherwise. Crossing figures are from ``make cro
      - Row 6 is taken with CSEN low and the stage present and parked, as every row of the
        specification. The mode has a row of its own at 300 uA, and the stage takes its share
        from its own second stage (22 uA a side).
-     - Row ``supply_current`` @IDD@ with the stage parked (1.0 uA at typical with CSEN low,
-       from an operating point of the ac bench's circuit), row ``idd_select`` @IDD_SELECT@.
+     - Row ``supply_current`` 141.3 uA with the stage parked (1.0 uA at typical with CSEN low,
+       from an operating point of the ac bench's circuit), row ``idd_select`` 298.8 uA.
    * - DR27
      - The plan's unit counts did not divide its ratios (R3s = R/3 of twenty legs, C1s/2 to C2s
        of 3.8 to 0.9 pF).
@@ -332,8 +332,8 @@ its schematic, unless a row says otherwise. Crossing figures are from ``make cro
        the spread came from the vbl line's two PMOS copies, not the error amplifier (note on
        ``ota_cs``).
      - ``make study``, runs ``loop`` and ``loop_cm``: OUTS at 0.438, 0.428 and 0.458 V with the
-       ``ota`` cell's sizing. Row ``outs_common_mode`` @OUTS_CM@; rows ``pm_dm_select``
-       @PM_DM@ and ``pm_cm_select`` @PM_CM@.
+       ``ota`` cell's sizing. Row ``outs_common_mode`` -22.7 to +7.8 mV; rows ``pm_dm_select``
+       66.0 to 67.9 degrees and ``pm_cm_select`` 52.5 to 58.4 degrees.
    * - DR32
      - A stage's input resistors on OUTP and OUTN cost the first stage 0.11 dB at fast_hot at
        430 kohm (0.49 dB at the chosen 100 kohm), so the chain's gain falls below 19.4 dB when hot.
@@ -368,9 +368,9 @@ its schematic, unless a row says otherwise. Crossing figures are from ``make cro
      - ``sar_cal`` reads CSEN at the first clock edge after the release and holds the boost at
        that level until DONE, then lets it follow CSEN. The boost is a flop that resets low.
      - ``make logic-bench`` and the ``logic`` bench (cases that toggle CSEN in the settle window
-       and in the search, @LOGIC@), the ``reset`` bench watching 12 outputs, the flow. The search
+       and in the search, 368 checks, 0 failures), the ``reset`` bench watching 12 outputs, the flow. The search
        now finds the same code whichever strobe CSEN precedes, but a code found with the boost
-       off is served boosted, so row ``offset_csen_in_search`` reads @IN_SEARCH@ against ±2 mV,
+       off is served boosted, so row ``offset_csen_in_search`` reads -3.12 and +3.60 mV against ±2 mV,
        as CSEN rising after DONE does. It is open in ``signoff/pending``; a search that restarts
        when CSEN changes before DONE read +0.28 to +0.31 mV in one trial (note on CSEN rising
        during the search).
@@ -382,5 +382,5 @@ its schematic, unless a row says otherwise. Crossing figures are from ``make cro
        the review's arithmetic asked for about 1.045 (23 against 22); the longer unit keeps the
        network at 110 segments. XM5 of the first OTA and its pair are unchanged, and R stays at
        100 kohm.
-     - Rows ``chain_gain`` @CHAIN_GAIN@ and ``chain_gain_low_supply`` @CHAIN_GAIN_LOW@ (19.4 to
+     - Rows ``chain_gain`` 19.72 to 20.53 dB and ``chain_gain_low_supply`` 19.62 dB (19.4 to
        20.6 dB). Row 7 (``pm_dm``, ``pm_cm``) is unchanged, since the first OTA was not touched.

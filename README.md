@@ -27,36 +27,41 @@ comparator, so the signal path never switches.
 ## Results
 
 `signoff run signoff/giebra.toml` ends in SIGNOFF OPEN: every row of the specification is met,
-with the model, the logic's bench, its reset test, its stock flow and all three planted faults,
-and the only rows open are three of our own that `signoff/pending` lists (below). The figures
+with the model, the logic's bench, its reset test, its stock flow and all four planted faults,
+and the only rows open are five of our own that `signoff/pending` lists (below). The figures
 below come from that run in `.ci/run` in a clean clone with nothing beside it and an empty HOME
-(24 min 10 s for the whole of CI on 8 cores, 18 min of it for the channel's rows), which leaves
-them in `build/signoff/giebra/spec/table.md`. The channel's rows are **extracted**: every
-analog leaf is drawn (`layout/`) and every row simulates Magic's extraction of all five (the OTA's
-and the DAC's with their parallel fingers merged). What stays estimated is the wiring between
-the leaves, the kit's standard cells that buffer the logic, and the diodes of the n-wells on
-signal nodes, which Magic's IHP extraction does not give (note on the well diodes). signoff's
-table still calls these rows "met on the schematic", because the decks hold those parts. Offsets
-are at the source, referred through each run's own gain. Every row of the specification is taken
-with CSEN low.
+(40 min 10 s for the whole of CI on 8 cores, over the 30 minutes that CI should stay within; see
+below), which leaves them in `build/signoff/giebra/spec/table.md`. The first stage's rows are
+**extracted**: every analog leaf of the first stage is drawn (`layout/`) and every row simulates
+Magic's extraction of all five (the OTA's and the DAC's with their parallel fingers merged).
+What stays estimated is the wiring between the leaves, the kit's standard cells that buffer the
+logic, the diodes of the n-wells on signal nodes, which Magic's IHP extraction does not give
+(note on the well diodes), and the channel-select stage, which is not drawn yet and runs on its
+schematic. signoff's table still calls these rows "met on the schematic", because the decks hold
+those parts. Offsets are at the source, referred through each run's own gain. Every row of the
+specification is taken with CSEN low and the stage parked on OUTP and OUTN.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Gain at 10 kHz | 19.4 to 20.6 dB | 20.30 | 20.39 | 19.95 | ac |
-| -3 dB corner | 180 to 340 kHz | 248.0 | 206.4 | 304.1 | ac |
-| Offset after calibration, 10 mismatch samples | within ±2.0 mV | -0.36 to 0.32 | -0.28 to 0.15 | -0.32 to 0.26 | calibration |
-| THD at 400 mVppd out, 20 kHz | at most -40 dB | -83.4 | -85.6 | -76.8 | thd |
+| Gain at 10 kHz | 19.4 to 20.6 dB | 20.29 | 20.38 | 19.92 | ac |
+| -3 dB corner | 180 to 340 kHz | 242.3 | 203.7 | 285.3 | ac |
+| Offset after calibration, 10 mismatch samples | within ±2.0 mV | -0.27 to 0.32 | -0.27 to 0.36 | -0.33 to 0.27 | calibration |
+| THD at 400 mVppd out, 20 kHz | at most -40 dB | -82.4 | -84.2 | -76.0 | thd |
 | Input noise, 1 Hz to 250 kHz | at most 60 uVrms | 52.9 | 51.3 | 56.6 | noise |
-| VDDA current after calibration | at most 150 uA | 140.2 | | | calibration |
-| Differential phase margin | at least 55 deg | 63.3 | 62.7 | 67.0 | loop |
-| Common-mode phase margin | at least 45 deg | 61.0 | 63.1 | 58.0 | loop |
+| VDDA current after calibration | at most 150 uA | 141.3 | | | calibration |
+| Differential phase margin | at least 55 deg | 67.5 | 66.0 | 73.3 | loop |
+| Common-mode phase margin | at least 45 deg | 64.4 | 66.0 | 62.7 | loop |
 | PSRR at 100 kHz, 10 mismatch samples (stretch) | at least 40 dB | 60.1 worst | | | psrr |
-| Whole channel from power-up, 10 kHz tone gain | 19.4 to 20.6 dB | 20.30 | 20.39 | 19.95 | channel |
-| Model's corner against the transistors' (model) | at most 5 % | 0.08 | 0.11 | 0.19 | model |
-| Failed checks of the logic bench around the model | 0 | 0 of 216 | | | logic |
+| Whole channel from power-up, 10 kHz tone gain | 19.4 to 20.6 dB | 20.29 | 20.38 | 19.92 | channel |
+| Model's corner against the transistors' (model) | at most 5 % | 0.97 | 0.31 | 4.35 | model |
+| Failed checks of the logic bench around the model | 0 | 0 of 368 | | | logic |
 | Unknown outputs during and after reset (Icarus) | 0 | 0 | | | reset |
 | Routing and antenna violations of the stock flow | 0 | 0 | | | flow |
-| Worst slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.439 and 0.186 (hold) | | | flow |
+| Worst slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.445 and 0.187 (hold) | | | flow |
+
+The parked stage's input network loads the first stage: its corner at fast_hot is 285.3 kHz
+against 304.1 kHz without the stage, and the model's OTA bench now carries the parked stage so
+that the model follows (note on the model and the parked stage).
 
 Rows of our own, in the same run:
 
@@ -64,28 +69,45 @@ Rows of our own, in the same run:
 |---|---|---|---|
 | Noise at tt, 0.8 V, 85 C | at most 60 uVrms | 57.3 | noise |
 | Noise at ss, 0.75 V, 85 C, wcs passives | at most 60 uVrms | 58.3 | noise |
-| Gain on 10 mismatch samples at slow_cold | 19.4 to 20.6 dB | 20.36 to 20.40 | ac |
-| Offset after calibration, ±30 mV injected, every corner | within ±2.0 mV | -0.28 to 0.26 | calibration |
-| DAC step, code 63 to 64, output offset over 10, typical | 0.57 to 0.69 mV | 0.628 | dac_step |
+| Gain on 10 mismatch samples at slow_cold | 19.4 to 20.6 dB | 20.35 to 20.39 | ac |
+| Offset after calibration, ±30 mV injected, every corner | within ±2.0 mV | -0.29 to 0.27 | calibration |
+| DAC step, code 63 to 64, output offset over 10, typical | 0.57 to 0.69 mV | 0.627 | dac_step |
 | DAC smallest step, 30 mismatch samples | above 0 | 0.51 LSB | dac |
 | Comparator offset, sigma of 30 samples | at most 3 mV | 1.01 | comparator_offset |
 | Comparator decisions at ±5 and ±1 mV, and the latch clear by RST_N | no error | 0 and 0 | comparator |
 | THD bench output swing | 396 to 404 mVppd | 399.8 to 399.9 | thd |
 | Offset, VDDD 90 us before VDDA | within ±2.0 mV | 0.15 | supply_order |
-| Model's noise against the noise deck's (model) | at most 10 % | 0.97 to 1.45 | model |
-| Model's gain at 10 kHz (model) | 19.4 to 20.6 dB | 19.95 to 20.39 | model |
+| Model's noise against the noise deck's (model) | at most 10 % | 0.99 to 1.46 | model |
+| Model's gain at 10 kHz (model) | 19.4 to 20.6 dB | 19.92 to 20.38 | model |
 | OTA dc gain, channel loads, CSEN high, fast_hot | at least 200 | 141.7, open | ota_open_loop |
 | The same at ff, 0.75 V, 85 C | at least 194 | 132.5, open | ota_open_loop |
 | Noise with CSEN high at tt, 0.8 V, 85 C | at most 52.8 uVrms | 52.1 | noise |
 | Noise with CSEN high at ss, 0.75 V, 85 C, wcs passives | at most 49.1 uVrms | 53.2, open | noise |
-| Offset 9 to 12 us after CSEN rises, 10 samples a corner, code found with CSEN low | within ±2.0 mV | -0.55 to 0.45 | calibration |
+| Offset at OUT 9 to 12 us after CSEN rises, 10 samples a corner | within ±2.0 mV | -0.52 to 0.48 | calibration |
 
-The last five are the channel-select mode's targets from the noise study (note on the
-channel-select noise study): the three marked open are missed after three recorded attempts each.
+The last five are the first stage's targets for the channel-select mode from the noise study
+(note on the channel-select noise study): the three marked open are missed after three recorded
+attempts each. The channel-select stage's own rows, on its schematic:
 
-The three planted faults are caught: Cf drawn at the Miller capacitor's size fails the corner
+| Row | Limit | typical | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| Chain gain at 10 kHz, source to OUTS | 19.4 to 20.6 dB | 20.38 | 20.53 | 19.72 (19.61 at ff, 0.75 V, 85 C) | ac |
+| Chain -3 dB corner | 180 to 340 kHz | 242.9 | 201.7 | 296.8 | ac |
+| Rejection at 1 MHz against 10 kHz | at least 30 dB | 36.7 | 41.5 | 31.6 | ac |
+| Chain noise, 1 Hz to 250 kHz, at the source | at most 60 uVrms | 52.5 (57.2 at 85 C) | 53.4 (61.1 at ss, 0.75 V, 85 C, wcs, open) | 54.7 | noise |
+| VDDA current, CSEN high | at most 300 uA | 298.8 | | | calibration |
+| OUTS common mode less VDDA/2, 10 samples | within ±50 mV | -22.7 to 5.5 | -19.8 to 7.8 | -22.3 to 6.1 | calibration |
+| Stage's phase margins, differential and common mode | at least 55 and 45 deg | 66.0, 55.7 | 67.9, 58.4 | 66.3, 52.5 | loop_select |
+| THD at OUTS, 400 mVppd, 20 kHz | at most -40 dB | -77.2 | -78.9 | -69.0 | thd |
+| Offset at OUTS 9 to 12 us after CSEN rises, 10 samples | within ±2.0 mV | -0.47 to 1.03 | -0.42 to 0.41 | -0.56 to 0.92 | calibration |
+| Offset at OUTS, ±30 mV injected, CSEN high from the reset | within ±2.0 mV | 0.27 to 0.31 | -0.08 to -0.06 | -0.27 to 0.22 | calibration |
+| Code change from DONE to 12 us after CSEN rises, 10 samples | 0 | 0 | 0 | 0 | calibration |
+| Offset at OUTS, ±30 mV injected, CSEN rising before the bit-0 strobe | within ±2.0 mV | -3.12 and 3.60, open | | | calibration |
+
+The four planted faults are caught: Cf drawn at the Miller capacitor's size fails the corner
 row, R1's segments drawn 10 um short fail `model_gain` (both redraw the layout from the patched
-netlist), and a strobe one cycle early fails the logic bench.
+netlist), a strobe one cycle early fails the logic bench, and the stage's C1s typed at C2s's
+size fails the chain's rejection.
 
 Each leaf has a configuration of its own, which runs DRC, LVS and extraction of the drawn leaf and
 one row on it alone, and each ends in SIGNOFF PASS in the same `.ci/run`:
@@ -103,13 +125,23 @@ side (caught by LVS), and one R2 segment a side drawn 15.35 um long instead of 5
 LVS and by the ratio row). `make kit-rules` measures two kit rules on all five GDS files (LU.b,
 worst 13.6 um against 20 in the OTA, and the wide-metal spacing rules, no violation).
 
-`signoff/pending`, which CI prints, keeps five rows of our own, so `signoff run
-signoff/giebra.toml` ends in SIGNOFF OPEN. Three are the channel-select mode's targets from the
+`signoff/pending`, which CI prints, keeps eight items, so `signoff run signoff/giebra.toml`
+ends in SIGNOFF OPEN. Three are the first stage's targets for the channel-select mode from the
 noise study, each missed after three recorded attempts: the OTA's dc gain with CSEN high (141.7
 at fast_hot and 132.5 at ff, 0.75 V, 85 C, against 200 and 194) and the first stage's noise with
-CSEN high at ss, 0.75 V, 85 C, wcs (53.2 uVrms against 49.1). The other two are the OTA's
+CSEN high at ss, 0.75 V, 85 C, wcs (53.2 uVrms against 49.1). Two are the stage's: the chain's
+noise at that row (61.1 uVrms against 60, note on the chain's noise with CSEN high) and the
+offset with ±30 mV injected and CSEN rising during the search (3.6 mV, note on CSEN rising
+during the search). The stage's three leaves have no layout yet. The other two are the OTA's
 gain-bandwidth at the hot crossings, 9.24 MHz at worst against the plan's 10 MHz though the
 channel's corner holds there, and a gap in the kit's DRC deck that `make kit-rules` covers.
+
+CI took 40 min 10 s against 30 minutes. The calibration bench runs 45 transients of 79 us (10
+mismatch samples at each corner and 15 runs with injected offsets and CSEN timings), and with
+the parked stage's 110 rppd segments in every run they took about 10,600 s of run time in all,
+eight runs at a time; the three channel runs took about 710 s each. Shortening the calibration run from
+87 to 79 us, its in-search row to one CSEN time and the channel run from 320 to 290 us did not
+bring CI back under 30 minutes.
 `doc/datasheet.md` gives every figure as min, typ and max with its source, and the model against the transistors; `doc/crossings.md` the benches
 at the crossings of the specification's ranges; `doc/records/` the long records on the model.
 

@@ -25,21 +25,21 @@ referred through each run's own gain.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Gain from the source | 10 kHz | 19.95 | 20.30 | 20.39 | dB | extracted, ac |
-| -3 dB corner | | 206.4 | 248.0 | 304.1 | kHz | extracted, ac |
+| Gain from the source | 10 kHz | 19.92 | 20.29 | 20.38 | dB | extracted, ac |
+| -3 dB corner | | 203.7 | 242.3 | 285.3 | kHz | extracted, ac |
 | Offset before calibration | 10 mismatch samples a corner, reported only | -1.97 | | 2.01 | mV | extracted, calibration (`offset_before_mv`) |
-| Offset after calibration | 10 mismatch samples a corner | -0.36 | | 0.32 | mV | extracted, calibration |
-| Offset after calibration, ±30 mV injected at INP | no mismatch | -0.28 | | 0.26 | mV | extracted, calibration (row `offset_injected`) |
-| THD | 20 kHz, 400 mVppd out within 1 % | | -83.4 | -76.8 | dB | extracted, thd |
+| Offset after calibration | 10 mismatch samples a corner | -0.33 | | 0.36 | mV | extracted, calibration |
+| Offset after calibration, ±30 mV injected at INP | no mismatch | -0.29 | | 0.27 | mV | extracted, calibration (row `offset_injected`) |
+| THD | 20 kHz, 400 mVppd out within 1 % | | -82.4 | -76.0 | dB | extracted, thd |
 | Input noise | 1 Hz to 250 kHz | 51.3 | 52.9 | 56.6 | uVrms | extracted, noise (.noise) |
 | Input noise, hot | 1 Hz to 250 kHz, 85 C, tt 0.8 V and ss 0.75 V wcs | | 57.3 | 58.3 | uVrms | extracted, noise (rows `noise_hot_typical`, `noise_hot_slow`) |
 | Input noise density | 9.95 kHz | 107.8 | 111.4 | 119.0 | nV/rtHz | extracted, noise |
-| VDDA current after calibration | typical, 0.8 V, 27 C | | 140.2 | | uA | extracted, calibration |
-| VDDA current after calibration | slow_cold, fast_hot | 133.6 | | 148.4 | uA | extracted, calibration (injected runs) |
-| Differential phase margin | | 62.7 | 63.3 | 67.0 | deg | extracted, loop |
-| Common-mode phase margin | | 58.0 | 61.0 | 63.1 | deg | extracted, loop |
-| PSRR, differential | 100 kHz, 10 mismatch samples | 60.1 | | 69.7 | dB | extracted, psrr |
-| Gain of a 10 kHz tone after power-up and own calibration | | 19.95 | 20.30 | 20.39 | dB | extracted, channel |
+| VDDA current after calibration | typical, 0.8 V, 27 C | | 141.3 | | uA | extracted, calibration |
+| VDDA current after calibration | slow_cold, fast_hot | 134.6 | | 150.0 | uA | extracted, calibration (injected runs) |
+| Differential phase margin | | 66.0 | 67.5 | 73.3 | deg | extracted, loop |
+| Common-mode phase margin | | 62.7 | 64.4 | 66.0 | deg | extracted, loop |
+| PSRR, differential | 100 kHz, 10 mismatch samples | 60.1 | | 69.9 | dB | extracted, psrr |
+| Gain of a 10 kHz tone after power-up and own calibration | | 19.92 | 20.29 | 20.38 | dB | extracted, channel |
 | Time from reset release to DONE | 1 MHz clock | | 35.5 | | us | extracted, calibration |
 | Offset after calibration, VDDD 90 us before VDDA | typical | | 0.15 | | mV | extracted, supply_order |
 
@@ -71,7 +71,29 @@ The stage's leaves are not drawn yet, so the stage's figures below are **schemat
 `cs_network` and `bias_cs` on their schematics with their input wells estimated, the first
 stage's leaves extracted as everywhere else.
 
-@SELECT_TABLE@
+| Parameter | Condition | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Chain gain, source to OUTS | 10 kHz | 19.72 | 20.38 | 20.53 | dB | schematic, ac (row `chain_gain`) |
+| Chain gain, source to OUTS | ff, 0.75 V, 85 C | | 19.62 | | dB | schematic, ac (row `chain_gain_low_supply`) |
+| Chain -3 dB corner | | 201.7 | 242.9 | 296.8 | kHz | schematic, ac (row `chain_corner`) |
+| Rejection, 1 MHz against 10 kHz | | 31.6 | 36.7 | 41.5 | dB | schematic, ac (row `chain_rejection`) |
+| Chain noise at the source | 1 Hz to 250 kHz | 52.5 | 52.5 | 54.7 | uVrms | schematic, noise (row `chain_noise`) |
+| Chain noise at the source, hot | tt 0.8 V and ss 0.75 V wcs, 85 C | | 57.2 | 61.1 | uVrms | schematic, noise (rows `chain_noise_hot_typical`, `chain_noise_hot_slow`, the second open) |
+| VDDA current, CSEN high | typical | | 298.8 | | uA | schematic, calibration (row `idd_select`) |
+| OUTS common mode less VDDA/2 | 10 mismatch samples a corner | -22.7 | | 7.8 | mV | schematic, calibration (row `outs_common_mode`) |
+| Stage's differential phase margin | | 66.0 | 66.0 | 67.9 | deg | schematic, loop_select |
+| Stage's common-mode phase margin | | 52.5 | 55.7 | 58.4 | deg | schematic, loop_select |
+| THD at OUTS | 20 kHz, 400 mVppd at OUTS | | -77.2 | -69.0 | dB | schematic, thd (row `thd_select`) |
+| Offset at OUTS, CSEN raised after DONE | 10 mismatch samples a corner, read 9 to 12 us after CSEN | -0.56 | | 1.03 | mV | schematic, calibration (row `offset_outs`) |
+| Offset at OUTS, CSEN high from the reset | ±30 mV injected at INP | -0.27 | | 0.31 | mV | schematic, calibration (row `offset_outs_injected`) |
+| Offset at OUTS, CSEN rising before the bit-0 strobe | ±30 mV injected at INP, typical | -3.12 | | 3.60 | mV | schematic, calibration (row `offset_csen_in_search`, open) |
+| Code change, DONE to 12 us after CSEN | 10 mismatch samples a corner | 0 | | 0 | | schematic, calibration (row `select_code_held`) |
+| Offset at OUT, CSEN raised after DONE | 10 mismatch samples a corner, code found with CSEN low | -0.52 | | 0.48 | mV | extracted, calibration (row `offset_select`) |
+
+The chain's gain spreads by 0.8 dB over the corners because the first stage loses up to 0.6 dB
+under the stage's input resistors when hot, where its dc gain with CSEN high is lowest. With
+CSEN low the parked network still loads the first stage: the channel's corner at fast_hot is
+285.3 kHz against 304.1 kHz without the stage.
 
 The mode holds the trim because the DAC's unit rises with the tail, but not exactly. In the
 injected runs, a 30 mV offset trimmed with CSEN low reads 2.6 to 3.8 mV of the other sign once
@@ -84,7 +106,7 @@ The noise study (doc/notes/channel-select-noise-study.md) chose a Rauch stage at
 Q = 1 on a quarter-area copy of the OTA, and for a 58 uVrms chain it leaves the first stage 52.8
 uVrms at tt, 0.8 V, 85 C and 49.1 uVrms at ss, 0.75 V, 85 C, wcs. The second is missed, and so is
 the study's target for the OTA's dc gain with CSEN high (both in `signoff/pending`). With the stage built as
-chosen, the chain reads @CHAIN_NOISE_SLOW@ uVrms at that row against 60, also open (note on the chain's noise
+chosen, the chain reads 61.1 uVrms at that row against 60, also open (note on the chain's noise
 with CSEN high).
 
 | OTA open-loop dc gain, channel loads | typical | slow_cold | fast_hot | ff, 0.75 V, 85 C | Target | Source |
@@ -187,6 +209,7 @@ edges from the release:
 
 | Rising edge n after release | Action |
 |---|---|
+| 1 | CSEN's level is taken for BOOST until DONE |
 | 1 to 8 | settle at 1000000 |
 | 8 + 4k (k = 0 to 6) | step k starts, trial bit 6 - k is 1 |
 | 11.5 + 4k to 12 + 4k | strobe high (falling edge to the next rising edge) |
@@ -195,18 +218,21 @@ edges from the release:
 
 | Figure | Result | Source |
 |---|---|---|
-| Logic bench around the model, typical parameters | 216 checks, 0 failures | model, `logic` bench |
-| Outputs unknown during or after reset, every input unknown at start | 0 of 886 samples | `reset` bench, Icarus |
+| Logic bench around the model, typical parameters | 368 checks, 0 failures | model, `logic` bench |
+| Outputs unknown during or after reset, every input unknown at start | 0 of 887 samples | `reset` bench, Icarus |
 | Routing and antenna violations | 0 | stock ORFS flow, `flow` bench |
-| Worst slack, slow Liberty (1.08 V, 125 C), 5 % derate | 0.439 ns (hold; setup 49.62 ns) | OpenSTA on the routed result |
-| Worst slack, fast Liberty (1.32 V, -40 C), 5 % derate | 0.186 ns (hold; setup 49.84 ns) | OpenSTA on the routed result |
-| Cells, flip-flops | 100, 16 | stock ORFS flow |
-| Cell area, core, die | 1593 um2, 100.8 x 102.06 um, 145 x 145 um | stock ORFS flow |
+| Worst slack, slow Liberty (1.08 V, 125 C), 5 % derate | 0.445 ns (hold; setup 49.51 ns) | OpenSTA on the routed result |
+| Worst slack, fast Liberty (1.32 V, -40 C), 5 % derate | 0.187 ns (hold; setup 49.80 ns) | OpenSTA on the routed result |
+| Cells after synthesis, flip-flops | 89, 18 | stock ORFS flow |
+| Cell area, core, die | 1620 um2, 100.8 x 102.06 um, 145 x 145 um | stock ORFS flow |
 
-The setup figures are set by the path from CSEN to CSEN_ON, which has a 100 ns bound like the
+The setup figures are set by the path from CSEN to BOOST, which has a 100 ns bound like the
 asynchronous reset's release and meets the 50 ns output delay. Every clocked path has about 450 ns
 or more. CSEN_ON is the AND of CSEN and DONE, so it rises with DONE when CSEN is already high and
-follows CSEN in both directions after it, with or without the clock.
+follows CSEN in both directions after it, with or without the clock. BOOST holds the level that
+CSEN had at the first edge and from DONE on follows CSEN through gates. A second flop repeats
+the held level one edge later and gives the gates a consensus term, so BOOST cannot dip when
+DONE rises with both levels high (read off the routed netlist, where BOOST is two o21ai gates).
 
 ## Output common mode
 

@@ -349,3 +349,17 @@ What was not run:
 On the samples the CMFB at 14 times the area did not narrow the OUTS common mode (0.394 to
 0.454 V at typical against 0.421 to 0.453 V without it), so the cause of DR31's spread is not yet
 clear from 5 samples.
+
+## The stage as built
+
+The stage was built as chosen, on 100 kohm, in `cells/cs_network.spice` (written by
+`cells/gen_cs_network.py`), `cells/ota_cs.spice` and `cells/bias_cs.spice`. R1s = R2s = 100 kohm
+and R3s = 105.6 kohm are 18, 18 and 19 units of one 5.556 kohm rppd segment, so the stage gains
+1.056 and centres the chain's gain. C1s is 9 cap_cmim units of 1.06 pF across the A nodes and C2s
+2 units a side. `ota_cs` has the quarter-area pair, 1.5 pF of Cc, a second stage of 22 uA a side
+and a common-mode loop of its own (note on `ota_cs`). The bias copy is 1 uA that is always on,
+in place of the study's second `bias` cell. In the clean-clone CI run at commit d3ac090, with the
+first stage extracted and the stage on its schematic, the chain reads 52.5, 53.4 and 54.7 uVrms
+at the three corners, 57.2 at tt, 0.8 V, 85 C and 61.1 at ss, 0.75 V, 85 C, wcs (open), its gain
+19.72 to 20.53 dB (19.61 at ff, 0.75 V, 85 C), its corner 201.7 to 296.8 kHz and its rejection
+at 1 MHz 31.6 dB at worst, and the mode draws 298.8 uA at typical.
