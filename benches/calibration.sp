@@ -77,20 +77,22 @@ else
   * The stage's output in the same window, 9 to 12 us after CSEN rises, so its offset row also
   * holds the wake within 20 us. The second 4 mV step gives the chain's own gain, read 6 to 9 us
   * after the step because the stage's Q of 1 overshoots by about 11 % and rings for 5 us.
-  let outs_diff = v(outsp) - v(outsn)
+  let first_step_gain_db = step_gain_db
+  let out_diff = v(outsp) - v(outsn)
+  let settle_start = 67u
+  let settle_stop = 70u
+  let stepped_from = 76u
+  let stepped_to = 79u
+  .include measure/step_gain.inc
+  let chain_step_gain_db = step_gain_db
+  let step_gain_db = first_step_gain_db
   let outs_cm_wave = (v(outsp) + v(outsn) - v(vdda))/2
-  meas tran outs_settled avg outs_diff from=67u to=70u
-  meas tran outs_stepped avg outs_diff from=76u to=79u
-  meas tran in_settled avg in_diff from=67u to=70u
-  meas tran in_stepped_select avg in_diff from=76u to=79u
   meas tran outs_cm avg outs_cm_wave from=67u to=70u
   meas tran idda_select avg i(vdda) from=67u to=70u
-  let chain_gain = (outs_stepped - outs_settled)/(in_stepped_select - in_settled)
-  if chain_gain le 0
-    echo "Error: the chain's step gain is $&chain_gain, the stage did not follow the step"
+  if gain le 0
+    echo "Error: the chain's step gain is $&gain, the stage did not follow the step"
   else
-    let chain_step_gain_db = 20*log10(chain_gain)
-    let offset_outs_mv = outs_settled/chain_gain*1000
+    let offset_outs_mv = after/gain*1000
     let outs_cm_mv = outs_cm*1000
     let idd_select_ua = -idda_select*1e6
 

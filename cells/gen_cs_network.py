@@ -4,6 +4,8 @@
 import argparse
 import pathlib
 
+from gen_rc_network import chain
+
 # One rppd segment for R1s, R2s and R3s, so that the stage's gain R3s/R1s holds over process
 # and temperature. 21.35 um gives 5.556 kohm with both heads at typical (69.9 ohm of heads,
 # 256.9 ohm a um), 18 of them 100 kohm. The network then has 110 segments, against 134 for the
@@ -26,11 +28,6 @@ C1_UNITS = 9
 C2_UNITS = 2
 
 SIDES = {"P": ("INP", "AP", "SUMP", "OUTN"), "N": ("INN", "AN", "SUMN", "OUTP")}
-
-
-def chain(name, first, last, count):
-    nets = [first] + [f"{name}_{index}" for index in range(1, count)] + [last]
-    return [(f"X{name}_{index}", nets[index], nets[index + 1]) for index in range(count)]
 
 
 def resistor(name, first, last, count, label):

@@ -129,15 +129,15 @@ comparison.
 
 | Figure | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
-| -3 dB corner, model | 247.8 | 206.2 | 304.7 | model |
-| -3 dB corner, transistors | 248.0 | 206.4 | 304.1 | extracted |
-| Difference (row `model_corner`, at most 5 %) | 0.08 % | 0.11 % | 0.19 % | model |
-| Gain at 10 kHz, model | 20.299 | 20.389 | 19.953 | model |
+| -3 dB corner, model | 244.7 | 204.3 | 297.8 | model |
+| -3 dB corner, transistors | 242.3 | 203.7 | 285.3 | extracted |
+| Difference (row `model_corner`, at most 5 %) | 0.97 % | 0.31 % | 4.35 % | model |
+| Gain at 10 kHz, model | 20.291 | 20.384 | 19.922 | model |
 | Input noise, 1 Hz to 250 kHz, model | 52.2 | 50.6 | 56.0 | model |
-| Difference from the noise deck (row `model_noise`, at most 10 %) | 1.2 % | 1.5 % | 1.0 % | model |
+| Difference from the noise deck (row `model_noise`, at most 10 %) | 1.18 % | 1.46 % | 0.99 % | model |
 | R1, R2 (kohm) | 39.8, 424.4 | 43.6, 464.7 | 36.2, 386.3 | extracted, rc_network |
-| Cf, Cin (pF) | 1.35, 5.69 | 1.49, 5.61 | 1.22, 5.87 | extracted rc_network and OTA |
-| OTA A0, wu, second pole | 473, 12.6 MHz, 2.80 MHz | 822, 12.0 MHz, 3.02 MHz | 176, 12.1 MHz, 2.39 MHz | extracted, OTA open loop |
+| Cf, Cin (pF) | 1.35, 5.72 | 1.49, 5.63 | 1.22, 5.92 | extracted rc_network and OTA |
+| OTA A0, wu, second pole, loaded by the parked stage | 455, 11.6 MHz, 3.01 MHz | 794, 11.3 MHz, 3.17 MHz | 166, 10.8 MHz, 2.77 MHz | extracted, OTA open loop |
 | OTA input noise, white and at 1 Hz (nV/rtHz) | 77.6, 5561 | 74.0, 5477 | 84.9, 5703 | extracted, OTA .noise |
 
 ![Gain from the source at the three corners, transistors and model](plots/response.png)

@@ -31,6 +31,7 @@ which leaves +0.29 and +0.26 mV (row `offset_outs_injected`, same run).
    (DONE up to 36 us later, and a CSEN that keeps toggling holds off DONE), and the calibration
    bench's windows are fixed in time, so it was not adopted.
 
-A third attempt was not run. The row stays in `signoff/pending` with the figure of attempt 1.
+A third attempt was not run. The row stays in `signoff/pending`. On the final `ota_cs` and
+network the clean-clone CI run on commit d3ac090 reads -3.12 and +3.60 mV.
 The datasheet says that a large offset wants a new reset after a change of CSEN, which covers a
 change during the search as well as one after DONE.
