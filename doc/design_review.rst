@@ -9,7 +9,7 @@ flow added DR14 to DR19, and runs of revision 2 outside CI (13 crossings, 150 ca
 on a seed that CI does not use) added DR20 to DR22, and a reading of the benches added DR28. The
 review of the plan for the channel-select stage added DR29 to DR33, which the first stage's
 preparation and the noise study cover, and the stage's build covers DR23 to DR27, DR34 and
-DR35. R8 came up while the model's noise record
+DR35. A reading of the datasheet added DR36. R8 came up while the model's noise record
 was set against the transistors' .noise. Each finding is kept here with the case that breaks the
 plan, its severity, the fix and the run that covers it. Figures are from
 ``signoff run signoff/giebra.toml`` with the drawn OTA core extracted and every other block on
@@ -384,3 +384,8 @@ its schematic, unless a row says otherwise. Crossing figures are from ``make cro
        100 kohm.
      - Rows ``chain_gain`` 19.72 to 20.53 dB and ``chain_gain_low_supply`` 19.62 dB (19.4 to
        20.6 dB). Row 7 (``pm_dm``, ``pm_cm``) is unchanged, since the first OTA was not touched.
+   * - DR36
+     - The datasheet gave ten mismatch samples' output common mode as the level's spread.
+     - minor
+     - The datasheet says the range is one draw and does not bound the level.
+     - No row binds the level, and none was run.

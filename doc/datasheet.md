@@ -236,8 +236,8 @@ DONE rises with both levels high (read off the routed netlist, where BOOST is tw
 
 ## Output common mode
 
-The common-mode loop holds the outputs near VOCM = VDDA/2, a little above it. The channel-select
-stage that follows takes this level as its input common mode.
+The common-mode loop holds the outputs near VOCM = VDDA/2, a little above it on nominal devices
+(the table). The channel-select stage that follows takes this level as its input common mode.
 
 | Corner | VDDA/2 | Output common mode | Source |
 |---|---|---|---|
@@ -245,9 +245,12 @@ stage that follows takes this level as its input common mode.
 | slow_cold | 0.375 V | 0.413 V | extracted, ac (`out_cm_v`) |
 | fast_hot | 0.450 V | 0.448 V | extracted, ac (`out_cm_v`) |
 
-The level is not trimmed. Over ten mismatch samples at slow_cold, before calibration, it spreads
-from 0.37 to 0.42 V (the `ac` runs of row `gain_slow_samples`, every leaf extracted), because the error amplifier's small gm_b refers its own offset and the loads'
-current mismatch to the output.
+The level is not trimmed, and mismatch moves it, because the error amplifier's small gm_b refers
+its own offset and the loads' current mismatch to the output. Ten mismatch samples at slow_cold,
+before calibration, read 0.37 to 0.42 V (the `ac` runs of row `gain_slow_samples`, every leaf
+extracted). That range is one small draw and does not bound the level, which other draws of the
+kit's mismatch spread further. No row of the specification binds the level, so a stage that
+follows must not take this range as its input common-mode range.
 
 ## Blocks
 
