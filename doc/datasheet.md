@@ -236,8 +236,9 @@ DONE rises with both levels high (read off the routed netlist, where BOOST is tw
 
 ## Output common mode
 
-The common-mode loop holds the outputs near VOCM = VDDA/2, a little above it on nominal devices
-(the table). The channel-select stage that follows takes this level as its input common mode.
+The common-mode loop holds the outputs near VOCM = VDDA/2 on nominal devices, from 2 mV below it
+to 38 mV above it (the table). The channel-select stage that follows takes this level as its input
+common mode.
 
 | Corner | VDDA/2 | Output common mode | Source |
 |---|---|---|---|
